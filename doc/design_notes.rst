@@ -1,0 +1,114 @@
+.. ============================================================================
+.. design_notes.rst   design failures met on the way, with cause and fix
+.. ============================================================================
+
+==============
+Design notes
+==============
+
+Each note gives a failure met while the first transistor-level chain was built, its cause and
+the fix now in the netlists. Figures come from the block testbenches under benches/blocks/ or
+from signoff sim runs of the chain schematic, as named.
+
+1 Gain stage
+============
+
+1.1 Gain lost at the slow hot corner
+   With plain mirrored tails of 15 uA the stage gave 7.7 dB at ss_hot_lorc against 9.6 dB at
+   tt (gain_ac.sp). gm falls with temperature while RD falls at low poly sheet, and gm times RD
+   is only about 5, so stronger degeneration could not hold the gain. Each tail now has a
+   res_high_po RT in its source. The tail current then rises with temperature and with low
+   sheet resistance, and the stage stays between 9.66 and 10.48 dB over the five corners.
+
+1.2 Mirror ratio off by the narrow-width effect
+   A 2/2 diode into a 12/2 tail gave 17.4 uA for 15 uA. RT now sets the tail current, which
+   is tuned at tt.
+
+1.3 Model warnings at L = 1 um
+   At ss the nfet_01v8 model warned of a negative Eta0 for devices of exactly 1 um length. The
+   tails moved to L = 1.2 um.
+
+2 LNA
+=====
+
+2.1 Noise at ss_hot_lorc
+   A 240 um pair gave 7.06 nV/rtHz at ss_hot_lorc (lna_ac.sp). The pair is now 280/0.5 um,
+   giving 6.95 nV/rtHz, at the cost of 1.12 dB of input loss at ff_cold_lorc (budget 1.2 dB).
+
+3 Rectifier and RSSI load
+=========================
+
+3.1 Pair ratio
+   Pair devices of 1 um and 5 um width gave a 1:6.5 ratio for 1:5, by the narrow-width effect.
+   Both sides are now built from identical 1/0.5 um units.
+
+3.2 Output compliance
+   A weak-inversion output mirror of L = 2 um lost 2% of its current 0.76 to 0.81 V below vdd
+   by channel-length modulation. A cascode was added. With its body at vdd, body effect then
+   ate the room and the output fell 0.11 V short of vdd - 0.3 V at ss_cold_hirc. The cascode
+   now sits in its own n-well tied to its source (rect_out_dc.sp).
+
+3.3 Output mismatch
+   A weak-inversion lvt mirror showed about 6% sigma. Moderate-inversion 4/8 um units bring it
+   to about 1.6% of IR in a 30-sample scratch run at tt, which still misses the 0.5% budget
+   (listed in signoff/pending).
+
+3.4 Pedestal
+   Cancelling the zero-input current with a copy of the large-device current left those
+   devices about 50 mV of Vds at ss_cold. The large devices now drain to vdd, and a replica
+   current of 0.4 I0 sets a threshold above the 0.33 I0 that the small devices draw at zero
+   input, so no pedestal reaches isum.
+
+3.5 Load settling
+   A second RC section of 35 kohm with two MIM plates loaded Cout and settled in 4.56 us at
+   ss_hot_hirc (load_ac.sp). It is now 57 kohm with one plate, settling in 4.0 us.
+
+4 Bias
+======
+
+4.1 Stacked PMOS diode
+   A diode stacked three high gave outputs 4% high at tt by body effect in the lower rows.
+   The diode is now eight parallel columns of two 16.4/16 um devices.
+
+4.2 Reference mirror mismatch
+   An NMOS mirror stacked two high (L = 40 um) showed 0.168% sigma, above the 0.15% allowed
+   for a shared scale. It is stacked three high.
+
+4.3 Slow start-up
+   The first bias settled 18 to 23 us after the supply ramp, because a 2.5 uA diode both slewed
+   and set the time constant of a gate line of about 50 pF, and vb's 10.8 pF charged through
+   the replica's 196 kohm. The PMOS diode now runs at 10 uA, a proportional start-up aid pulls
+   the gate line until the current reaches about 90% of final, and vb is driven by a
+   unity-gain buffer of the replica with a slew boost. The bias settles within 2.6 us of the
+   start of the ramp at every corner (bias_startup.sp). Several aids were dropped on the way:
+   an inverter-driven aid overshot the outputs by 50 to 100%, a PMOS-follower aid could not
+   pull the gate line far enough at ss and -40 C, and a tail boost whose gate rested at the
+   tail voltage leaked 60 to 170 nA until its comparator was flipped and a bleeder added.
+
+4.4 Redirection in a control expression
+   In an ngspice control `let`, `>` redirects the output to a file, so a settling test wrote a
+   stray file and reported a false settling time. Comparisons in control blocks use gt and lt.
+
+5 Chain
+=======
+
+5.1 No gate-node port for the rectifiers
+   The stage cells have no port on their AC-coupled gate nodes, so the rectifiers cannot sense
+   them. Each rectifier senses its node through a tap equal to a stage input (1.2 pF in series,
+   175 kohm to vb). The taps load every stage output and cost about 0.6 dB a stage: the chain
+   gives 91.6 dB at tt (ac) where the stages alone add up to about 96.7 dB.
+
+5.2 Transient run time
+   The first chain schematic held about 600 MOS instances, because every matching unit of the
+   rectifiers and the bias was its own instance, and a transient took about 20 s of CPU per us
+   of simulated time. Parallel units with the same four nodes are now one instance with m and
+   mult set to the unit count. The kit scales each device's mismatch by 1/sqrt(w l mult), so
+   the merged instance draws the mismatch of the combined device. Instances with distinct
+   nodes, such as the bias outputs, stay separate. A transient now takes about 2.7 s per us.
+
+5.3 Noise in the sweep
+   A seeded noise source at the input, sized from .noise, made each low-level reading one random
+   draw: at -70 dBm a reading over 2 us has a sigma of about 0.4 dB. The sweep is now run with
+   silent devices, and the post script lifts each reading by the noise power that the sweep's own
+   .noise run finds, on a detector that reads total power. err_db is taken from the lifted
+   readings, and err_silent_db is printed beside it.

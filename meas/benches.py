@@ -1,0 +1,275 @@
+# =============================================================================
+# meas/benches.py   figures of each chain testbench from its raw files
+# =============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .figures import (MeasureError, SlopeError, band_edges, conformity, dbm_to_peak,
+                      mean_over_periods, noise_lift_residual, peak_abs, settle_time,
+                      spread_db, tone_amplitude, worst)
+from .raw import read_raw
+
+IF_HZ = 10e6
+SOURCE_OHMS = 50.0
+WINDOW_PERIODS = 10
+
+# sweep staircase: level k holds until 5 + 4k us and is read over its last 1 us
+SWEEP_LEVELS = tuple(range(-75, -10, 5))
+SWEEP_FIRST_END = 5e-6
+SWEEP_STEP = 4e-6
+
+
+def sweep_window_end(index):
+    return SWEEP_FIRST_END + SWEEP_STEP * index
+
+
+def _plot(directory, name):
+    return read_raw(Path(directory) / name)[-1]
+
+
+def _label(level):
+    return f"m{-level}" if level < 0 else f"p{level}"
+
+
+def _noise_rms(noise_plot, gain_plot):
+    """Input-referred rms noise over the whole spectrum, referred through the 10 MHz gain."""
+    frequency = np.real(noise_plot["frequency"])
+    output = np.real(noise_plot["onoise_spectrum"])
+    gain = np.abs(gain_plot["v(limp)"] - gain_plot["v(limn)"])
+    gain_frequency = np.real(gain_plot["frequency"])
+    gain_if = float(np.interp(math.log10(IF_HZ), np.log10(gain_frequency), gain))
+    if gain_if <= 0:
+        raise MeasureError("no gain at 10 MHz")
+    return math.sqrt(float(np.trapezoid(output ** 2, frequency))) / gain_if
+
+
+def sweep_noise_rms(directory):
+    """Input-referred rms noise from the sweep's own .noise and .ac runs."""
+    return _noise_rms(_plot(directory, "sweep_noise.raw"), _plot(directory, "sweep_gain.raw"))
+
+
+def noise_lifted(levels, readings, noise_rms):
+    """Readings as the detector would give them with input noise of noise_rms added.
+
+    The detector is taken to read total power, so a level P reads as the silent curve
+    at 10 log10(10^(P/10) + Pn); the silent curve is interpolated in dB.
+    """
+    noise_mw = noise_rms ** 2 / SOURCE_OHMS / 1e-3
+    effective = 10.0 * np.log10(10.0 ** (np.asarray(levels) / 10.0) + noise_mw)
+    return np.interp(effective, levels, readings)
+
+
+# ---- sweep --------------------------------------------------------------------
+
+def sweep_readings(directory, levels=SWEEP_LEVELS):
+    """RSSI reading and limiter amplitude at each level of the staircase."""
+    plot = _plot(directory, "sweep.raw")
+    time = plot["time"]
+    output = plot["v(limp)"] - plot["v(limn)"]
+    readings, amplitudes = [], []
+    for index, _ in enumerate(levels):
+        end = sweep_window_end(index)
+        readings.append(mean_over_periods(time, plot["v(rssi)"], IF_HZ, end, WINDOW_PERIODS))
+        amplitudes.append(tone_amplitude(time, output, IF_HZ, end, WINDOW_PERIODS))
+    return np.array(readings), np.array(amplitudes)
+
+
+def sweep_figures(directory):
+    levels = np.array(SWEEP_LEVELS, dtype=float)
+    silent, amplitudes = sweep_readings(directory)
+    noise_rms = sweep_noise_rms(directory)
+    noisy = noise_lifted(levels, silent, noise_rms)
+
+    figures = {}
+    for level, reading in zip(SWEEP_LEVELS, silent):
+        figures[f"rssi_{_label(level)}_v"] = reading
+    limiter = (levels >= -50) & (levels <= -20)
+    figures["lim_var_db"] = spread_db(amplitudes[limiter])
+    figures["lim_amp_mv"] = 1e3 * float(np.min(amplitudes[limiter]))
+    figures["vn_rms_uv"] = 1e6 * noise_rms
+
+    # conformity raises on a falling or flat RSSI, so err_db is never printed for one
+    err_silent, slope, _ = conformity(levels, silent, -70, -20)
+    figures["slope_mv_db"] = 1e3 * slope
+    figures["err_silent_db"] = err_silent
+    figures["err_db"] = conformity(levels, noisy, -70, -20)[0]
+    figures["err_wide_db"] = conformity(levels, noisy, -75, -15)[0]
+    figures["lift_m70_db"] = float((noisy[levels == -70] - silent[levels == -70])[0] / slope)
+
+    index = SWEEP_LEVELS.index(-20)
+    end = sweep_window_end(index)
+    plot = _plot(directory, "sweep.raw")
+    time, rssi = plot["time"], plot["v(rssi)"]
+    window = (time >= end - WINDOW_PERIODS / IF_HZ) & (time <= end)
+    figures["ripple_db"] = float(np.ptp(rssi[window]) / slope)
+    start = sweep_window_end(index - 1)
+    ends, means = _period_means(time, rssi, start, end)
+    # drift over the reading window shows a level that has not settled
+    in_window = ends > end - WINDOW_PERIODS / IF_HZ + 1e-12
+    figures["drift_db"] = float((means[in_window][-1] - means[in_window][0]) / slope)
+    figures["settle_us"] = 1e6 * settle_time(ends[:-1], means[:-1], means[-1], 0.1 * slope, start)
+    return figures
+
+
+def _period_means(time, values, start=0.0, end=None, frequency=IF_HZ):
+    period = 1.0 / frequency
+    stop = time[-1] if end is None else end
+    ends = np.arange(start + period, stop + 1e-15, period)
+    return ends, np.array([mean_over_periods(time, values, frequency, t, 1) for t in ends])
+
+
+# ---- ac -----------------------------------------------------------------------
+
+def ac_figures(directory):
+    plot = _plot(directory, "ac.raw")
+    frequency = np.real(plot["frequency"])
+    response = plot["v(limp)"] - plot["v(limn)"]
+    gain_db, low, high = band_edges(frequency, response, IF_HZ)
+    figures = {"gain_db": gain_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
+
+    reverse = _plot(directory, "reverse.raw")
+    frequency = np.real(reverse["frequency"])
+    drive = np.abs(reverse["v(limp)"] - reverse["v(limn)"])
+    gates = np.abs(reverse["v(xdut.xchain.xlna.gp)"] - reverse["v(xdut.xchain.xlna.gn)"])
+    if np.any(drive <= 0):
+        raise MeasureError("reverse run: no drive on the limiter output")
+    back_db = 20 * np.log10(np.interp(math.log10(IF_HZ), np.log10(frequency), gates / drive))
+    figures["reverse_db"] = float(back_db)
+    figures["reverse_margin_db"] = float(-back_db - gain_db)
+    return figures
+
+
+# ---- noise --------------------------------------------------------------------
+
+GENERATOR_SUFFIXES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd",
+                      ".rbps", ".rbsb", ".rd", ".rg", ".rs", "_1overf", "_thermal")
+
+
+def _device(name):
+    """Instance path of a noise generator's vector name, or None for a partial one."""
+    if name == "onoise_spectrum" or name.endswith(GENERATOR_SUFFIXES):
+        return None
+    for prefix in ("onoise.m.", "onoise_r.", "onoise."):
+        if name.startswith(prefix):
+            path = name[len(prefix):]
+            return path.rsplit(".", 1)[0] if "." in path else path
+    if name.startswith("onoise_"):
+        return name[len("onoise_"):]
+    return None
+
+
+def noise_contributors(plot):
+    """Input-referred noise of each device at the plot's one frequency, largest first."""
+    total_out = float(np.real(plot["onoise_spectrum"])[0])
+    total_in = float(np.real(plot["inoise_spectrum"])[0])
+    if total_out <= 0 or total_in <= 0:
+        raise MeasureError("noise plot has no output or input noise")
+    gain = total_out / total_in
+    shares = {}
+    for name in plot.names:
+        device = _device(name)
+        if device is None:
+            continue
+        value = float(np.real(plot[name])[0]) / gain
+        shares[device] = math.hypot(shares.get(device, 0.0), value)
+    return sorted(shares.items(), key=lambda item: -item[1])
+
+
+def noise_figures(directory):
+    spot = _plot(directory, "noise_10meg.raw")
+    vn = float(np.real(spot["inoise_spectrum"])[0])
+    figures = {"vn_nv": vn * 1e9}
+
+    input_rms = _noise_rms(_plot(directory, "noise_spectrum.raw"),
+                           _plot(directory, "noise_gain.raw"))
+    figures["vn_rms_uv"] = input_rms * 1e6
+    figures["noise_bw_mhz"] = (input_rms / vn) ** 2 / 1e6
+    figures["resid_db"] = noise_lift_residual(input_rms, range(-70, -15, 5))
+    figures["contributors"] = noise_contributors(spot)
+    return figures
+
+
+# ---- idd ----------------------------------------------------------------------
+
+def idd_figures(directory):
+    plot = _plot(directory, "idd.raw")
+    current = -plot["i(vsup)"]
+    return {"idd_ua": 1e6 * mean_over_periods(plot["time"], current, IF_HZ, 3e-6, 10)}
+
+
+# ---- ringdown -----------------------------------------------------------------
+
+BURST_END = 3e-6
+RING_WINDOW = (BURST_END + 8e-6, BURST_END + 10e-6)
+MIN_BURST_V = 0.1
+
+
+def ringdown_figures(directory):
+    plot = _plot(directory, "ringdown.raw")
+    time = plot["time"]
+    output = plot["v(limp)"] - plot["v(limn)"]
+    burst = peak_abs(time, output, 1.5e-6, 2.5e-6)
+    if burst < MIN_BURST_V:
+        raise MeasureError(f"limiter output reached only {burst * 1e3:.1f} mV during the "
+                           f"burst, so the quiet window proves nothing")
+    return {"burst_mv": 1e3 * burst,
+            "ring_mv": 1e3 * peak_abs(time, output, *RING_WINDOW)}
+
+
+# ---- startup ------------------------------------------------------------------
+
+STARTUP_TOLERANCE = 10e-3
+
+
+def startup_figures(directory):
+    plot = _plot(directory, "startup.raw")
+    time, rssi, supply = plot["time"], plot["v(rssi)"], plot["v(vdd)"]
+    target = 0.9 * float(supply[-1])
+    above = np.nonzero(supply >= target)[0]
+    if not above.size:
+        raise MeasureError("supply never reached 90% of its final value")
+    t_supply = float(time[above[0]])
+    ends, means = _period_means(time, rssi)
+    final = float(np.mean(means[-10:]))
+    return {"rssi_final_v": final,
+            "settle_us": 1e6 * settle_time(ends, means, final, STARTUP_TOLERANCE, t_supply)}
+
+
+# ---- offset -------------------------------------------------------------------
+
+OFFSET_END = 5e-6
+
+
+def _offset_reading(directory, name):
+    plot = _plot(directory, name)
+    return mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, OFFSET_END, WINDOW_PERIODS)
+
+
+def offset_figures(directory):
+    nominal_60 = _offset_reading(directory, "offset_nom_m60.raw")
+    nominal_20 = _offset_reading(directory, "offset_nom_m20.raw")
+    slope = (nominal_20 - nominal_60) / 40.0
+    if not slope >= 5e-3:
+        raise SlopeError(f"nominal RSSI slope {slope * 1e3:.3f} mV/dB between -60 and "
+                         f"-20 dBm is below 5 mV/dB")
+    deviations = [(_offset_reading(directory, f"offset_mm_m60_{tag}.raw") - nominal_60) / slope
+                  for tag in ("dcm50", "dc0", "dcp50")]
+    at_20 = (_offset_reading(directory, "offset_mm_m20_dc0.raw") - nominal_20) / slope
+    return {"dev_db": abs(worst(deviations)),
+            "dev_signed_db": worst(deviations),
+            "dev_m20_db": at_20,
+            "slope_mv_db": slope * 1e3,
+            "rssi_nom_m60_v": nominal_60}
+
+
+BENCHES = {
+    "sweep": sweep_figures,
+    "ac": ac_figures,
+    "noise": noise_figures,
+    "idd": idd_figures,
+    "ringdown": ringdown_figures,
+    "startup": startup_figures,
+    "offset": offset_figures,
+}
