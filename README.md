@@ -43,7 +43,7 @@ ss_cold_hirc (1.62 V, -40 C, high passives) and ff_cold_lorc (1.98 V, -40 C, low
 | lower band edge | ac.f_low_mhz | at most 5 MHz | 1.88 | 2.48 | 1.46 | 1.56 | 2.48 |
 | upper band edge | ac.f_high_mhz | at least 15 MHz | 35.3 | 42.0 | 30.2 | 31.4 | 42.5 |
 | input noise at 10 MHz | noise.vn_nv | at most 9 nV/rtHz | 6.31 | 7.17 | 6.93 | 5.28 | 5.76 |
-| offset, 30 samples | offset.dev_db | at most 1.0 dB | OFFSET_TT | | | | |
+| offset, 30 samples | offset.dev_db | at most 1.0 dB | 1.94, missed | | | | |
 | limiter spread | sweep.lim_var_db | at most 1.0 dB | 0.005 | 0.008 | 0.005 | 0.003 | 0.005 |
 | supply current | idd.idd_ua | at most 800 uA | 698 | | | | |
 | stability | ringdown.ring_mv | at most 10 mV | 0.00004 | 0.00003 | 0.0009 | 0.0004 | 0.00002 |
@@ -57,6 +57,11 @@ so the sweep runs on silent devices and lifts each reading by the input-referred
 its own .noise run, on a detector that reads total power. This is an estimate from .noise. The
 silent error (err_silent_db) is 0.18, 0.12, 0.12, 0.58 and 0.28 dB at the five corners. The
 limited output stays between 526 and 749 mV of 10 MHz amplitude.
+
+The offset row misses. Over 30 mismatch samples at tt (`signoff sim signoff/rssi.toml offset
+--corner tt --samples 30`) the worst deviation at -60 dBm is 1.94 dB, four samples lie beyond
+1 dB, and the sigma is 0.44 dB. The rectifier outputs match to about 1.6% of their step against a
+budget of 0.5%, which dominates.
 
 Two stretch rows miss: the wide conformity, where the noise puts the -75 dBm reading 2.4 dB
 above the line at tt, and the 7 nV/rtHz noise goal at ss_hot_lorc. The model row has no testbench yet. Every
@@ -86,15 +91,16 @@ under benches/blocks/ at tt. CI runs `.ci/run`, which installs what it uses and 
 
 ## 4 Testbench run time
 
-Each chain testbench runs one ngspice process with one thread. The times below are wall times of
-`signoff sim` at tt on this machine, each with the kit's model load of a few seconds.
+Each chain testbench runs one ngspice process with one thread, so its wall time alone on a core
+is its CPU time. The times below are from `signoff sim` at tt on this machine, each with the
+kit's model load of a few seconds.
 
 | Testbench | What it runs | Time |
 |---|---|---|
 | sweep | .noise, .ac and a 53 us staircase transient, -75 to -15 dBm | 3.0 min (4.4 to 4.6 min with five in parallel) |
 | ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 8 s |
 | noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 5 s |
-| offset | six 5 us transients a sample, with and without mismatch | OFFSET_TIME |
+| offset | six 5 us transients a sample, with and without mismatch | 74 CPU min for 30 samples, 10 min on 8 cores |
 | idd | 3 us transient at -40 dBm | 11 s |
 | ringdown | 13 us transient with a 2 us burst | 39 s |
 | startup | 30 us transient from a 1 us supply ramp | 65 s |
