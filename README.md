@@ -69,7 +69,8 @@ open item, with its reason, is in signoff/pending, which CI prints.
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
 
-The plot comes from `make sweep` (schematic, tt).
+The plot was written by scripts/plot_sweep.py from the tt sweep run on the schematic, the two
+steps that `make sweep` runs.
 
 ## 3 Set-up and use
 
