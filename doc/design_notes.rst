@@ -99,12 +99,13 @@ from signoff sim runs of the chain schematic, as named.
    gives 91.6 dB at tt (ac) where the stages alone add up to about 96.7 dB.
 
 5.2 Transient run time
-   The first chain schematic held more than 500 MOS instances, because every matching unit of the
-   rectifiers and the bias was its own instance, and a transient took about 20 s of CPU per us
-   of simulated time. Parallel units with the same four nodes are now one instance with m and
-   mult set to the unit count. The kit scales each device's mismatch by 1/sqrt(w l mult), so
-   the merged instance draws the mismatch of the combined device. Instances with distinct
-   nodes, such as the bias outputs, stay separate. A transient now takes about 3 s per us (the 53 us sweep takes 3.0 min at tt).
+   The first chain schematic held more than 500 MOS instances, because every matching unit of
+   the rectifiers and the bias was its own instance, and a transient took about 20 s of CPU per
+   us of simulated time. Parallel units with the same four nodes are now one instance with m
+   and mult set to the unit count. The kit scales each device's mismatch by 1/sqrt(w l mult),
+   so the merged instance draws the mismatch of the combined device. Instances with distinct
+   nodes, such as the bias outputs, stay separate. A transient now takes about 3 s per us, and
+   the 53 us sweep takes 3.0 min at tt.
 
 5.3 Noise in the sweep
    A seeded noise source at the input, sized from .noise, made each low-level reading one random

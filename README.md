@@ -64,8 +64,8 @@ The offset row misses. Over 30 mismatch samples at tt (`signoff sim signoff/rssi
 budget of 0.5%, which dominates.
 
 Two stretch rows miss: the wide conformity, where the noise puts the -75 dBm reading 2.4 dB
-above the line at tt, and the 7 nV/rtHz noise goal at ss_hot_lorc. The model row has no testbench yet. Every
-open item, with its reason, is in signoff/pending, which CI prints.
+above the line at tt, and the 7 nV/rtHz noise goal at ss_hot_lorc. The model row has no
+testbench yet. Every open item, with its reason, is in signoff/pending, which CI prints.
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
 
