@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import (MeasureError, SlopeError, band_edges, conformity, dbm_to_peak,
-                      mean_over_periods, noise_lift_residual, peak_abs, settle_time,
+from .figures import (MeasureError, SlopeError, band_edges, conformity, mean_over_periods,
+                      noise_lift_residual, peak_abs, settle_time,
                       spread_db, tone_amplitude, worst)
 from .raw import read_raw
 
@@ -135,7 +135,9 @@ def ac_figures(directory):
     gates = np.abs(reverse["v(xdut.xchain.xlna.gp)"] - reverse["v(xdut.xchain.xlna.gn)"])
     if np.any(drive <= 0):
         raise MeasureError("reverse run: no drive on the limiter output")
-    back_db = 20 * np.log10(np.interp(math.log10(IF_HZ), np.log10(frequency), gates / drive))
+    # a symmetric schematic returns almost nothing; floor at -600 dB so the figure stays a number
+    ratio = np.interp(math.log10(IF_HZ), np.log10(frequency), gates / drive)
+    back_db = 20 * math.log10(max(ratio, 1e-30))
     figures["reverse_db"] = float(back_db)
     figures["reverse_margin_db"] = float(-back_db - gain_db)
     return figures

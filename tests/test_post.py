@@ -284,3 +284,21 @@ def test_noise_of_a_known_spectrum(tmp_path):
     assert figures["vn_rms_uv"] == pytest.approx(6e-9 * math.sqrt(25e6) * 1e6, rel=1e-3)
     assert "xdut.xchain.xlna.xm1: 4.000" in result.stdout
     assert "xdut.xchain.xlna.xrd1: 3.000" in result.stdout
+
+
+def test_ac_with_no_reverse_coupling_prints_a_floor(tmp_path):
+    frequency = np.logspace(5, 9, 641)
+    s = 1j * frequency
+    chain = 1e4 * (s / (s + 0.8e6)) ** 9 / (1 + s / 75e6) ** 8
+    write_raw(tmp_path / "ac.raw", {"frequency": frequency.astype(complex),
+                                    "v(limp)": chain / 2, "v(limn)": -chain / 2}, "AC Analysis")
+    reverse_f = np.logspace(6, 8, 21)
+    zero = np.zeros(21, dtype=complex)
+    write_raw(tmp_path / "reverse.raw",
+              {"frequency": reverse_f.astype(complex),
+               "v(limp)": np.full(21, 0.5 + 0j), "v(limn)": np.full(21, -0.5 + 0j),
+               "v(xdut.xchain.xlna.gp)": zero, "v(xdut.xchain.xlna.gn)": zero}, "AC Analysis")
+    result, figures = run_post("ac", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["reverse_db"] == pytest.approx(-600.0)
+    assert "inf" not in result.stdout
