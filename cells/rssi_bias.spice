@@ -112,8 +112,10 @@ xnboostb boostgate iref   vss       vss  sky130_fd_pr__nfet_01v8      w=1 l=20 n
 xnboost  tail      boostgate vss    vss  sky130_fd_pr__nfet_01v8      w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tens of uA while slewing
 
 * decoupling, 10.8 pF nominal so that 9.6 pF at the low cap corner stays under 2 kOhm at 10 MHz
-xcvb1    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=52 l=52
-xcvb2    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=52 l=52
+xcvb1    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
+xcvb2    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
+xcvb3    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
+xcvb4    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
 
 * vb line along the chain, wire estimate 500 um
 cwvb     vb        vss    50f
