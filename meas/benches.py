@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import (MeasureError, SlopeError, band_edges, conformity, mean_over_periods,
-                      noise_lift_residual, peak_abs, settle_time,
+                      peak_abs, settle_time,
                       spread_db, tone_amplitude, worst)
 from .raw import read_raw
 
@@ -15,10 +15,10 @@ IF_HZ = 10e6
 SOURCE_OHMS = 50.0
 WINDOW_PERIODS = 10
 
-# sweep staircase: level k holds until 5 + 4k us and is read over its last 1 us
+# sweep staircase: level k holds until 7 + 6k us and is read over its last 1 us
 SWEEP_LEVELS = tuple(range(-75, -10, 5))
-SWEEP_FIRST_END = 5e-6
-SWEEP_STEP = 4e-6
+SWEEP_FIRST_END = 7e-6
+SWEEP_STEP = 6e-6
 
 
 def sweep_window_end(index):
@@ -45,23 +45,31 @@ def _noise_rms(noise_plot, gain_plot):
     return math.sqrt(float(np.trapezoid(output ** 2, frequency))) / gain_if
 
 
-def sweep_noise_rms(directory):
-    """Input-referred rms noise from the sweep's own .noise and .ac runs."""
-    return _noise_rms(_plot(directory, "sweep_noise.raw"), _plot(directory, "sweep_gain.raw"))
-
-
-def noise_lifted(levels, readings, noise_rms):
-    """Readings as the detector would give them with input noise of noise_rms added.
-
-    The detector is taken to read total power, so a level P reads as the silent curve
-    at 10 log10(10^(P/10) + Pn); the silent curve is interpolated in dB.
-    """
-    noise_mw = noise_rms ** 2 / SOURCE_OHMS / 1e-3
-    effective = 10.0 * np.log10(10.0 ** (np.asarray(levels) / 10.0) + noise_mw)
-    return np.interp(effective, levels, readings)
+def density_at_if(noise_plot):
+    """Input-referred noise density at 10 MHz (V/rtHz)."""
+    frequency = np.real(noise_plot["frequency"])
+    density = np.real(noise_plot["inoise_spectrum"])
+    if not (frequency[0] < IF_HZ < frequency[-1]):
+        raise MeasureError("the noise run does not span 10 MHz")
+    value = float(np.exp(np.interp(math.log(IF_HZ), np.log(frequency), np.log(density))))
+    if not (value > 0 and math.isfinite(value)):
+        raise MeasureError("no input noise density at 10 MHz")
+    return value
 
 
 # ---- sweep --------------------------------------------------------------------
+
+# the noisy staircase: level, settling time and reading window
+NOISY_LEVELS = (-75, -70, -65)
+NOISY_SETTLE = (8e-6, 4e-6, 4e-6)
+NOISY_WINDOW = (60e-6, 24e-6, 12e-6)
+NOISE_STEP = 2e-9
+NOISE_SIGMA_TOLERANCE = 0.03
+
+
+def noisy_window_end(index):
+    return sum(NOISY_SETTLE[:index + 1]) + sum(NOISY_WINDOW[:index + 1])
+
 
 def sweep_readings(directory, levels=SWEEP_LEVELS):
     """RSSI reading and limiter amplitude at each level of the staircase."""
@@ -76,11 +84,40 @@ def sweep_readings(directory, levels=SWEEP_LEVELS):
     return np.array(readings), np.array(amplitudes)
 
 
+def source_sigma(time, values, step=NOISE_STEP):
+    """Sigma of a stepped random source, read at its own sample instants."""
+    time = np.real(np.asarray(time))
+    instants = np.arange(0.0, time[-1], step)
+    if instants.size < 100:
+        raise MeasureError("too few noise samples to size the source")
+    return float(np.std(np.interp(instants, time, np.real(np.asarray(values)))))
+
+
+def noisy_readings(directory):
+    """Readings of the noisy staircase, after checking that the source carried the
+    density of the same run's .noise at 10 MHz."""
+    density = density_at_if(_plot(directory, "sweep_noise.raw"))
+    plot = _plot(directory, "sweep_noisy.raw")
+    sigma = source_sigma(plot["time"], plot["v(nunit)"])
+    expected = density / math.sqrt(2.0 * NOISE_STEP)
+    if not abs(sigma / expected - 1.0) <= NOISE_SIGMA_TOLERANCE:
+        raise MeasureError(f"noise source sigma {sigma * 1e6:.3f} uV does not match the "
+                           f"10 MHz density ({expected * 1e6:.3f} uV expected)")
+    readings = []
+    for index, window in enumerate(NOISY_WINDOW):
+        periods = int(round(window * IF_HZ))
+        readings.append(mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ,
+                                          noisy_window_end(index), periods))
+    return density, np.array(readings)
+
+
 def sweep_figures(directory):
     levels = np.array(SWEEP_LEVELS, dtype=float)
     silent, amplitudes = sweep_readings(directory)
-    noise_rms = sweep_noise_rms(directory)
-    noisy = noise_lifted(levels, silent, noise_rms)
+    density, noisy_low = noisy_readings(directory)
+    noisy = silent.copy()
+    for level, reading in zip(NOISY_LEVELS, noisy_low):
+        noisy[SWEEP_LEVELS.index(level)] = reading
 
     figures = {}
     for level, reading in zip(SWEEP_LEVELS, silent):
@@ -88,7 +125,7 @@ def sweep_figures(directory):
     limiter = (levels >= -50) & (levels <= -20)
     figures["lim_var_db"] = spread_db(amplitudes[limiter])
     figures["lim_amp_mv"] = 1e3 * float(np.min(amplitudes[limiter]))
-    figures["vn_rms_uv"] = 1e6 * noise_rms
+    figures["vn_if_nv"] = 1e9 * density
 
     # conformity raises on a falling or flat RSSI, so err_db is never printed for one
     err_silent, slope, _ = conformity(levels, silent, -70, -20)
@@ -96,7 +133,9 @@ def sweep_figures(directory):
     figures["err_silent_db"] = err_silent
     figures["err_db"] = conformity(levels, noisy, -70, -20)[0]
     figures["err_wide_db"] = conformity(levels, noisy, -75, -15)[0]
-    figures["lift_m70_db"] = float((noisy[levels == -70] - silent[levels == -70])[0] / slope)
+    for level, reading in zip(NOISY_LEVELS, noisy_low):
+        lift = (reading - silent[SWEEP_LEVELS.index(level)]) / slope
+        figures[f"lift_{_label(level)}_db"] = float(lift)
 
     index = SWEEP_LEVELS.index(-20)
     end = sweep_window_end(index)
@@ -188,7 +227,6 @@ def noise_figures(directory):
                            _plot(directory, "noise_gain.raw"))
     figures["vn_rms_uv"] = input_rms * 1e6
     figures["noise_bw_mhz"] = (input_rms / vn) ** 2 / 1e6
-    figures["resid_db"] = noise_lift_residual(input_rms, range(-70, -15, 5))
     figures["contributors"] = noise_contributors(spot)
     return figures
 

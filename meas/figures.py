@@ -181,18 +181,3 @@ def peak_abs(t, y, t_start, t_end):
     inside = (t >= t_start) & (t <= t_end)
     edges = np.interp([t_start, t_end], t, y)
     return float(max(np.max(np.abs(y[inside]), initial=0.0), np.max(np.abs(edges))))
-
-
-def noise_lift_residual(noise_rms, levels_dbm):
-    """Post-fit residual (dB) that input noise of noise_rms volts leaves on an ideal log law.
-
-    The detector reads power, so noise lifts a reading by 10 log10(1 + Pn/Ps). A line is
-    fitted through the lifted readings; the largest |residual| is returned.
-    """
-    levels = np.asarray(levels_dbm, dtype=float)
-    if levels.size < 3 or noise_rms < 0 or not math.isfinite(noise_rms):
-        raise MeasureError("need three or more levels and a finite noise voltage")
-    signal_rms = np.array([dbm_to_peak(level) / math.sqrt(2.0) for level in levels])
-    lifted = levels + 10.0 * np.log10(1.0 + (noise_rms / signal_rms) ** 2)
-    slope, intercept = np.polyfit(levels, lifted, 1)
-    return float(np.max(np.abs(lifted - (slope * levels + intercept)) / slope))

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import MeasureError, RawError, conformity  # noqa: E402
-from meas.benches import SWEEP_LEVELS, noise_lifted, sweep_noise_rms, sweep_readings  # noqa: E402
+from meas.benches import NOISY_LEVELS, SWEEP_LEVELS, noisy_readings, sweep_readings  # noqa: E402
 
 
 def main(argv=None):
@@ -25,7 +25,9 @@ def main(argv=None):
         readings, amplitudes = sweep_readings(args.run)
         levels = np.array(SWEEP_LEVELS, dtype=float)
         _, slope, _ = conformity(levels, readings, -70, -20)
-        lifted = noise_lifted(levels, readings, sweep_noise_rms(args.run))
+        lifted = readings.copy()
+        for level, reading in zip(NOISY_LEVELS, noisy_readings(args.run)[1]):
+            lifted[SWEEP_LEVELS.index(level)] = reading
     except (RawError, MeasureError) as error:
         print(f"plot_sweep: {error}", file=sys.stderr)
         return 1
@@ -54,7 +56,7 @@ def main(argv=None):
         top.set_title(args.title)
         bottom.axhspan(-1, 1, color="0.9")
         bottom.plot(levels, error_db, "o-", label="silent devices")
-        bottom.plot(levels, noisy_db, "s--", label="with noise estimate")
+        bottom.plot(levels, noisy_db, "s--", label="-75 to -65 dBm with input noise")
         bottom.legend(fontsize=8)
         bottom.set_ylabel("error (dB)")
         bottom.set_xlabel("input (dBm, 50 ohm)")

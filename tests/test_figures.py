@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from meas import (MeasureError, SlopeError, band_edges, conformity, dbm_to_peak,
-                  mean_over_periods, noise_lift_residual, peak_abs, settle_time, spread_db,
+                  mean_over_periods, peak_abs, settle_time, spread_db,
                   tone_amplitude, worst)
 from rawfile import sine
 
@@ -184,9 +184,3 @@ def test_peak_in_a_window():
     y = np.where(t < 5e-6, sine(t, 0.5), sine(t, 0.004))
     assert peak_abs(t, y, 6e-6, 8e-6) == pytest.approx(0.004, rel=1e-2)
     assert peak_abs(t, y, 1e-6, 3e-6) == pytest.approx(0.5, rel=1e-2)
-
-
-def test_noise_lift_residual_of_the_plan_figures():
-    # 32 uV rms against 70.7 uV rms at -70 dBm leaves about 0.45 dB after the fit
-    assert noise_lift_residual(32e-6, range(-70, -15, 5)) == pytest.approx(0.455, abs=0.01)
-    assert noise_lift_residual(0.0, range(-70, -15, 5)) == pytest.approx(0.0, abs=1e-9)

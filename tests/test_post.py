@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from meas import dbm_to_peak
-from meas.benches import sweep_window_end
+from meas.benches import (NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW,
+                          noisy_window_end, sweep_window_end)
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
@@ -30,9 +31,19 @@ def run_post(bench, directory):
 
 # ---- sweep --------------------------------------------------------------------
 
-def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=0.0, drop=None):
-    """Staircase raw file as the sweep deck writes it, with the readings law(level)."""
-    t = np.linspace(0, 53e-6, 106001)
+def _settled(t, target, tau=0.4e-6):
+    """First-order settling toward a stepped target."""
+    out = np.zeros_like(t)
+    for k in range(1, t.size):
+        out[k] = out[k - 1] + (target[k] - out[k - 1]) * (1 - math.exp(-(t[k] - t[k - 1]) / tau))
+    return out
+
+
+def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9, lift=None,
+                scale_error=1.0, drop=None):
+    """Raw files as the sweep deck writes them: the silent staircase with the readings
+    law(level), and the noisy one near the floor with law(level) + lift[level]."""
+    t = np.linspace(0, sweep_window_end(len(LEVELS) - 1), 158001)
     target = np.zeros_like(t)
     gain = np.zeros_like(t)
     start = 0.0
@@ -42,17 +53,31 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=0.0, 
         target[held] = law(level)
         gain[held] = amplitude(level)
         start = end
-    # first-order settling toward each level, plus 20 MHz ripple
-    rssi = np.zeros_like(t)
-    for k in range(1, t.size):
-        rssi[k] = rssi[k - 1] + (target[k] - rssi[k - 1]) * (1 - math.exp(-(t[k] - t[k - 1]) / 0.4e-6))
-    rssi += 1e-3 * np.sin(2 * np.pi * 20e6 * t)
+    # 20 MHz ripple on the settled RSSI
+    rssi = _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)
     out = gain / 2 * np.sin(2 * np.pi * 10e6 * t)
     columns = {"time": t, "v(rssi)": rssi, "v(limp)": out, "v(limn)": -out}
-    if drop:
+    if drop in columns:
         del columns[drop]
     write_raw(directory / "sweep.raw", columns)
     write_noise_spectrum(directory, "sweep_noise.raw", "sweep_gain.raw", noise_density)
+
+    lift = lift or {}
+    t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 56001)
+    target = np.zeros_like(t)
+    start = 0.0
+    for index, level in enumerate(NOISY_LEVELS):
+        end = noisy_window_end(index)
+        target[(t >= start) & (t <= end)] = law(level) + lift.get(level, 0.0)
+        start = end
+    # one gaussian sample a noise step, held, as trrandom gives it
+    sigma = scale_error * noise_density / math.sqrt(2 * NOISE_STEP)
+    samples = np.random.default_rng(5).normal(0.0, sigma, t.size)
+    columns = {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
+               "v(nunit)": samples}
+    if drop == "noisy":
+        return
+    write_raw(directory / "sweep_noisy.raw", columns)
 
 
 def write_noise_spectrum(directory, noise_name, gain_name, density, gain=1e4):
@@ -88,16 +113,41 @@ def test_sweep_of_a_known_law(tmp_path):
     assert figures["settle_us"] == pytest.approx(0.4 * math.log(50), abs=0.15)
 
 
-def test_sweep_noise_lifts_the_low_end(tmp_path):
-    # 6.4 nV/rtHz over 25 MHz is 32 uV rms: about 0.8 dB of lift at -70 dBm
-    write_sweep(tmp_path, lambda level: 0.01 * (level + 100), noise_density=6.4e-9)
+@pytest.mark.parametrize("lift_db", [{-75: 3.0, -70: 1.0, -65: 0.2},
+                                     {-75: -0.4, -70: 0.5, -65: -0.1}])
+def test_sweep_takes_the_noisy_readings_near_the_floor(tmp_path, lift_db):
+    law = lambda level: 0.01 * (level + 100)  # noqa: E731
+    write_sweep(tmp_path, law, lift={level: 0.01 * value for level, value in lift_db.items()})
     result, figures = run_post("sweep", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["vn_rms_uv"] == pytest.approx(32.0, rel=1e-3)
     assert figures["err_silent_db"] == pytest.approx(0.0, abs=0.01)
-    assert figures["lift_m70_db"] == pytest.approx(10 * math.log10(1 + (32e-6 / 70.71e-6) ** 2),
-                                                   abs=0.02)
-    assert 0.35 < figures["err_db"] < 0.55
+    assert figures["vn_if_nv"] == pytest.approx(6.0, rel=1e-3)
+    for level, value in lift_db.items():
+        assert figures[f"lift_m{-level}_db"] == pytest.approx(value, abs=0.01)
+    levels = np.arange(-75, -10, 5, dtype=float)
+    readings = law(levels) + np.array([0.01 * lift_db.get(level, 0.0) for level in levels])
+    for low, high, name in ((-70, -20, "err_db"), (-75, -15, "err_wide_db")):
+        chosen = (levels >= low) & (levels <= high)
+        fit = np.polyfit(levels[chosen], readings[chosen], 1)
+        expected = np.max(np.abs(readings[chosen] - np.polyval(fit, levels[chosen]))) / fit[0]
+        assert figures[name] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("scale_error", [0.5, 2.0, 0.9, 0.0])
+def test_sweep_with_a_wrong_noise_source_fails(tmp_path, scale_error):
+    write_sweep(tmp_path, lambda level: 0.01 * (level + 100), scale_error=scale_error)
+    result, figures = run_post("sweep", tmp_path)
+    assert result.returncode != 0
+    assert "err_db" not in figures
+    assert "density" in result.stderr
+
+
+def test_sweep_without_its_noisy_run_fails(tmp_path):
+    write_sweep(tmp_path, lambda level: 0.01 * (level + 100), drop="noisy")
+    result, figures = run_post("sweep", tmp_path)
+    assert result.returncode != 0
+    assert "err_db" not in figures
+    assert "sweep_noisy.raw" in result.stderr
 
 
 def test_sweep_limiter_spread(tmp_path):
@@ -143,17 +193,31 @@ def test_sweep_without_its_noise_run_fails(tmp_path):
     assert "err_db" not in figures
 
 
+def _pwl(deck, name):
+    start = deck.index("pwl(", deck.index(name))
+    table = deck[start + 4:deck.index(")", start)]
+    values = [float(word.rstrip("u")) for word in table.replace("+", " ").split()]
+    return np.array(values[0::2]) * 1e-6, np.array(values[1::2])
+
+
 def test_sweep_deck_holds_the_schedule_of_the_post():
     deck = (Path(__file__).resolve().parents[1] / "benches" / "sweep.sp").read_text()
-    table = deck[deck.index("pwl(") + 4:deck.index(")", deck.index("pwl("))]
-    values = [float(word.rstrip("u")) for word in table.replace("+", " ").split()]
-    times, peaks = np.array(values[0::2]) * 1e-6, np.array(values[1::2])
+    times, peaks = _pwl(deck, "vamp   amp ")
     for index, level in enumerate(LEVELS):
         end = sweep_window_end(index)
         held = np.interp([end - 1e-6, end - 0.5e-6, end], times, peaks)
         assert held == pytest.approx(dbm_to_peak(level), rel=1e-3)
     assert times[-1] >= sweep_window_end(len(LEVELS) - 1)
-    assert "tran 0.5n 53u" in deck
+    assert f"tran 0.5n {sweep_window_end(len(LEVELS) - 1) * 1e6:.0f}u" in deck
+
+    times, peaks = _pwl(deck, "vampn  ampn ")
+    for index, level in enumerate(NOISY_LEVELS):
+        end = noisy_window_end(index)
+        start = end - NOISY_WINDOW[index] - NOISY_SETTLE[index] + 0.2e-6
+        held = np.interp(np.linspace(start, end, 20), times, peaks)
+        assert held == pytest.approx(dbm_to_peak(level), rel=1e-3)
+    assert f"tran 0.5n {noisy_window_end(2) * 1e6:.0f}u" in deck
+    assert "trrandom] = [ 2 2n 0 $noise_sigma 0 ]" in deck and NOISE_STEP == 2e-9
 
 
 def test_no_run_folder_fails(tmp_path):
