@@ -34,8 +34,7 @@ xnmir9     mirmid2 iref    vss     vss     sky130_fd_pr__nfet_01v8      w=7 l=14
 xpdia1     diodemid pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=16.4 l=16 nf=1 ad=4.756 as=4.756 pd=33.38 ps=33.38 m=8 mult=8
 xpdib1     pgate   pgate   diodemid vdd     sky130_fd_pr__pfet_01v8_lvt  w=16.4 l=16 nf=1 ad=4.756 as=4.756 pd=33.38 ps=33.38 m=8 mult=8
 
-* gate line along the outputs, wire estimate 300 um
-cwgate   pgate     vss    30f
+cwgate   pgate     vss    30f  $ wire, gate line along the outputs, about 300 um
 
 * -----------------------------------------------------------------------------
 * PMOS outputs
@@ -77,8 +76,7 @@ xpvr     replica   pgate  vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=9 l=9 nf
 xnvr     replica   replica replicasrc vss  sky130_fd_pr__nfet_01v8  w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrvr     replicasrc vss   vss       sky130_fd_pr__res_high_po  w=0.35 l=139.8  $ 140 kOhm at tt, head included
 
-* replica node, wire estimate 100 um
-cwvr     replica   vss    10f
+cwvr     replica   vss    10f  $ wire, replica node, about 100 um
 
 * -----------------------------------------------------------------------------
 * vb buffer
@@ -117,8 +115,7 @@ xcvb2    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
 xcvb3    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
 xcvb4    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
 
-* vb line along the chain, wire estimate 500 um
-cwvb     vb        vss    50f
+cwvb     vb        vss    50f  $ wire, vb line along the chain, about 500 um
 
 * -----------------------------------------------------------------------------
 * Start-up aid
