@@ -2,7 +2,7 @@
 * rssi_bias.spice   mirror bias, buffered vb replica and start-up aid
 * =============================================================================
 
-.subckt rssi_bias vdd vss iref vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
+.subckt rssi_bias vdd vss iref vb vbsense ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
 + ib_r1 ib_r2 ib_r3 ib_r4 ib_r5 ib_r6 ib_r7 ib_r8 ib_r9 ib_r10
 
 * -----------------------------------------------------------------------------
@@ -82,10 +82,12 @@ cwvr     replica   vss    10f  $ wire, replica node, about 100 um
 * vb buffer
 * -----------------------------------------------------------------------------
 * Unity-gain OTA, 1.9 uA tail. Its 1/gm of about 60 kOhm sets vb's settling
-* with the decoupling, and the cap alone sets Z(vb) at 10 MHz.
+* with the decoupling, and the cap alone sets Z(vb) at 10 MHz. The inverting
+* input and the slew sense take vb from their own port, vbsense, which the level
+* above ties to vb, so that a testbench can break the loop there.
 
 xnbufp   loadgate  replica tail     vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, about 3 mV offset sigma
-xnbufn   vb        vb     tail      vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbufn   vb        vbsense tail     vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpload1  loadgate  loadgate vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.4 V of Vsd left at ss, -40 C
 xpload2  vb        loadgate vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -101,7 +103,7 @@ xntail4  tailmid3  iref   vss       vss  sky130_fd_pr__nfet_01v8  w=7 l=14 nf=1 
 * 25 mV. Only then does slewsense fall and turn on the tail boost, so the tail
 * is back to 1.9 uA in normal operation (boost under 10 pA at every corner).
 xnslewp  slewsense replica tail     vss  sky130_fd_pr__nfet_01v8      w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnslewn  slewmir   vb     tail      vss  sky130_fd_pr__nfet_01v8      w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnslewn  slewmir   vbsense tail      vss  sky130_fd_pr__nfet_01v8      w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpslew1  slewmir   slewmir vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpslew2  slewsense slewmir vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpboost  boostgate slewsense vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

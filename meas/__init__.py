@@ -3,9 +3,9 @@
 # =============================================================================
 from .raw import RawError, read_raw
 from .figures import (MeasureError, SlopeError, band_edges, conformity, dbm_to_peak,
-                      mean_over_periods, noise_lift_residual, peak_abs, settle_time,
-                      spread_db, tone_amplitude, worst)
+                      least_margin, mean_over_periods, noise_lift_residual, peak_abs,
+                      phase_margin, settle_time, spread_db, tone_amplitude, worst)
 
 __all__ = ["RawError", "read_raw", "MeasureError", "SlopeError", "band_edges", "conformity",
-           "dbm_to_peak", "mean_over_periods", "noise_lift_residual", "peak_abs",
-           "settle_time", "spread_db", "tone_amplitude", "worst"]
+           "dbm_to_peak", "least_margin", "mean_over_periods", "noise_lift_residual",
+           "peak_abs", "phase_margin", "settle_time", "spread_db", "tone_amplitude", "worst"]

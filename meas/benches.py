@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import (MeasureError, SlopeError, band_edges, conformity, mean_over_periods,
-                      noise_lift_residual, peak_abs, settle_time,
+from .figures import (MeasureError, SlopeError, band_edges, conformity, least_margin,
+                      mean_over_periods, noise_lift_residual, peak_abs, settle_time,
                       spread_db, tone_amplitude, worst)
 from .raw import read_raw
 
@@ -266,6 +266,31 @@ def offset_figures(directory):
             "rssi_nom_m60_v": nominal_60}
 
 
+# ---- loop ---------------------------------------------------------------------
+
+# each feedback loop: raw file, returned node, injected node
+LOOPS = {
+    "vb_buffer": ("loop_vb.raw", "v(vb)", "v(vbsense)"),
+}
+
+
+def loop_figures(directory):
+    loops = {}
+    for name, (raw, returned, injected) in LOOPS.items():
+        plot = _plot(directory, raw)
+        drive = plot[injected]
+        if np.any(np.abs(drive) == 0):
+            raise MeasureError(f"{name}: no drive on {injected}")
+        loops[name] = (np.real(plot["frequency"]), -plot[returned] / drive)
+    figures = {}
+    for name, (frequency, gain) in loops.items():
+        figures[f"dc_gain_{name}_db"] = float(20 * math.log10(abs(gain[0])))
+    _, margin, unity = least_margin(loops)
+    figures["pm_deg"] = margin
+    figures["f_unity_khz"] = unity / 1e3
+    return figures
+
+
 BENCHES = {
     "sweep": sweep_figures,
     "ac": ac_figures,
@@ -274,4 +299,5 @@ BENCHES = {
     "ringdown": ringdown_figures,
     "startup": startup_figures,
     "offset": offset_figures,
+    "loop": loop_figures,
 }

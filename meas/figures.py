@@ -196,3 +196,49 @@ def noise_lift_residual(noise_rms, levels_dbm):
     lifted = levels + 10.0 * np.log10(1.0 + (noise_rms / signal_rms) ** 2)
     slope, intercept = np.polyfit(levels, lifted, 1)
     return float(np.max(np.abs(lifted - (slope * levels + intercept)) / slope))
+
+
+def phase_margin(freq, loop_gain, sign_limit_deg=135.0):
+    """Least phase margin (deg) of a loop gain and the unity-gain frequency (Hz) where it falls.
+
+    The loop gain is the returned signal over the injected one with its sign taken out,
+    so a loop in negative feedback starts near 0 degrees. Every downward unity crossing
+    is judged and the least margin is returned.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
+        raise MeasureError("frequency and loop-gain vectors must match")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise MeasureError("loop gain must be finite and nonzero")
+    mag_db = 20.0 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > sign_limit_deg:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees, so the loop is not "
+                           f"in negative feedback at the lowest frequency")
+    if mag_db[0] <= 0:
+        raise MeasureError("loop gain is below unity at the lowest frequency, so it never "
+                           "crosses unity")
+    if mag_db[-1] >= 0:
+        raise MeasureError("loop gain is still above unity at the highest frequency")
+    falls = np.nonzero((mag_db[:-1] > 0) & (mag_db[1:] <= 0))[0]
+    margins = []
+    for index in falls:
+        share = mag_db[index] / (mag_db[index] - mag_db[index + 1])
+        log_f = math.log10(freq[index]) + share * math.log10(freq[index + 1] / freq[index])
+        crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append((180.0 + crossing_phase, 10.0 ** log_f))
+    return min(margins)
+
+
+def least_margin(loops):
+    """Name, phase margin and unity-gain frequency of the loop with the least margin.
+
+    loops maps a name to (frequency, loop gain).
+    """
+    if not loops:
+        raise MeasureError("no loops to judge")
+    results = [(name,) + phase_margin(*data) for name, data in loops.items()]
+    return min(results, key=lambda item: item[1])

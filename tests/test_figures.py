@@ -8,8 +8,8 @@ import pytest
 from scipy.optimize import brentq
 
 from meas import (MeasureError, SlopeError, band_edges, conformity, dbm_to_peak,
-                  mean_over_periods, noise_lift_residual, peak_abs, settle_time, spread_db,
-                  tone_amplitude, worst)
+                  least_margin, mean_over_periods, noise_lift_residual, peak_abs, phase_margin,
+                  settle_time, spread_db, tone_amplitude, worst)
 from rawfile import sine
 
 LEVELS = np.arange(-75, -10, 5, dtype=float)
@@ -190,3 +190,61 @@ def test_noise_lift_residual_of_the_plan_figures():
     # 32 uV rms against 70.7 uV rms at -70 dBm leaves about 0.45 dB after the fit
     assert noise_lift_residual(32e-6, range(-70, -15, 5)) == pytest.approx(0.455, abs=0.01)
     assert noise_lift_residual(0.0, range(-70, -15, 5)) == pytest.approx(0.0, abs=1e-9)
+
+
+# ---- loop gain ----------------------------------------------------------------
+
+LOOP_FREQUENCY = np.logspace(0, 9, 361)
+
+
+def delayed_loop(unity_hz, margin_deg, frequency=LOOP_FREQUENCY):
+    """Gain of 1e4 with a pole at unity_hz / 1e4 and a delay that leaves margin_deg."""
+    pole = unity_hz / math.sqrt(1e8 - 1)
+    delay = (180.0 - margin_deg - math.degrees(math.atan(unity_hz / pole))) / 360 / unity_hz
+    return 1e4 / (1 + 1j * frequency / pole) * np.exp(-2j * np.pi * frequency * delay)
+
+
+def test_phase_margin_of_a_known_loop():
+    margin, unity = phase_margin(LOOP_FREQUENCY, delayed_loop(1e6, 60.0))
+    assert margin == pytest.approx(60.0, abs=0.2)
+    assert unity == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    s = 1j * LOOP_FREQUENCY
+    gain = 1e3 / (1 + s / 1e3) / (1 + s / 1e6)
+    unity = brentq(lambda f: abs(1e3 / (1 + 1j * f / 1e3) / (1 + 1j * f / 1e6)) - 1, 1e4, 1e7)
+    expected = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / 1e6))
+    margin, found = phase_margin(LOOP_FREQUENCY, gain)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert found == pytest.approx(unity, rel=0.01)
+
+
+def test_loop_that_never_crosses_unity_fails():
+    with pytest.raises(MeasureError, match="never"):
+        phase_margin(LOOP_FREQUENCY, 0.5 / (1 + 1j * LOOP_FREQUENCY / 1e3))
+
+
+def test_loop_still_above_unity_at_the_top_fails():
+    with pytest.raises(MeasureError, match="highest"):
+        phase_margin(LOOP_FREQUENCY, 1e8 / (1 + 1j * LOOP_FREQUENCY / 1e3))
+
+
+def test_loop_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError, match="negative feedback"):
+        phase_margin(LOOP_FREQUENCY, -delayed_loop(1e6, 60.0))
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_least_margin_of_two_loops_in_either_order(order):
+    loops = {"fast": (LOOP_FREQUENCY, delayed_loop(1e6, 70.0)),
+             "slow": (LOOP_FREQUENCY, delayed_loop(3e4, 45.0))}
+    name, margin, unity = least_margin({key: loops[key] for key in order})
+    assert name == "slow"
+    assert margin == pytest.approx(45.0, abs=0.2)
+    assert unity == pytest.approx(3e4, rel=0.01)
+
+
+def test_least_margin_of_no_loops_fails():
+    with pytest.raises(MeasureError):
+        least_margin({})

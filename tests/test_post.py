@@ -14,6 +14,7 @@ from meas.benches import sweep_window_end
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
+CASES = Path(__file__).resolve().parent / "cases"
 LEVELS = list(range(-75, -10, 5))
 
 
@@ -302,3 +303,51 @@ def test_ac_with_no_reverse_coupling_prints_a_floor(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["reverse_db"] == pytest.approx(-600.0)
     assert "inf" not in result.stdout
+
+
+# ---- loop ---------------------------------------------------------------------
+
+def write_loop(directory, margin_deg, unity_hz=40e3):
+    """Loop raw file as loop.sp writes it, for a delayed one-pole loop of known margin."""
+    frequency = np.logspace(0, 9, 361)
+    pole = unity_hz / math.sqrt(1e8 - 1)
+    delay = (180.0 - margin_deg - math.degrees(math.atan(unity_hz / pole))) / 360 / unity_hz
+    gain = 1e4 / (1 + 1j * frequency / pole) * np.exp(-2j * np.pi * frequency * delay)
+    drive = np.full(frequency.size, 1.0 + 0j)
+    write_raw(directory / "loop_vb.raw", {"frequency": frequency.astype(complex),
+                                          "v(vb)": -gain * drive, "v(vbsense)": drive},
+              "AC Analysis")
+
+
+def test_loop_of_a_known_margin(tmp_path):
+    write_loop(tmp_path, 62.0)
+    result, figures = run_post("loop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["pm_deg"] == pytest.approx(62.0, abs=0.2)
+    assert figures["f_unity_khz"] == pytest.approx(40.0, rel=0.01)
+    pole = 40e3 / math.sqrt(1e8 - 1)
+    expected = 80 - 10 * math.log10(1 + (1 / pole) ** 2)
+    assert figures["dc_gain_vb_buffer_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_loop_without_its_raw_file_fails(tmp_path):
+    result, figures = run_post("loop", tmp_path)
+    assert result.returncode != 0
+    assert "pm_deg" not in figures
+
+
+@pytest.mark.parametrize("case", ["garbled_header.txt", "garbled_number.txt"])
+def test_loop_with_a_garbled_raw_file_fails(tmp_path, case):
+    (tmp_path / "loop_vb.raw").write_bytes((CASES / case).read_bytes())
+    result, figures = run_post("loop", tmp_path)
+    assert result.returncode != 0
+    assert "pm_deg" not in figures
+
+
+def test_loop_cut_short_fails(tmp_path):
+    write_loop(tmp_path, 62.0)
+    path = tmp_path / "loop_vb.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    result, figures = run_post("loop", tmp_path)
+    assert result.returncode != 0
+    assert "pm_deg" not in figures

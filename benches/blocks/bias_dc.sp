@@ -17,7 +17,7 @@ iref    bench  iref   10u
 * -----------------------------------------------------------------------------
 * Bias under test, every output into a block diode
 * -----------------------------------------------------------------------------
-xbias vdd 0 iref vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
+xbias vdd 0 iref vb vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
 + ib_r1 ib_r2 ib_r3 ib_r4 ib_r5 ib_r6 ib_r7 ib_r8 ib_r9 ib_r10 rssi_bias
 
 .subckt blockdiode ib
@@ -74,7 +74,7 @@ ivbz    0      vb     dc 0 ac 1
 vddh    vddh   0      {vdd}
 irefh   bench  irefh  10u
 vhead   hg1    0      0.6
-xbiash vddh 0 irefh vbh hlna hg1 hg2 hg3 hg4 hg5 hg6 hg7 hg8
+xbiash vddh 0 irefh vbh vbh hlna hg1 hg2 hg3 hg4 hg5 hg6 hg7 hg8
 + hr1 hr2 hr3 hr4 hr5 hr6 hr7 hr8 hr9 hr10 rssi_bias
 xdhlna hlna  blockdiode
 xdhg2  hg2   blockdiode
