@@ -18,10 +18,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@mkdir -p build && touch $@
 
-build: setup build/spice/corners.lib
-
-build/spice/corners.lib: scripts/gen_corners.py
-	$(PYTHON) scripts/gen_corners.py $@
+build: setup
 
 # ---- main job: RSSI sweep at one corner ---------------------------------------
 sweep: build
@@ -39,13 +36,25 @@ test: build
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# ---- block testbenches, outside CI -------------------------------------------
+# ---- block testbenches and crossings, outside CI -------------------------------
+BLOCKS            := gain_ac gain_noise stage_tran lna_ac load_ac bias_dc bias_startup
+CROSSING_BENCHES  := gain_ac lna_ac rect_out_dc rect_law load_ac bias_dc loop
+CROSSING_CORNERS  := ff_hot_lorc,ss_cold_lorc,ff_cold_hirc
+
 blocks: build
-	@mkdir -p build/blocks
-	@for deck in benches/blocks/*.sp; do \
-		echo "== $$deck"; ngspice -b $$deck > build/blocks/$$(basename $$deck .sp).log 2>&1 || exit 1; \
-		grep -E '^[a-z_0-9]+ = ' build/blocks/$$(basename $$deck .sp).log; \
-	done
+	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) -j 2 --out build/blocks
+
+# A testbench that the configuration lacks is reported and fails the target,
+# after the others have run.
+crossings: build
+	@present=""; missing=""; for bench in $(CROSSING_BENCHES); do \
+		if grep -q "^name = \"$$bench\"" $(CONFIG); then present="$$present $$bench"; \
+		else missing="$$missing $$bench"; fi; \
+	done; \
+	status=0; signoff sim signoff/crossings.toml $$present --corner $(CROSSING_CORNERS) \
+		-j 2 --out build/crossings || status=1; \
+	if [ -n "$$missing" ]; then echo "crossings: no testbench$$missing in $(CONFIG)"; status=1; fi; \
+	exit $$status
 
 # ---- committed plots ---------------------------------------------------------
 plots: sweep

@@ -1,11 +1,9 @@
 * =============================================================================
 * bias_dc.sp   rssi_bias output currents, vb, supply and headroom
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 
 .options num_threads=1
-.lib build/spice/corners.lib tt
-.include cells/rssi_bias.spice
+.include ../../cells/rssi_bias.spice
 
 * -----------------------------------------------------------------------------
 * Supplies and reference

@@ -1,13 +1,11 @@
 * =============================================================================
 * bias_startup.sp   rssi_bias start-up from a 1 us supply ramp
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 
 * Gear integration is used because trapezoidal integration rings on the probe
 * currents after a fast supply edge and spoils the 1% settling test.
 .options num_threads=1 method=gear
-.lib build/spice/corners.lib tt
-.include cells/rssi_bias.spice
+.include ../../cells/rssi_bias.spice
 
 * -----------------------------------------------------------------------------
 * Supplies and reference

@@ -1,11 +1,9 @@
 * =============================================================================
 * gain_ac.sp   rssi_gain gain, band edges and input load
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 
 .options num_threads=1
-.lib build/spice/corners.lib tt
-.include cells/rssi_gain.spice
+.include ../../cells/rssi_gain.spice
 
 * -----------------------------------------------------------------------------
 * Supply, vb replica and bias currents

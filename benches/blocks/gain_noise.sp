@@ -1,12 +1,10 @@
 * =============================================================================
 * gain_noise.sp   rssi_gain input-referred noise at 10 MHz
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 * Use the default sparse solver here, because KLU breaks .noise.
 
 .options num_threads=1
-.lib build/spice/corners.lib tt
-.include cells/rssi_gain.spice
+.include ../../cells/rssi_gain.spice
 
 * -----------------------------------------------------------------------------
 * Supply, vb replica and bias currents

@@ -1,13 +1,11 @@
 * =============================================================================
 * lna_ac.sp   rssi_lna gain, band edges and noise from 50 ohm
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 * Use the default sparse solver here, because KLU breaks .noise.
 
 .options num_threads=1
-.lib build/spice/corners.lib tt
-.include cells/rssi_lna.spice
-.include cells/rssi_gain.spice
+.include ../../cells/rssi_lna.spice
+.include ../../cells/rssi_gain.spice
 
 * -----------------------------------------------------------------------------
 * Supply, vb replica and bias currents

@@ -1,11 +1,9 @@
 * =============================================================================
 * load_ac.sp   rssi_load transresistance, poles, ripple and settling
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 
 .options num_threads=1
-.lib build/spice/corners.lib tt
-.include cells/rssi_load.spice
+.include ../../cells/rssi_load.spice
 
 * -----------------------------------------------------------------------------
 * Load under test

@@ -1,13 +1,11 @@
 * =============================================================================
 * stage_tran.sp   rssi_gain limited swing and saturation margins
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 * A first stage, itself overdriven, drives the stage under test, so the DUT sees
 * a real limited waveform from a real source impedance.
 
 .options num_threads=1
-.lib build/spice/corners.lib tt
-.include cells/rssi_gain.spice
+.include ../../cells/rssi_gain.spice
 
 * -----------------------------------------------------------------------------
 * Supply, vb replica and bias currents

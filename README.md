@@ -87,7 +87,8 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | installs the Python packages, runs the pytest suite, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make sweep CORNER=ss_hot_lorc` runs another corner. `make blocks` runs the block testbenches
-under benches/blocks/ at tt. CI runs `.ci/run`, which installs what it uses and then runs
+under benches/blocks/ through `signoff sim` at tt (or CORNER), and `make crossings` runs each
+block's shortest testbench at the crossing corners of signoff/crossings.toml. CI runs `.ci/run`, which installs what it uses and then runs
 `make test`.
 
 ## 4 Testbench run time
@@ -112,11 +113,11 @@ kit's model load of a few seconds.
 |---|---|
 | cells/ | one SPICE subcircuit a block: rssi_lna, rssi_gain, rssi_rect, rssi_chain, rssi_bias, rssi_load, rssi_top |
 | benches/ | chain testbenches (plain ngspice decks), the shared fixture, and post.py |
-| benches/blocks/ | block testbenches, run by hand at each corner |
+| benches/blocks/ | block testbenches, run by `signoff sim` at any corner |
 | meas/ | measurements: raw file reader, figures, and the figures of each testbench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suite, its written cases (tests/cases/) and the planted faults (tests/faults/) |
-| scripts/ | corner library generator for block testbenches, sweep plot |
+| scripts/ | sweep plot |
 | doc/ | architecture, design review, design notes, plots |
 
 The references that frame the design are "An Offset-Free 10 MHz Limiting Amplifier Designed for
