@@ -12,12 +12,15 @@
 xload   0      isum   rssi   rssi_load
 cadc    rssi   0      1p
 
+* The rectifiers source their current from the supply
+vdd     vdd    0      {vdd}
+
 * 10 uA step, and the small-signal drive for .ac
-istep   0      isum   dc 0 ac 1 pwl(0 0 1u 0 1.001u 10u)
+istep   vdd    isum   dc 0 ac 1 pwl(0 0 1u 0 1.001u 10u)
 
 * Rectified 10 MHz current of 20 uA mean, as if every rectifier were at full
 * wave with no filtering of its own. Switched on for the ripple run only.
-bripple 0      isum   i = ripple*20u*1.5707963*abs(sin(6.2831853e7*time))
+bripple vdd    isum   i = ripple*20u*1.5707963*abs(sin(6.2831853e7*time))
 
 .control
 * -----------------------------------------------------------------------------
