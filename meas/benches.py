@@ -266,6 +266,52 @@ def offset_figures(directory):
             "rssi_nom_m60_v": nominal_60}
 
 
+# ---- supply dip ---------------------------------------------------------------
+
+DIP_START = 15e-6
+DIP_END = 16.2e-6
+DIP_DEPTH = 0.3
+# 1 dB at the typical RSSI slope of 10.6 mV/dB
+DIP_SLOPE = 10.6e-3
+# the aid and the boost count as let go below this current
+DIP_OFF = 1e-9
+
+
+def dip_figures(directory):
+    plot = _plot(directory, "dip.raw")
+    time, rssi, supply = plot["time"], plot["v(rssi)"], plot["v(vdd)"]
+    nominal = float(supply[0])
+    if float(np.min(supply)) > nominal - 0.9 * DIP_DEPTH:
+        raise MeasureError(f"the supply fell only to {float(np.min(supply)):.3f} V from "
+                           f"{nominal:.3f} V")
+    before = mean_over_periods(time, rssi, IF_HZ, DIP_START, WINDOW_PERIODS)
+    after = mean_over_periods(time, rssi, IF_HZ, float(time[-1]), WINDOW_PERIODS)
+    ends, means = _period_means(time, rssi, DIP_START)
+    during = ends <= DIP_END + 20e-6
+    worst_mean = worst(means - before)
+
+    figures = {"rssi_before_v": before,
+               "rssi_after_v": after,
+               "dip_peak_db": worst_mean / DIP_SLOPE,
+               "shift_db": (after - before) / DIP_SLOPE,
+               "shift_20us_db": float((means[during][-1] - before) / DIP_SLOPE),
+               "recover_us": 1e6 * settle_time(ends, means, before, DIP_SLOPE, DIP_END)}
+
+    vb = plot["v(xdut.vb)"]
+    vb_before = mean_over_periods(time, vb, IF_HZ, DIP_START, WINDOW_PERIODS)
+    figures["vb_dip_mv"] = 1e3 * worst(vb[time >= DIP_START] - vb_before)
+
+    late = time >= float(time[-1]) - 5e-6
+    for name in ("aid", "boost"):
+        current = np.abs(plot[f"i({name})"])
+        on = np.nonzero(current > DIP_OFF)[0]
+        figures[f"{name}_peak_ua"] = 1e6 * float(np.max(current[time >= DIP_START]))
+        figures[f"{name}_end_na"] = 1e9 * float(np.max(current[late]))
+        figures[f"{name}_off_us"] = (1e6 * max(float(time[on[-1]]) - DIP_END, 0.0)
+                                     if on.size else 0.0)
+    return figures
+
+
 # ---- loop ---------------------------------------------------------------------
 
 # each feedback loop: raw file, returned node, injected node
@@ -300,4 +346,5 @@ BENCHES = {
     "startup": startup_figures,
     "offset": offset_figures,
     "loop": loop_figures,
+    "dip": dip_figures,
 }

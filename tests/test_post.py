@@ -351,3 +351,64 @@ def test_loop_cut_short_fails(tmp_path):
     result, figures = run_post("loop", tmp_path)
     assert result.returncode != 0
     assert "pm_deg" not in figures
+
+
+# ---- supply dip ---------------------------------------------------------------
+
+def write_dip(directory, step, tau=2e-6, depth=0.3, aid_tail=0.0):
+    """Dip raw file: the RSSI jumps by step at the supply's return and decays with tau."""
+    t = np.linspace(0, 40e-6, 80001)
+    supply = np.interp(t, [0, 15e-6, 15.1e-6, 16.1e-6, 16.2e-6, 40e-6],
+                       [1.62, 1.62, 1.62 - depth, 1.62 - depth, 1.62, 1.62])
+    after = t > 16.2e-6
+    rssi = 0.8 + np.where(after, step * np.exp(-(t - 16.2e-6) / tau), 0.0)
+    rssi = rssi + 1e-3 * np.sin(2 * np.pi * 20e6 * t)
+    pulse = np.where((t > 15e-6) & (t < 17e-6), 20e-6, 1e-12)
+    aid = np.where(t > 30e-6, aid_tail, pulse)
+    write_raw(directory / "dip.raw", {"time": t, "v(rssi)": rssi, "v(vdd)": supply,
+                                      "v(xdut.vb)": np.full_like(t, 1.1),
+                                      "i(aid)": aid, "i(boost)": pulse / 2})
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_dip_of_a_known_recovery(tmp_path, step):
+    write_dip(tmp_path, step)
+    result, figures = run_post("dip", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["recover_us"] == pytest.approx(2 * math.log(0.1 / 10.6e-3), rel=0.03)
+    assert figures["dip_peak_db"] == pytest.approx(step / 10.6e-3, rel=0.05)
+    assert figures["rssi_before_v"] == pytest.approx(0.8, abs=1e-4)
+    assert abs(figures["shift_db"]) < 0.01
+    assert figures["aid_peak_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["boost_peak_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["aid_off_us"] == pytest.approx(0.8, abs=0.01)
+    assert figures["aid_end_na"] < 1e-3
+    assert figures["vb_dip_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dip_with_an_aid_that_holds_on(tmp_path):
+    write_dip(tmp_path, 0.1, aid_tail=5e-6)
+    result, figures = run_post("dip", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["aid_end_na"] == pytest.approx(5000.0, rel=1e-3)
+    assert figures["aid_off_us"] > 23.0
+
+
+def test_dip_that_never_recovers_fails(tmp_path):
+    write_dip(tmp_path, 0.1, tau=1.0)
+    result, figures = run_post("dip", tmp_path)
+    assert result.returncode != 0
+    assert "recover_us" not in figures
+
+
+def test_dip_without_a_dip_fails(tmp_path):
+    write_dip(tmp_path, 0.1, depth=0.05)
+    result, figures = run_post("dip", tmp_path)
+    assert result.returncode != 0
+    assert "recover_us" not in figures
+
+
+def test_dip_without_its_raw_file_fails(tmp_path):
+    result, figures = run_post("dip", tmp_path)
+    assert result.returncode != 0
+    assert not figures
