@@ -89,6 +89,13 @@ from signoff sim runs of the chain schematic, as named.
    In an ngspice control `let`, `>` redirects the output to a file, so a settling test wrote a
    stray file and reported a false settling time. Comparisons in control blocks use gt and lt.
 
+4.5 No place to break the vb buffer's loop
+   The buffer's inverting input was the net vb itself, so no testbench could open its loop to
+   show the phase margin. The inverting input and the slew sense now read vb on their own port,
+   vbsense, which rssi_top ties to vb. The loop testbench breaks the loop there and finds a
+   phase margin of 101 to 105 degrees, with unity gain between 26 and 42 kHz, over the five
+   corners.
+
 5 Chain
 =======
 
