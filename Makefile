@@ -6,7 +6,7 @@ CONFIG  := signoff/rssi.toml
 SIMRUNS := build/signoff/rssi.sim.sweep/spec/sweep
 CORNER  ?= tt
 
-.PHONY: setup build sweep test blocks crossings plots clean
+.PHONY: setup build sweep test blocks crossings dip plots clean
 
 # ---- set-up -------------------------------------------------------------------
 setup: build/.setup
@@ -55,6 +55,10 @@ crossings: build
 		-j 2 --out build/crossings || status=1; \
 	if [ -n "$$missing" ]; then echo "crossings: no testbench$$missing in $(CONFIG)"; status=1; fi; \
 	exit $$status
+
+# 300 mV supply dip at -60 dBm, recorded once
+dip: build
+	signoff sim $(CONFIG) dip --corner ss_cold_hirc,ff_cold_lorc -j 2 --out build/dip
 
 # ---- committed plots ---------------------------------------------------------
 plots: sweep
