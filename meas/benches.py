@@ -273,6 +273,7 @@ DIP_END = 16.2e-6
 DIP_DEPTH = 0.3
 # 1 dB at the typical RSSI slope of 10.6 mV/dB
 DIP_SLOPE = 10.6e-3
+DIP_VB_BAND = 10e-3
 # the aid and the boost count as let go below this current
 DIP_OFF = 1e-9
 
@@ -300,6 +301,9 @@ def dip_figures(directory):
     vb = plot["v(xdut.vb)"]
     vb_before = mean_over_periods(time, vb, IF_HZ, DIP_START, WINDOW_PERIODS)
     figures["vb_dip_mv"] = 1e3 * worst(vb[time >= DIP_START] - vb_before)
+    vb_ends, vb_means = _period_means(time, vb, DIP_START)
+    figures["vb_settle_us"] = 1e6 * settle_time(vb_ends, vb_means, vb_before, DIP_VB_BAND,
+                                                DIP_END)
 
     late = time >= float(time[-1]) - 5e-6
     for name in ("aid", "boost"):

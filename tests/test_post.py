@@ -384,6 +384,7 @@ def test_dip_of_a_known_recovery(tmp_path, step):
     assert figures["aid_off_us"] == pytest.approx(0.8, abs=0.01)
     assert figures["aid_end_na"] < 1e-3
     assert figures["vb_dip_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vb_settle_us"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_dip_with_an_aid_that_holds_on(tmp_path):
