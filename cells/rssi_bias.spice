@@ -2,7 +2,7 @@
 * rssi_bias.spice   mirror bias, buffered vb replica and start-up aid
 * =============================================================================
 
-.subckt rssi_bias vdd vss iref vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
+.subckt rssi_bias vdd vss iref vb vbsense ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
 + ib_r1 ib_r2 ib_r3 ib_r4 ib_r5 ib_r6 ib_r7 ib_r8 ib_r9 ib_r10
 
 * -----------------------------------------------------------------------------
@@ -34,8 +34,7 @@ xnmir9     mirmid2 iref    vss     vss     sky130_fd_pr__nfet_01v8      w=7 l=14
 xpdia1     diodemid pgate   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=16.4 l=16 nf=1 ad=4.756 as=4.756 pd=33.38 ps=33.38 m=8 mult=8
 xpdib1     pgate   pgate   diodemid vdd     sky130_fd_pr__pfet_01v8_lvt  w=16.4 l=16 nf=1 ad=4.756 as=4.756 pd=33.38 ps=33.38 m=8 mult=8
 
-* gate line along the outputs, wire estimate 300 um
-cwgate   pgate     vss    30f
+cwgate   pgate     vss    30f  $ wire, gate line along the outputs, about 300 um
 
 * -----------------------------------------------------------------------------
 * PMOS outputs
@@ -77,17 +76,18 @@ xpvr     replica   pgate  vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=9 l=9 nf
 xnvr     replica   replica replicasrc vss  sky130_fd_pr__nfet_01v8  w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrvr     replicasrc vss   vss       sky130_fd_pr__res_high_po  w=0.35 l=139.8  $ 140 kOhm at tt, head included
 
-* replica node, wire estimate 100 um
-cwvr     replica   vss    10f
+cwvr     replica   vss    10f  $ wire, replica node, about 100 um
 
 * -----------------------------------------------------------------------------
 * vb buffer
 * -----------------------------------------------------------------------------
 * Unity-gain OTA, 1.9 uA tail. Its 1/gm of about 60 kOhm sets vb's settling
-* with the decoupling, and the cap alone sets Z(vb) at 10 MHz.
+* with the decoupling, and the cap alone sets Z(vb) at 10 MHz. The inverting
+* input and the slew sense take vb from their own port, vbsense, which the level
+* above ties to vb, so that a testbench can break the loop there.
 
 xnbufp   loadgate  replica tail     vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, about 3 mV offset sigma
-xnbufn   vb        vb     tail      vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnbufn   vb        vbsense tail     vss  sky130_fd_pr__nfet_01v8      w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpload1  loadgate  loadgate vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.4 V of Vsd left at ss, -40 C
 xpload2  vb        loadgate vdd     vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -103,7 +103,7 @@ xntail4  tailmid3  iref   vss       vss  sky130_fd_pr__nfet_01v8  w=7 l=14 nf=1 
 * 25 mV. Only then does slewsense fall and turn on the tail boost, so the tail
 * is back to 1.9 uA in normal operation (boost under 10 pA at every corner).
 xnslewp  slewsense replica tail     vss  sky130_fd_pr__nfet_01v8      w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnslewn  slewmir   vb     tail      vss  sky130_fd_pr__nfet_01v8      w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnslewn  slewmir   vbsense tail      vss  sky130_fd_pr__nfet_01v8      w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpslew1  slewmir   slewmir vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpslew2  slewsense slewmir vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpboost  boostgate slewsense vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -117,8 +117,7 @@ xcvb2    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
 xcvb3    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
 xcvb4    vb        vss    sky130_fd_pr__cap_mim_m3_1  w=36.77 l=36.77
 
-* vb line along the chain, wire estimate 500 um
-cwvb     vb        vss    50f
+cwvb     vb        vss    50f  $ wire, vb line along the chain, about 500 um
 
 * -----------------------------------------------------------------------------
 * Start-up aid

@@ -1,13 +1,11 @@
 * =============================================================================
 * bias_startup.sp   rssi_bias start-up from a 1 us supply ramp
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
 
 * Gear integration is used because trapezoidal integration rings on the probe
 * currents after a fast supply edge and spoils the 1% settling test.
 .options num_threads=1 method=gear
-.lib build/spice/corners.lib tt
-.include cells/rssi_bias.spice
+.include ../../cells/rssi_bias.spice
 
 * -----------------------------------------------------------------------------
 * Supplies and reference
@@ -20,7 +18,7 @@ iref    bench  iref   10u
 * -----------------------------------------------------------------------------
 * Bias under test, every output into a block diode
 * -----------------------------------------------------------------------------
-xbias vdd 0 iref vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
+xbias vdd 0 iref vb vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
 + ib_r1 ib_r2 ib_r3 ib_r4 ib_r5 ib_r6 ib_r7 ib_r8 ib_r9 ib_r10 rssi_bias
 
 .subckt blockdiode ib
