@@ -115,8 +115,31 @@ from signoff sim runs of the chain schematic, as named.
    the 53 us sweep takes 3.0 min at tt.
 
 5.3 Noise in the sweep
-   A seeded noise source at the input, sized from .noise, made each low-level reading one random
-   draw: at -70 dBm a reading over 2 us has a sigma of about 0.4 dB. The sweep is now run with
-   silent devices, and the post script lifts each reading by the noise power that the sweep's own
-   .noise run finds, on a detector that reads total power. err_db is taken from the lifted
-   readings, and err_silent_db is printed beside it.
+   A seeded noise source at the input made each low-level reading one random draw: at -70 dBm a
+   reading over 2 us had a sigma of about 0.4 dB. The sweep was then run on silent devices, and
+   each reading was lifted by the true noise power from the sweep's own .noise run. That estimate
+   was wrong twice over. The rectifiers that move at -70 dBm sit after stages 5 and 6 and see
+   more noise than the limiter output, and a log detector reads Gaussian noise well below a sine
+   of equal power. It gave 1.05 dB of lift at -70 dBm at tt where a seeded transient gives about
+   0.1 dB. The sweep now reads -75, -70 and -65 dBm a second time with a seeded trrandom source
+   of 2 ns steps at the input-referred density that its own .noise run finds at 10 MHz. The
+   period means of v(rssi) in a 40 us noisy run at tt decorrelate over 1.4 to 2.9 us, which
+   puts one draw's sigma at 0.1 dB for windows of about 60 us at -75 dBm, 23 us at -70 dBm
+   and 12 to 26 us at -65 dBm. The windows are 60, 24 and 12 us. The post script checks the
+   source's sigma against the .noise density before it takes the readings.
+
+5.4 Staircase settling
+   With 4 us a level the silent staircase read each level while v(rssi) still rose about
+   0.12 dB per us, so the silent readings sat 0.1 to 0.2 dB below the settled ones that the
+   long noisy windows give, and a mix of the two in one line fit carried that bias. Each level
+   now holds 6 us (7 us for the first, from zero), and the drift over the reading window is
+   0.004 dB at tt.
+
+5.5 Breakpoints of the noise source
+   trrandom places a breakpoint at every step, and ngspice cuts the next time step to a tenth of
+   the breakpoint spacing and the integration order to one after each. With the source merely
+   present (at zero amplitude) the silent staircase took 2.5 times as many points. The source
+   is now plain DC until the noisy run, when alter gives it its trrandom function. With no
+   breakpoints the silent run is held by its step limit, and a 2 ns limit reads within 0.01 mV
+   of a 1 ns one (a 4 ns limit moves the reading by 3 mV), so the silent run uses 2 ns. The
+   noisy run keeps about 3,100 points per us and dominates the sweep's 10.6 min at tt.
