@@ -1,0 +1,87 @@
+# =============================================================================
+# test_reduce.py   merging of parallel units in an extracted netlist
+# =============================================================================
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "reduce_extracted.py"
+CASE = ROOT / "tests" / "cases" / "extracted_units.spice"
+
+sys.path.insert(0, str(ROOT / "scripts"))
+from reduce_extracted import NetlistError, reduce  # noqa: E402
+
+
+def _mos(lines):
+    return [line for line in lines if "fet_" in line]
+
+
+def test_parallel_units_merge_with_their_count():
+    lines = reduce(CASE.read_text().splitlines())
+    mos = _mos(lines)
+    assert len(mos) == 2
+    merged = mos[0].split()
+    assert merged[1:6] == ["a", "g", "t", "vss", "sky130_fd_pr__nfet_01v8"]
+    assert "m=3" in merged and "mult=3" in merged
+    # the swapped unit's drain area belongs to node t, so ad stays with a
+    assert "ad=0.2" in merged and "as=0.4" in merged
+    assert "pd=1.5" in merged and "ps=3" in merged
+    assert "w=1.2" in merged and "l=1.2" in merged
+
+
+def test_lone_device_keeps_no_multiplier_and_dummy_goes():
+    lines = reduce(CASE.read_text().splitlines())
+    lone = _mos(lines)[1]
+    assert "m=" not in lone and "pfet_01v8_lvt" in lone
+    assert not any(line.startswith("X3 ") for line in lines)
+
+
+def test_other_lines_are_kept_in_order():
+    lines = reduce(CASE.read_text().splitlines())
+    assert "X5 t vss vss sky130_fd_pr__res_high_po_1p41 l=17.87" in lines
+    assert "X6 a b sky130_fd_pr__cap_mim_m3_1 l=24.5 w=24.5" in lines
+    assert "Cw0 a vss 1.5e-15" in lines
+    assert lines[-1] == ".ends cell"
+
+
+def test_unequal_widths_stay_apart():
+    text = CASE.read_text().replace("X2 a g t vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.5 "
+                                    "as=0.4 ps=3 w=1.2", "X2 a g t vss sky130_fd_pr__nfet_01v8 "
+                                    "ad=0.2 pd=1.5 as=0.4 ps=3 w=2.4")
+    mos = _mos(reduce(text.splitlines()))
+    assert len(mos) == 3
+    assert any("m=2" in line for line in mos)
+
+
+@pytest.mark.parametrize("line", [
+    "X9 a g t vss sky130_fd_pr__nfet_01v8 ad=0.2 l=1.2",
+    "X9 a g sky130_fd_pr__nfet_01v8 w=1 l=1",
+    "X9 a g t vss sky130_fd_pr__nfet_01v8 w=1x l=1",
+    "X9 a g t vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2",
+])
+def test_garbled_mos_line_fails(line):
+    with pytest.raises(NetlistError):
+        reduce([line])
+
+
+def test_command_writes_the_merged_netlist(tmp_path):
+    target = tmp_path / "out.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASE), str(target)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "5 MOS units into 2 instances" in result.stdout
+    assert "m=3 mult=3" in target.read_text()
+
+
+@pytest.mark.parametrize("text", [None, "* cut\n.subckt cell a b\nCw0 a b 1f\n"])
+def test_missing_or_cut_netlist_fails(tmp_path, text):
+    source = tmp_path / "in.spice"
+    if text is not None:
+        source.write_text(text)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(tmp_path / "o")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "o").exists()
