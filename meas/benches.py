@@ -236,7 +236,10 @@ def noise_figures(directory):
 def idd_figures(directory):
     plot = _plot(directory, "idd.raw")
     current = -plot["i(vsup)"]
-    return {"idd_ua": 1e6 * mean_over_periods(plot["time"], current, IF_HZ, 3e-6, 10)}
+    # vb against its replica shows that rssi_top closes the buffer's loop
+    vb_error = plot["v(xdut.vb)"] - plot["v(xdut.xbias.replica)"]
+    return {"idd_ua": 1e6 * mean_over_periods(plot["time"], current, IF_HZ, 3e-6, 10),
+            "vb_err_mv": 1e3 * mean_over_periods(plot["time"], vb_error, IF_HZ, 3e-6, 10)}
 
 
 # ---- ringdown -----------------------------------------------------------------

@@ -289,12 +289,48 @@ def test_offset_with_a_falling_rssi_fails(tmp_path):
 
 # ---- idd, ringdown, startup ---------------------------------------------------
 
-def test_idd_of_a_known_current(tmp_path):
+@pytest.mark.parametrize("vb_error", [3.5e-3, -144e-3])
+def test_idd_of_a_known_current(tmp_path, vb_error):
     t = np.linspace(0, 3e-6, 3001)
-    write_raw(tmp_path / "idd.raw", {"time": t, "i(vsup)": -(650e-6 + sine(t, 50e-6))})
+    replica = 1.139 + sine(t, 1e-3)
+    write_raw(tmp_path / "idd.raw", {"time": t, "i(vsup)": -(650e-6 + sine(t, 50e-6)),
+                                     "v(xdut.vb)": replica + vb_error,
+                                     "v(xdut.xbias.replica)": replica})
     result, figures = run_post("idd", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["idd_ua"] == pytest.approx(650, rel=1e-3)
+    assert figures["vb_err_mv"] == pytest.approx(vb_error * 1e3, abs=0.01)
+
+
+def test_idd_without_the_replica_fails(tmp_path):
+    t = np.linspace(0, 3e-6, 3001)
+    write_raw(tmp_path / "idd.raw", {"time": t, "i(vsup)": -(650e-6 + sine(t, 50e-6)),
+                                     "v(xdut.vb)": np.full_like(t, 1.1)})
+    result, figures = run_post("idd", tmp_path)
+    assert result.returncode != 0
+    assert "vb_err_mv" not in figures
+
+
+def _instances(text):
+    """Instance lines of a netlist with continuations joined, ground written as vss."""
+    joined = text.replace("\n+", " ")
+    lines = {}
+    for line in joined.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xc" and not words[0].startswith(("xsl", "csl", "cadc")):
+            lines[words[0]] = " ".join("vss" if word == "0" else word for word in words[1:])
+    return lines
+
+
+def test_loop_deck_holds_the_top_level_but_for_its_break():
+    cells = Path(__file__).resolve().parents[1] / "cells"
+    top = (cells / "rssi_top.spice").read_text()
+    body = top[top.index(".subckt rssi_top"):top.index(".ends")]
+    expected = _instances(body.split("\n", 1)[1])
+    expected["xbias"] = expected["xbias"].replace("vb vb ", "vb vbsense ", 1)
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "loop.sp").read_text()
+    found = _instances(deck[:deck.index("* ---- loop break")])
+    assert found == expected
 
 
 def _ringdown(t, tail):
