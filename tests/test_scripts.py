@@ -1,5 +1,5 @@
 # =============================================================================
-# test_reduce.py   merging of parallel units in an extracted netlist
+# test_scripts.py   extracted-netlist reduction and the results table
 # =============================================================================
 import subprocess
 import sys
@@ -85,3 +85,30 @@ def test_missing_or_cut_netlist_fails(tmp_path, text):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "o").exists()
+
+
+# ---- results table --------------------------------------------------------------
+
+from results_table import read_values, table  # noqa: E402
+
+
+def test_results_table_puts_schematic_before_extracted(tmp_path):
+    schematic = tmp_path / "schematic.csv"
+    extracted = tmp_path / "extracted.csv"
+    schematic.write_text("row,where,value,unit,netlist\ngain,tt,91.62,dB,schematic\n"
+                         "gain,ss_hot_lorc,86.7,dB,schematic\n")
+    extracted.write_text("row,where,value,unit,netlist\ngain,tt,88.41,dB,extracted\n")
+    text = table(read_values(schematic), read_values(extracted))
+    gain = next(line for line in text.splitlines() if line.startswith("| gain "))
+    cells = [cell.strip() for cell in gain.split("|")[4:-1]]
+    assert cells[0] == "91.6 / 88.4"
+    assert cells[1] == "86.7 / -"
+    assert cells[2] == ""
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value\ngain,tt,abc\n"])
+def test_results_table_refuses_empty_or_garbled_values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_values(path)
