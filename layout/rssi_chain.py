@@ -1,0 +1,439 @@
+# =============================================================================
+# rssi_chain.py   klayout.db drawing of the LNA, gain and rectifier chain
+# =============================================================================
+import os
+import sys
+
+import klayout.db as db
+
+# ---- layers -------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44),
+    "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+
+# ---- rule values (um) ---------------------------------------------------------
+SD = 0.34                   # source/drain strip between gates
+ISLAND_GAP = 0.60           # diffusion break between islands
+TRACK_PITCH = 0.60          # met2 tracks
+TRACK_WIDTH = 0.30
+SPINE_PITCH = 1.00          # met3 spines
+SPINE_WIDTH = 0.40
+ROW_GAP = 0.80              # device edge to first track
+HEAD = 2.16                 # res_high_po head: licon slot plus both margins
+RES_GAP = 0.60              # between resistor strips
+RES_STAGGER = 3.00          # head offset between interleaved resistors
+MIM_MARGIN = 0.20           # met3 plate beyond capm
+MIM_GAP = 1.50              # plate to plate
+MIM_CLEAR = 1.60            # other met3 to a plate
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    """A cell with helpers that draw on named layers in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.label_index = {key: layout.layer(*pair) for key, pair in LABELS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+    def bbox(self):
+        return self.cell.dbbox()
+
+    # ---- vias ----------------------------------------------------------------
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.square("met1", x, y, 0.32)
+        self.square("met2", x, y, 0.32)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.20)
+        self.square("met2", x, y, 0.40)
+        self.square("met3", x, y, 0.40)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.20)
+        self.square("met3", x, y, 0.40)
+        self.square("met4", x, y, 0.40)
+
+    def stack(self, x, y, top):
+        """Vias from met1 up to met2, met3 or met4 at one point."""
+        self.via1(x, y)
+        if top >= 3:
+            self.via2(x, y)
+        if top >= 4:
+            self.via3(x, y)
+
+    def wire(self, layer, x1, y1, x2, y2, width):
+        half = width / 2
+        if abs(x1 - x2) < 1e-9:
+            self.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+        else:
+            self.box(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+
+    # ---- contacts --------------------------------------------------------------
+    def contact_column(self, x, y1, y2):
+        """licon, li, mcon and met1 over a diffusion strip from y1 to y2."""
+        count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+        span = 0.17 + (count - 1) * 0.34
+        start = y1 + (y2 - y1 - span) / 2
+        for k in range(count):
+            self.box("licon", x - 0.085, start + k * 0.34, x + 0.085, start + k * 0.34 + 0.17)
+        li_bottom, li_top = start - 0.08, start + span + 0.08
+        self.box("li", x - 0.085, li_bottom, x + 0.085, li_top)
+        mcount = max(1, int((li_top - li_bottom - 0.17) / 0.38 + 1e-9) + 1)
+        mspan = 0.17 + (mcount - 1) * 0.38
+        mstart = li_bottom + (li_top - li_bottom - mspan) / 2
+        for k in range(mcount):
+            self.box("mcon", x - 0.085, mstart + k * 0.38, x + 0.085, mstart + k * 0.38 + 0.17)
+        self.box("met1", x - 0.115, mstart - 0.06, x + 0.115, mstart + mspan + 0.06)
+        return mstart - 0.06, mstart + mspan + 0.06
+
+
+# =============================================================================
+# Devices
+# =============================================================================
+class Row:
+    """Points where a row of devices meets its tracks above and below."""
+
+    def __init__(self):
+        self.up = []        # (x, y, net): met1 rises from y to the net's track
+        self.down = []      # (x, y, net): met1 falls from y to the net's track
+        self.x1 = self.x2 = self.y1 = self.y2 = 0.0
+
+
+def mos_row(drawing, x0, y0, kind, w, l, islands):
+    """Islands of fingers along x, gates vertical, gate contacts below the diffusion.
+
+    Each island is (sd_nets, gate_nets) with one more source/drain net than gates.
+    kind is "n", "p" or "plvt".
+    """
+    row = Row()
+    x = x0
+    for sd_nets, gate_nets in islands:
+        width = len(sd_nets) * SD + len(gate_nets) * l
+        drawing.box("diff", x, y0, x + width, y0 + w)
+        for k, net in enumerate(sd_nets):
+            cx = x + k * (SD + l) + SD / 2
+            bottom, top = drawing.contact_column(cx, y0, y0 + w)
+            row.up.append((cx, top, net))
+        for k, net in enumerate(gate_nets):
+            gx = x + SD + k * (SD + l) + l / 2
+            drawing.box("poly", gx - l / 2, y0 - 0.55, gx + l / 2, y0 + w + 0.15)
+            drawing.box("licon", gx - 0.085, y0 - 0.47, gx + 0.085, y0 - 0.30)
+            drawing.box("li", gx - 0.085, y0 - 0.55, gx + 0.085, y0 - 0.22)
+            drawing.box("mcon", gx - 0.085, y0 - 0.47, gx + 0.085, y0 - 0.30)
+            drawing.box("met1", gx - 0.115, y0 - 0.53, gx + 0.115, y0 - 0.24)
+            row.down.append((gx, y0 - 0.53, net))
+        x += width + ISLAND_GAP
+    row.x1, row.x2 = x0, x - ISLAND_GAP
+    drawing.box("npc", row.x1, y0 - 0.57, row.x2, y0 - 0.20)
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.box(implant, row.x1 - 0.125, y0 - 0.125, row.x2 + 0.125, y0 + w + 0.125)
+    row.y1, row.y2 = y0 - 0.6, y0 + w
+    if kind == "plvt":
+        drawing.box("lvtn", row.x1 - 0.18, y0 - 0.18, row.x2 + 0.18, y0 + w + 0.18)
+    return row
+
+
+def resistor_strip(drawing, x, y, w, l):
+    """One vertical res_high_po segment; returns the centres of its two heads."""
+    top = y + 2 * HEAD + l
+    drawing.box("poly", x - w / 2, y, x + w / 2, top)
+    drawing.box("polyres", x - w / 2, y + HEAD, x + w / 2, y + HEAD + l)
+    drawing.box("psdm", x - w / 2 - 0.11, y - 0.11, x + w / 2 + 0.11, top + 0.11)
+    drawing.box("npc", x - w / 2 - 0.095, y - 0.095, x + w / 2 + 0.095, top + 0.095)
+    heads = []
+    for base in (y + 0.08, top - 0.08 - 2.0):
+        drawing.box("licon", x - 0.095, base, x + 0.095, base + 2.0)
+        drawing.box("li", x - max(0.17, w) / 2, base - 0.08, x + max(0.17, w) / 2, base + 2.08)
+        mid = base + 1.0
+        for k in (-0.5, 0.5):
+            drawing.square("mcon", x, mid + k, 0.17)
+        drawing.box("met1", x - 0.16, mid - 0.645, x + 0.16, mid + 0.645)
+        heads.append(mid)
+    return heads
+
+
+def resistor_group(drawing, x0, y0, w, length, pattern, nets):
+    """Interleaved resistors, each in equal series segments joined in met1.
+
+    pattern is a string such as "ABABAB"; nets[letter] is the list of nodes of that
+    resistor from its first to its last segment end (segments + 1 names). Each letter
+    is raised by RES_STAGGER over the one before, so that joins pass over bodies only.
+    """
+    row = Row()
+    letters = sorted(set(pattern))
+    offset = {letter: k * RES_STAGGER for k, letter in enumerate(letters)}
+    seen = {letter: 0 for letter in letters}
+    last = {}
+    pitch = w + RES_GAP
+    for k, letter in enumerate(pattern):
+        x = x0 + w / 2 + k * pitch
+        bottom, top = resistor_strip(drawing, x, y0 + offset[letter], w, length)
+        segment = seen[letter]
+        names = nets[letter]
+        # first segment starts at the bottom; ends alternate
+        start, end = (bottom, top) if segment % 2 == 0 else (top, bottom)
+        if segment == 0:
+            row.down.append((x, bottom - 0.645, names[0]))
+        else:
+            px, py = last[letter]
+            drawing.wire("met1", px, start, x, start, 0.32)
+        if segment == len(names) - 2:
+            if end == top:
+                row.up.append((x, top + 0.645, names[-1]))
+            else:
+                row.down.append((x, bottom - 0.645, names[-1]))
+        last[letter] = (x, end)
+        seen[letter] += 1
+    for letter in letters:
+        if seen[letter] != len(nets[letter]) - 1:
+            raise ValueError(f"resistor {letter}: {seen[letter]} segments for {nets[letter]}")
+    span = len(pattern) * pitch - RES_GAP
+    top = y0 + offset[letters[-1]] + 2 * HEAD + length
+    drawing.box("rpm", x0 - 0.46, y0 - 0.2, x0 + span + 0.46, top + 0.2)
+    row.x1, row.x2 = x0, x0 + span
+    row.y1, row.y2 = y0, top
+    return row
+
+
+def mim(drawing, x, y, size, top_net=None, bottom_net=None):
+    """A square cap_mim_m3_1 with its lower left plate corner at x, y."""
+    plate = size + 2 * MIM_MARGIN
+    drawing.box("met3", x, y, x + plate, y + plate)
+    cx1, cy1 = x + MIM_MARGIN, y + MIM_MARGIN
+    drawing.box("capm", cx1, cy1, cx1 + size, cy1 + size)
+    drawing.box("met4", cx1, cy1, cx1 + size, cy1 + size)
+    count = int((size - 0.6 - 0.2) / 0.4) + 1
+    start = cx1 + (size - (0.2 + (count - 1) * 0.4)) / 2
+    for i in range(count):
+        for j in range(count):
+            drawing.box("via3", start + i * 0.4, start - cx1 + cy1 + j * 0.4,
+                        start + i * 0.4 + 0.2, start - cx1 + cy1 + j * 0.4 + 0.2)
+    return plate
+
+
+# =============================================================================
+# Blocks: rows stacked over met2 tracks, one met3 spine for each net
+# =============================================================================
+class Stack:
+    """Blocks stacked upwards in one cell, sharing a channel of spines on the right."""
+
+    def __init__(self, layout, name, external=()):
+        self.drawing = Drawing(layout, name)
+        self.layout = layout
+        self.name = name
+        self.cursor = 0.0
+        self.tracks = []          # (net, y, [x ...])
+        self.blocks = []          # (kind, net, y1, y2)
+        self.right = 0.0
+        self.external = list(external)
+        self.count = 0
+        self.block_start = None
+
+    # ---- blocks --------------------------------------------------------------
+    def begin(self, ring="p", net="vss"):
+        self.cursor += 1.6
+        self.block_start = (self.cursor - 1.6, ring, net)
+
+    def end(self):
+        self.cursor += 0.4
+        y1, ring, net = self.block_start
+        self.blocks.append((ring, net, y1, self.cursor))
+        if net not in self.external:
+            self.external.append(net)
+        self.cursor += 2.4 if ring == "n" else 1.6
+
+    # ---- rows ------------------------------------------------------------------
+    def row_cell(self):
+        self.count += 1
+        return Drawing(self.layout, f"{self.name}_{self.count}")
+
+    def mos(self, kind, w, l, islands):
+        cell = self.row_cell()
+        self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
+
+    def resistors(self, w, length, pattern, nets):
+        cell = self.row_cell()
+        row = resistor_group(cell, 0.0, 0.0, w, length, pattern, nets)
+        offset = self.add(cell, row)
+        return row, offset
+
+    def add(self, cell, row):
+        down = list(dict.fromkeys(net for _, _, net in row.down))
+        up = list(dict.fromkeys(net for _, _, net in row.up))
+        down_y = {net: self.cursor + TRACK_PITCH * (k + 0.5) for k, net in enumerate(down)}
+        lowest = min([row.y1] + [y for _, y, _ in row.down])
+        offset = self.cursor + TRACK_PITCH * len(down) + 0.6 - lowest
+        self.drawing.place(cell, 0.0, offset)
+        highest = max([row.y2] + [y for _, y, _ in row.up]) + offset
+        up_y = {net: highest + 0.6 + TRACK_PITCH * k for k, net in enumerate(up)}
+        d = self.drawing
+        for points, ys in ((row.down, down_y), (row.up, up_y)):
+            xs = {net: [] for net in ys}
+            for x, y, net in points:
+                d.wire("met1", x, y + offset, x, ys[net], 0.23)
+                d.via1(x, ys[net])
+                xs[net].append(x)
+            for net, y in ys.items():
+                self.tracks.append((net, y, xs[net]))
+        self.cursor = (max(up_y.values()) if up_y else highest) + TRACK_PITCH / 2
+        self.right = max(self.right, row.x2)
+        return offset
+
+    # ---- spines and rings --------------------------------------------------------
+    def finish(self, order=(), width=None):
+        d = self.drawing
+        counts = {}
+        for net, _, _ in self.tracks:
+            counts[net] = counts.get(net, 0) + 1
+        nets = [n for n in order if n in counts or n in self.external]
+        nets += [n for n in dict.fromkeys(n for n, _, _ in self.tracks)
+                 if (counts[n] > 1 or n in self.external) and n not in nets]
+        nets += [n for n in self.external if n not in nets]
+        x = self.right + 1.2
+        if width is not None:
+            x = max(x, width - 1.0 - SPINE_PITCH * (len(nets) - 1))
+        self.spines = {}
+        for net in nets:
+            self.spines[net] = x
+            x += SPINE_PITCH
+        self.width = x - SPINE_PITCH + 1.0
+        bottom, top = -0.4, self.cursor - 1.2
+        self.height = top + 0.4
+        for net, y, xs in self.tracks:
+            x2 = self.spines.get(net, max(xs) + 0.16)
+            d.box("met2", min(xs) - 0.16, y - TRACK_WIDTH / 2, x2 + 0.2, y + TRACK_WIDTH / 2)
+            if net in self.spines:
+                d.via2(self.spines[net], y)
+        for ring, net, y1, y2 in self.blocks:
+            ring_ring(d, -1.6, y1, self.width, y2, ring)
+            d.via1(self.spines[net], y1)
+            d.via2(self.spines[net], y1)
+            self.tracks.append((net, y1, [self.spines[net]]))
+            if ring == "n":
+                d.box("nwell", -2.05, y1 - 0.45, self.width + 0.45, y2 + 0.45)
+        for net, sx in self.spines.items():
+            ys = [y for n, y, _ in self.tracks if n == net]
+            y1, y2 = (bottom, top) if net in self.external else (min(ys), max(ys))
+            d.box("met3", sx - SPINE_WIDTH / 2, y1 - 0.2, sx + SPINE_WIDTH / 2, y2 + 0.2)
+        return self
+
+
+def ring_ring(d, x1, y1, x2, y2, kind):
+    """Tap ring centred on the rectangle x1 y1 x2 y2; met1 on its lower side."""
+    half = 0.25
+    implant = "psdm" if kind == "p" else "nsdm"
+    for a, b, c, e in ((x1 - half, y1 - half, x2 + half, y1 + half),
+                       (x1 - half, y2 - half, x2 + half, y2 + half),
+                       (x1 - half, y1 - half, x1 + half, y2 + half),
+                       (x2 - half, y1 - half, x2 + half, y2 + half)):
+        d.box("tap", a, b, c, e)
+        d.box(implant, a - 0.125, b - 0.125, c + 0.125, e + 0.125)
+        d.box("li", a + 0.08, b + 0.08, c - 0.08, e - 0.08)
+    count = int((x2 - x1 - 0.6) / 0.5)
+    for y in (y1, y2):
+        for k in range(count):
+            d.square("licon", x1 + 0.55 + k * 0.5, y, 0.17)
+    for k in range(count):
+        d.square("mcon", x1 + 0.55 + k * 0.5, y1, 0.17)
+    d.box("met1", x1 + 0.3, y1 - 0.145, x2 - 0.3, y1 + 0.145)
+    vcount = int((y2 - y1 - 0.6) / 0.5)
+    for x in (x1, x2):
+        for k in range(vcount):
+            d.square("licon", x, y1 + 0.55 + k * 0.5, 0.17)
+
+
+def dummy(net):
+    return ([net, net], [net])
+
+
+def label_spines(stack, nets, y=None):
+    """Port texts on the spines of a stack that is itself the top cell."""
+    for net in nets:
+        stack.drawing.label("met3", stack.spines[net], 0.0 if y is None else y, net)
+
+
+# =============================================================================
+# Rectifier
+# =============================================================================
+RECT = {
+    "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l
+    "pair": (1.0, 0.5),
+    "mirror_p": (1.0, 16.0),     # replica and threshold
+    "output": (4.0, 8.0),        # output mirror diode and outputs
+    "cascode": (6.0, 1.0, 4),    # w, l, fingers
+}
+
+
+def draw_rect(layout, name, n=None):
+    """rssi_rect: pair and n mirror in a p ring, p mirrors in the vdd well, cascode alone."""
+    nets = {k: k for k in ("vdd", "vss", "inp", "inn", "isum", "ib")}
+    nets.update(n or {})
+    vdd, vss, inp, inn, ib = (nets[k] for k in ("vdd", "vss", "inp", "inn", "ib"))
+    stack = Stack(layout, name, external=[nets["vdd"], nets["vss"], inp, inn,
+                                          nets["isum"], ib])
+    small, rep, taila, tailb, outcas = (f"{name}_{k}" for k in
+                                        ("small", "rep", "taila", "tailb", "outcas"))
+
+    # pair: both 1:5 pairs mirror-symmetric about their shared small node
+    stack.begin("p", vss)
+    w, l = RECT["pair"]
+    stack.mos("n", w, l, [dummy(vss), dummy(vss),
+                          ([vdd, taila, vdd, taila, vdd, taila, small,
+                            tailb, vdd, tailb, vdd, tailb, vdd],
+                           [inn] * 5 + [inp, inn] + [inp] * 5),
+                          dummy(vss), dummy(vss)])
+
+    # n mirror: reference 4, tails 2 and 2, replica 1, on shared sources
+    w, l = RECT["mirror_n"]
+    stack.mos("n", w, l, [([vss, vss, ib, vss, taila, vss, rep], [vss] + [ib] * 5), dummy(vss)])
+    stack.mos("n", w, l, [([vss, vss, ib, vss, tailb, vss, vss], [vss, ib, ib, ib, ib, vss])])
+    stack.end()
+
+    # p mirrors in the vdd well
+    stack.begin("n", vdd)
+    w, l = RECT["mirror_p"]
+    stack.mos("plvt", w, l, [([vdd, vdd, rep, vdd, small, vdd, rep], [vdd] + [rep] * 5),
+                             dummy(vdd)])
+    stack.mos("plvt", w, l, [([vdd, vdd, small, vdd, rep, vdd, vdd], [vdd] + [rep] * 4 + [vdd])])
+    w, l = RECT["output"]
+    stack.mos("plvt", w, l, [([vdd, vdd, outcas, vdd, small, vdd, outcas, vdd, outcas, vdd],
+                              [vdd] + [small] * 8), dummy(vdd)])
+    stack.mos("plvt", w, l, [([vdd, vdd, outcas, vdd, small, vdd, outcas, vdd, outcas],
+                              [vdd] + [small] * 7), dummy(vdd)])
+    stack.end()
+
+    # cascode in its own well, tied to its source
+    stack.begin("n", outcas)
+    w, l, fingers = RECT["cascode"]
+    sds = [outcas if k % 2 == 0 else nets["isum"] for k in range(fingers + 1)]
+    stack.mos("plvt", w, l, [dummy(outcas), (sds, [rep] * fingers), dummy(outcas)])
+    stack.end()
+    return stack
