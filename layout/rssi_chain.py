@@ -256,6 +256,7 @@ class Stack:
         self.external = list(external)
         self.count = 0
         self.block_start = None
+        self.straps = []
 
     # ---- blocks --------------------------------------------------------------
     def begin(self, ring="p", net="vss"):
@@ -276,6 +277,9 @@ class Stack:
         return Drawing(self.layout, f"{self.name}_{self.count}")
 
     def mos(self, kind, w, l, islands):
+        # a tap strip below every row of transistors keeps each diffusion near a tap
+        self.straps.append((self.cursor + 0.35, self.block_start[1]))
+        self.cursor += 0.7
         cell = self.row_cell()
         self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
 
@@ -303,7 +307,7 @@ class Stack:
                 xs[net].append(x)
             for net, y in ys.items():
                 self.tracks.append((net, y, xs[net]))
-        self.cursor = (max(up_y.values()) if up_y else highest) + TRACK_PITCH / 2
+        self.cursor = max(up_y.values()) + TRACK_PITCH / 2 if up_y else highest + 1.0
         self.right = max(self.right, row.x2)
         return offset
 
@@ -339,11 +343,23 @@ class Stack:
             self.tracks.append((net, y1, [self.spines[net]]))
             if ring == "n":
                 d.box("nwell", -2.05, y1 - 0.45, self.width + 0.45, y2 + 0.45)
+        for y, ring in self.straps:
+            tap_strip(d, -1.6, self.width, y, ring)
         for net, sx in self.spines.items():
             ys = [y for n, y, _ in self.tracks if n == net]
             y1, y2 = (bottom, top) if net in self.external else (min(ys), max(ys))
             d.box("met3", sx - SPINE_WIDTH / 2, y1 - 0.2, sx + SPINE_WIDTH / 2, y2 + 0.2)
         return self
+
+
+def tap_strip(d, x1, x2, y, kind):
+    """Horizontal tap joined in li to the sides of its ring."""
+    d.box("tap", x1, y - 0.25, x2, y + 0.25)
+    implant = "psdm" if kind == "p" else "nsdm"
+    d.box(implant, x1, y - 0.375, x2, y + 0.375)
+    d.box("li", x1, y - 0.17, x2, y + 0.17)
+    for k in range(int((x2 - x1 - 0.6) / 0.5)):
+        d.square("licon", x1 + 0.55 + k * 0.5, y, 0.17)
 
 
 def ring_ring(d, x1, y1, x2, y2, kind):
@@ -435,5 +451,60 @@ def draw_rect(layout, name, n=None):
     w, l, fingers = RECT["cascode"]
     sds = [outcas if k % 2 == 0 else nets["isum"] for k in range(fingers + 1)]
     stack.mos("plvt", w, l, [dummy(outcas), (sds, [rep] * fingers), dummy(outcas)])
+    stack.end()
+    return stack
+
+
+# =============================================================================
+# Gain stage
+# =============================================================================
+GAIN = {
+    "pair": (4.5, 0.4, 4),         # w, l, fingers for each side of 18 um
+    "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
+    "diode": (1.0, 4.0, 2),
+    "rs": (1.41, 10.43),
+    "rd": (1.41, 39.10),           # two segments a side
+    "rt": (1.41, 17.87),           # two segments a side
+}
+
+
+def alternate(first, second, count):
+    return [first if k % 2 == 0 else second for k in range(count)]
+
+
+def draw_gain(layout, name, n):
+    """rssi_gain without its input coupling: resistors, pair, tails and diode."""
+    vdd, vss, ib = n["vdd"], n["vss"], n["ib"]
+    outp, outn, gp, gn = n["outp"], n["outn"], n["gp"], n["gn"]
+    sp, sn, tp, tn = (f"{name}_{k}" for k in ("sp", "sn", "tp", "tn"))
+    stack = Stack(layout, name, external=[vdd, vss, ib, gp, gn, outp, outn])
+    stack.begin("p", vss)
+
+    w, l = GAIN["rt"]
+    stack.resistors(w, l, "ABAB", {"A": [vss, f"{name}_rtp", tp], "B": [vss, f"{name}_rtn", tn]})
+
+    w, l, fingers, islands = GAIN["tail"]
+    side_a = (alternate(tp, sp, fingers + 1), [ib] * fingers)
+    side_b = (alternate(tn, sn, fingers + 1), [ib] * fingers)
+    per_row = islands // 2
+    for k in range(4):
+        order = alternate(side_a, side_b, per_row) if k % 2 == 0 else \
+            alternate(side_b, side_a, per_row)
+        stack.mos("n", w, l, [dummy(vss)] + order + [dummy(vss)])
+        if k == 1:
+            dw, dl, dfingers = GAIN["diode"]
+            stack.mos("n", dw, dl, [dummy(vss), (alternate(vss, ib, dfingers + 1), [ib] * dfingers),
+                                    dummy(vss)])
+
+    w, l, fingers = GAIN["pair"]
+    side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
+    side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
+    stack.mos("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)])
+
+    w, l = GAIN["rs"]
+    stack.resistors(w, l, "A", {"A": [sp, sn]})
+    w, l = GAIN["rd"]
+    stack.resistors(w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp],
+                                   "B": [vdd, f"{name}_rdn", outn]})
     stack.end()
     return stack
