@@ -220,6 +220,7 @@ def resistor_group(drawing, x0, y0, w, length, pattern, nets):
     drawing.box("rpm", x0 - 0.46, y0 - 0.2, x0 + span + 0.46, top + 0.2)
     row.x1, row.x2 = x0, x0 + span
     row.y1, row.y2 = y0, top
+    row.body = (y0 + offset[letters[-1]] + HEAD, y0 + HEAD + length)
     return row
 
 
@@ -283,11 +284,26 @@ class Stack:
         cell = self.row_cell()
         self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
 
-    def resistors(self, w, length, pattern, nets):
+    def resistors(self, groups):
+        """Resistor groups side by side: each (w, length, pattern, nets)."""
         cell = self.row_cell()
-        row = resistor_group(cell, 0.0, 0.0, w, length, pattern, nets)
-        offset = self.add(cell, row)
-        return row, offset
+        band = Row()
+        band.x1 = band.y1 = 0.0
+        x = 0.0
+        rows = []
+        for w, length, pattern, nets in groups:
+            row = resistor_group(cell, x, 0.0, w, length, pattern, nets)
+            band.up += row.up
+            band.down += row.down
+            band.y2 = max(band.y2, row.y2)
+            rows.append(row)
+            x = row.x2 + 2.0
+        band.x2 = x - 2.0
+        offset = self.add(cell, band)
+        for row in rows:
+            row.y1 += offset
+            row.y2 += offset
+        return rows
 
     def add(self, cell, row):
         down = list(dict.fromkeys(net for _, _, net in row.down))
@@ -321,7 +337,7 @@ class Stack:
         nets += [n for n in dict.fromkeys(n for n, _, _ in self.tracks)
                  if (counts[n] > 1 or n in self.external) and n not in nets]
         nets += [n for n in self.external if n not in nets]
-        x = self.right + 1.2
+        x = max(self.right + 1.2, getattr(self, "min_channel", 0.0))
         if width is not None:
             x = max(x, width - 1.0 - SPINE_PITCH * (len(nets) - 1))
         self.spines = {}
@@ -360,6 +376,12 @@ def tap_strip(d, x1, x2, y, kind):
     d.box("li", x1, y - 0.17, x2, y + 0.17)
     for k in range(int((x2 - x1 - 0.6) / 0.5)):
         d.square("licon", x1 + 0.55 + k * 0.5, y, 0.17)
+
+
+def link(drawing, x1, y, x2, width=0.5):
+    """Horizontal met4 from a via3 at x1 to one at x2."""
+    drawing.box("met4", min(x1, x2) - 0.2, y - width / 2, max(x1, x2) + 0.2, y + width / 2)
+    drawing.via3(x2, y)
 
 
 def ring_ring(d, x1, y1, x2, y2, kind):
@@ -456,13 +478,55 @@ def draw_rect(layout, name, n=None):
 
 
 # =============================================================================
-# Gain stage
+# MIM columns
+# =============================================================================
+class Column:
+    """cap_mim_m3_1 units stacked upwards; neighbours with one top net share met4."""
+
+    def __init__(self, drawing, x, y, size, caps):
+        # caps: (top_net, bottom_net) from the bottom up
+        self.drawing = drawing
+        self.plates = []
+        plate = size + 2 * MIM_MARGIN
+        for k, (top, bottom) in enumerate(caps):
+            py = y + k * (plate + MIM_GAP)
+            mim(drawing, x, py, size)
+            self.plates.append((x, py, x + plate, py + plate, top, bottom))
+            if k and caps[k - 1][0] == top:
+                drawing.box("met4", x + MIM_MARGIN, py - MIM_GAP - MIM_MARGIN,
+                            x + plate - MIM_MARGIN, py + MIM_MARGIN)
+        self.x1, self.y1 = x, y
+        self.x2 = x + plate
+        self.y2 = y + len(caps) * (plate + MIM_GAP) - MIM_GAP
+
+    def tab(self, index, side="right", length=1.2):
+        """met3 tab of a bottom plate with a via3 at its end; returns the via point."""
+        x1, y1, x2, y2, _, _ = self.plates[index]
+        cy = (y1 + y2) / 2
+        if side == "right":
+            self.drawing.box("met3", x2 - 0.1, cy - 0.3, x2 + length, cy + 0.3)
+            point = (x2 + length - 0.3, cy)
+        else:
+            self.drawing.box("met3", x1 - length, cy - 0.3, x1 + 0.1, cy + 0.3)
+            point = (x1 - length + 0.3, cy)
+        self.drawing.via3(*point)
+        return point
+
+    def top_edge(self, index, side="left"):
+        x1, y1, x2, y2, _, _ = self.plates[index]
+        return (x1 + MIM_MARGIN if side == "left" else x2 - MIM_MARGIN), (y1 + y2) / 2
+
+
+# =============================================================================
+# Gain stage with its input coupling and the tap of its input node
 # =============================================================================
 GAIN = {
+    "c1": 24.5,                    # coupling and tap MIM side
+    "r1": (0.35, 175.0),           # R1 and tap resistors, one segment each
     "pair": (4.5, 0.4, 4),         # w, l, fingers for each side of 18 um
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
-    "rs": (1.41, 10.43),
+    "rs": (1.41, 4.60),            # two segments
     "rd": (1.41, 39.10),           # two segments a side
     "rt": (1.41, 17.87),           # two segments a side
 }
@@ -473,19 +537,27 @@ def alternate(first, second, count):
 
 
 def draw_gain(layout, name, n):
-    """rssi_gain without its input coupling: resistors, pair, tails and diode."""
-    vdd, vss, ib = n["vdd"], n["vss"], n["ib"]
-    outp, outn, gp, gn = n["outp"], n["outn"], n["gp"], n["gn"]
-    sp, sn, tp, tn = (f"{name}_{k}" for k in ("sp", "sn", "tp", "tn"))
-    stack = Stack(layout, name, external=[vdd, vss, ib, gp, gn, outp, outn])
+    """rssi_gain and the tap of its input: resistors under the MIM column, then the pair."""
+    vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
+    outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
+    sp, sn, up, un = (f"{name}_{k}" for k in ("sp", "sn", "tailp", "tailn"))
+    stack = Stack(layout, name, external=[vdd, vss, ib, vb, gp, gn, tp, tn, outp, outn])
     stack.begin("p", vss)
 
+    # resistors: taps, R1, then RD, RT and RS, which stay below the MIM column
+    w, l = GAIN["r1"]
+    groups = [(w, l, "CABD", {"A": [vb, gp], "B": [vb, gn], "C": [vb, tp], "D": [vb, tn]})]
+    w, l = GAIN["rd"]
+    groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
     w, l = GAIN["rt"]
-    stack.resistors(w, l, "ABAB", {"A": [vss, f"{name}_rtp", tp], "B": [vss, f"{name}_rtn", tn]})
+    groups.append((w, l, "ABAB", {"A": [vss, f"{name}_rtp", up], "B": [vss, f"{name}_rtn", un]}))
+    w, l = GAIN["rs"]
+    groups.append((w, l, "AA", {"A": [sp, f"{name}_rs", sn]}))
+    rows = stack.resistors(groups)
 
     w, l, fingers, islands = GAIN["tail"]
-    side_a = (alternate(tp, sp, fingers + 1), [ib] * fingers)
-    side_b = (alternate(tn, sn, fingers + 1), [ib] * fingers)
+    side_a = (alternate(up, sp, fingers + 1), [ib] * fingers)
+    side_b = (alternate(un, sn, fingers + 1), [ib] * fingers)
     per_row = islands // 2
     for k in range(4):
         order = alternate(side_a, side_b, per_row) if k % 2 == 0 else \
@@ -500,11 +572,24 @@ def draw_gain(layout, name, n):
     side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
     side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
     stack.mos("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)])
-
-    w, l = GAIN["rs"]
-    stack.resistors(w, l, "A", {"A": [sp, sn]})
-    w, l = GAIN["rd"]
-    stack.resistors(w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp],
-                                   "B": [vdd, f"{name}_rdn", outn]})
     stack.end()
+
+    # MIM column over the long resistors, above the short ones
+    low = max(row.y2 for row in rows[1:]) + 2.0
+    high = rows[0].body[1] - 0.5
+    size = GAIN["c1"]
+    column = Column(stack.drawing, 0.0, low, size, [(n["inn"], tn), (n["inn"], gn),
+                                                   (n["inp"], gp), (n["inp"], tp)])
+    if column.y2 > high:
+        raise ValueError(f"{name}: MIM column ends at {column.y2}, above the resistor bodies")
+    stack.column = column
+    stack.min_channel = column.x2 + 2.0
+    stack.tabs = [(column.tab(k), net) for k, net in enumerate((tn, gn, gp, tp))]
+    return stack
+
+
+def finish_gain(stack):
+    stack.finish()
+    for (x, y), net in stack.tabs:
+        link(stack.drawing, x, y, stack.spines[net])
     return stack
