@@ -224,20 +224,22 @@ def resistor_group(drawing, x0, y0, w, length, pattern, nets):
     return row
 
 
-def mim(drawing, x, y, size, top_net=None, bottom_net=None):
-    """A square cap_mim_m3_1 with its lower left plate corner at x, y."""
+def mim(drawing, x, y, size, units=1, gap=1.0):
+    """Square cap_mim_m3_1 units in a row on one met3 plate, lower left corner at x, y."""
     plate = size + 2 * MIM_MARGIN
-    drawing.box("met3", x, y, x + plate, y + plate)
-    cx1, cy1 = x + MIM_MARGIN, y + MIM_MARGIN
-    drawing.box("capm", cx1, cy1, cx1 + size, cy1 + size)
-    drawing.box("met4", cx1, cy1, cx1 + size, cy1 + size)
+    length = units * size + (units - 1) * gap + 2 * MIM_MARGIN
+    drawing.box("met3", x, y, x + length, y + plate)
+    drawing.box("met4", x + MIM_MARGIN, y + MIM_MARGIN, x + length - MIM_MARGIN, y + plate - MIM_MARGIN)
     count = int((size - 0.6 - 0.2) / 0.4) + 1
-    start = cx1 + (size - (0.2 + (count - 1) * 0.4)) / 2
-    for i in range(count):
-        for j in range(count):
-            drawing.box("via3", start + i * 0.4, start - cx1 + cy1 + j * 0.4,
-                        start + i * 0.4 + 0.2, start - cx1 + cy1 + j * 0.4 + 0.2)
-    return plate
+    for unit in range(units):
+        cx1, cy1 = x + MIM_MARGIN + unit * (size + gap), y + MIM_MARGIN
+        drawing.box("capm", cx1, cy1, cx1 + size, cy1 + size)
+        start = (size - (0.2 + (count - 1) * 0.4)) / 2
+        for i in range(count):
+            for j in range(count):
+                drawing.box("via3", cx1 + start + i * 0.4, cy1 + start + j * 0.4,
+                            cx1 + start + i * 0.4 + 0.2, cy1 + start + j * 0.4 + 0.2)
+    return length
 
 
 # =============================================================================
@@ -303,6 +305,7 @@ class Stack:
         for row in rows:
             row.y1 += offset
             row.y2 += offset
+            row.body = (row.body[0] + offset, row.body[1] + offset)
         return rows
 
     def add(self, cell, row):
@@ -483,26 +486,26 @@ def draw_rect(layout, name, n=None):
 class Column:
     """cap_mim_m3_1 units stacked upwards; neighbours with one top net share met4."""
 
-    def __init__(self, drawing, x, y, size, caps):
+    def __init__(self, drawing, x, y, size, caps, units=1):
         # caps: (top_net, bottom_net) from the bottom up
         self.drawing = drawing
         self.plates = []
         plate = size + 2 * MIM_MARGIN
         for k, (top, bottom) in enumerate(caps):
             py = y + k * (plate + MIM_GAP)
-            mim(drawing, x, py, size)
-            self.plates.append((x, py, x + plate, py + plate, top, bottom))
+            length = mim(drawing, x, py, size, units)
+            self.plates.append((x, py, x + length, py + plate, top, bottom))
             if k and caps[k - 1][0] == top:
                 drawing.box("met4", x + MIM_MARGIN, py - MIM_GAP - MIM_MARGIN,
-                            x + plate - MIM_MARGIN, py + MIM_MARGIN)
+                            x + length - MIM_MARGIN, py + MIM_MARGIN)
         self.x1, self.y1 = x, y
-        self.x2 = x + plate
+        self.x2 = x + length
         self.y2 = y + len(caps) * (plate + MIM_GAP) - MIM_GAP
 
-    def tab(self, index, side="right", length=1.2):
+    def tab(self, index, side="right", length=1.2, shift=0.0):
         """met3 tab of a bottom plate with a via3 at its end; returns the via point."""
         x1, y1, x2, y2, _, _ = self.plates[index]
-        cy = (y1 + y2) / 2
+        cy = (y1 + y2) / 2 + shift
         if side == "right":
             self.drawing.box("met3", x2 - 0.1, cy - 0.3, x2 + length, cy + 0.3)
             point = (x2 + length - 0.3, cy)
@@ -511,6 +514,13 @@ class Column:
             point = (x1 - length + 0.3, cy)
         self.drawing.via3(*point)
         return point
+
+    def top_tab(self, index, length=1.6, shift=0.0):
+        """met4 tab of a top plate to the right; returns its end."""
+        x1, y1, x2, y2, _, _ = self.plates[index]
+        cy = (y1 + y2) / 2 + shift
+        self.drawing.box("met4", x2 - 1.0, cy - 0.25, x2 + length, cy + 0.25)
+        return x2 + length - 0.2, cy
 
     def top_edge(self, index, side="left"):
         x1, y1, x2, y2, _, _ = self.plates[index]
@@ -593,3 +603,86 @@ def finish_gain(stack):
     for (x, y), net in stack.tabs:
         link(stack.drawing, x, y, stack.spines[net])
     return stack
+
+
+# =============================================================================
+# LNA with the tap of the chain input
+# =============================================================================
+LNA = {
+    "cin": (35.3, 4),              # coupling MIM side and units a side
+    "cf": (35.3, 4),               # vbin filter
+    "ct": 24.5,                    # tap MIM
+    "rt1": (0.35, 175.0),          # tap resistors
+    "r1": (0.35, 49.51),           # R1 and RF, two segments each
+    "rd": (2.85, 6.815),           # two segments a side
+    "rt": (5.73, 3.6),
+    "pair": (10.0, 0.5, 28),       # w, l, fingers a side
+    "tail": (12.0, 1.2, 4, 10),    # w, l, fingers an island, islands
+    "diode": (1.0, 8.0, 4),
+}
+
+
+def draw_lna(layout, name, n):
+    """rssi_lna and the tap of the chain input, with the coupling and filter MIM banks."""
+    vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
+    outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
+    vbin, tail, tg = (f"{name}_{k}" for k in ("vbin", "tail", "tg"))
+    stack = Stack(layout, name, external=[vdd, vss, ib, vb, gp, gn, tp, tn, outp, outn, vbin])
+    stack.begin("p", vss)
+
+    w, l = LNA["rt1"]
+    groups = [(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]})]
+    w, l = LNA["r1"]
+    groups.append((w, l, "AEBAEB", {"A": [vbin, f"{name}_r1p", gp], "B": [vbin, f"{name}_r1n", gn],
+                                   "E": [vb, f"{name}_rf", vbin]}))
+    w, l = LNA["rd"]
+    groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
+    rows = stack.resistors(groups)
+    w, l = LNA["rt"]
+    stack.resistors([(w, l, "A", {"A": [tg, vss]})])
+
+    w, l, fingers = LNA["diode"]
+    stack.mos("n", w, l, [dummy(vss), (alternate(vss, ib, fingers + 1), [ib] * fingers), dummy(vss)])
+    w, l, fingers, islands = LNA["tail"]
+    unit = (alternate(tg, tail, fingers + 1), [ib] * fingers)
+    for k in range(2):
+        stack.mos("n", w, l, [dummy(vss)] + [unit] * (islands // 2) + [dummy(vss)])
+
+    # pair: AABB groups on a shared tail, the second row mirrored
+    w, l, fingers = LNA["pair"]
+    groups_a = ([tail, outn, tail], [gp, gp])
+    groups_b = ([tail, outp, tail], [gn, gn])
+    repeats = fingers // 4
+    for k in range(2):
+        first, second = (groups_a, groups_b) if k == 0 else (groups_b, groups_a)
+        sds, gates = [tail], []
+        for _ in range(repeats):
+            for group in (first, second):
+                sds += group[0][1:]
+                gates += group[1]
+        stack.mos("n", w, l, [dummy(vss), (sds, gates), dummy(vss)])
+    stack.end()
+
+    # MIM: tap column beside the short resistors, banks above them
+    short_top = max(row.y2 for row in rows[1:]) + 2.0
+    x_tap = rows[2].x2 + 3.0
+    size = LNA["ct"]
+    taps = Column(stack.drawing, x_tap, rows[1].y1 + 6.0, size, [(n["inn"], tn), (n["inp"], tp)])
+    size, units = LNA["cin"]
+    banks = Column(stack.drawing, 0.0, short_top, size,
+                   [(n["inp"], gp), (n["inn"], gn), (vbin, vss)], units=units)
+    if banks.y2 > rows[0].body[1] - 0.5:
+        raise ValueError(f"{name}: MIM banks end at {banks.y2}, above the tap resistors")
+    if taps.y2 > short_top - MIM_GAP:
+        raise ValueError(f"{name}: tap column runs into the banks")
+    stack.column = taps
+    stack.banks = banks
+    stack.min_channel = max(taps.x2, banks.x2) + 2.0
+    stack.tabs = [(taps.tab(0), tn), (taps.tab(1), tp), (banks.tab(0, shift=-5), gp),
+                  (banks.tab(1, shift=-5), gn), (banks.tab(2, shift=-5), vss),
+                  (banks.top_tab(2, shift=5), vbin)]
+    return stack
+
+
+def finish_lna(stack):
+    return finish_gain(stack)
