@@ -446,29 +446,34 @@ def draw_rect(layout, name, n=None):
     # pair: both 1:5 pairs mirror-symmetric about their shared small node
     stack.begin("p", vss)
     w, l = RECT["pair"]
-    stack.mos("n", w, l, [dummy(vss), dummy(vss),
+    stack.mos("n", w, l, [dummy(vss),
                           ([vdd, taila, vdd, taila, vdd, taila, small,
                             tailb, vdd, tailb, vdd, tailb, vdd],
                            [inn] * 5 + [inp, inn] + [inp] * 5),
-                          dummy(vss), dummy(vss)])
+                          dummy(vss)])
 
-    # n mirror: reference 4, tails 2 and 2, replica 1, on shared sources
+    # n mirror: two fingers a row, tails and replica between the reference rows
     w, l = RECT["mirror_n"]
-    stack.mos("n", w, l, [([vss, vss, ib, vss, taila, vss, rep], [vss] + [ib] * 5), dummy(vss)])
-    stack.mos("n", w, l, [([vss, vss, ib, vss, tailb, vss, vss], [vss, ib, ib, ib, ib, vss])])
+    for drain in (ib, taila, None, tailb, ib):
+        if drain is None:
+            stack.mos("n", w, l, [([vss, vss, rep], [vss, ib])])
+        else:
+            stack.mos("n", w, l, [([vss, drain, vss], [ib, ib])])
     stack.end()
 
     # p mirrors in the vdd well
     stack.begin("n", vdd)
     w, l = RECT["mirror_p"]
-    stack.mos("plvt", w, l, [([vdd, vdd, rep, vdd, small, vdd, rep], [vdd] + [rep] * 5),
-                             dummy(vdd)])
-    stack.mos("plvt", w, l, [([vdd, vdd, small, vdd, rep, vdd, vdd], [vdd] + [rep] * 4 + [vdd])])
+    for drain in (rep, small, None, small, rep):
+        if drain is None:
+            stack.mos("plvt", w, l, [([vdd, vdd, rep], [vdd, rep])])
+        else:
+            stack.mos("plvt", w, l, [([vdd, drain, vdd], [rep, rep])])
     w, l = RECT["output"]
-    stack.mos("plvt", w, l, [([vdd, vdd, outcas, vdd, small, vdd, outcas, vdd, outcas, vdd],
-                              [vdd] + [small] * 8), dummy(vdd)])
-    stack.mos("plvt", w, l, [([vdd, vdd, outcas, vdd, small, vdd, outcas, vdd, outcas],
-                              [vdd] + [small] * 7), dummy(vdd)])
+    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas, vdd], [small] * 4)])
+    stack.mos("plvt", w, l, [([vdd, small, vdd, outcas, vdd], [small] * 4)])
+    stack.mos("plvt", w, l, [([vdd, outcas, vdd, small, vdd], [small] * 4)])
+    stack.mos("plvt", w, l, [([vdd, vdd, outcas, vdd, outcas], [vdd] + [small] * 3)])
     stack.end()
 
     # cascode in its own well, tied to its source
