@@ -76,26 +76,4 @@ xr8   vdd vss t8p t8n isum ib_r8 rssi_rect
 xr9   vdd vss t9p t9n isum ib_r9 rssi_rect
 xr10  vdd vss t10p t10n isum ib_r10 rssi_rect
 
-* ---- estimated wire loads ---------------------------------------------------
-cw1p s1p vss 10f $ wire, stage 1 output to next input and tap
-cw1n s1n vss 10f $ wire
-cw2p s2p vss 10f $ wire, stage 2 output to next input and tap
-cw2n s2n vss 10f $ wire
-cw3p s3p vss 10f $ wire, stage 3 output to next input and tap
-cw3n s3n vss 10f $ wire
-cw4p s4p vss 10f $ wire, stage 4 output to next input and tap
-cw4n s4n vss 10f $ wire
-cw5p s5p vss 10f $ wire, stage 5 output to next input and tap
-cw5n s5n vss 10f $ wire
-cw6p s6p vss 10f $ wire, stage 6 output to next input and tap
-cw6n s6n vss 10f $ wire
-cw7p s7p vss 10f $ wire, stage 7 output to next input and tap
-cw7n s7n vss 10f $ wire
-cw8p s8p vss 10f $ wire, stage 8 output to next input and tap
-cw8n s8n vss 10f $ wire
-cwlimp limp vss 10f $ wire, G8 output to tap and port
-cwlimn limn vss 10f $ wire
-cwisum isum vss 50f $ wire, summing line along the chain
-cwvb   vb   vss 50f $ wire, bias line along the chain
-
 .ends rssi_chain

@@ -47,10 +47,4 @@ xmpout1    outcas  small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=4   l=
 * take most of the 0.3 V left below vdd. Its gate shares the replica diode.
 xmpcas     isum   rep    outcas outcas sky130_fd_pr__pfet_01v8_lvt w=24  l=1    nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ wide for a low Vsg
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-cwinp      inp    vss    2f $ wire, 20 um from the tap (estimate)
-cwinn      inn    vss    2f $ wire, 20 um from the tap (estimate)
-
 .ends rssi_rect

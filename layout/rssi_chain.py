@@ -331,15 +331,15 @@ class Stack:
         return offset
 
     # ---- spines and rings --------------------------------------------------------
-    def finish(self, order=(), width=None):
+    def finish(self, last=(), width=None):
         d = self.drawing
         counts = {}
         for net, _, _ in self.tracks:
             counts[net] = counts.get(net, 0) + 1
-        nets = [n for n in order if n in counts or n in self.external]
-        nets += [n for n in dict.fromkeys(n for n, _, _ in self.tracks)
-                 if (counts[n] > 1 or n in self.external) and n not in nets]
-        nets += [n for n in self.external if n not in nets]
+        nets = [n for n in dict.fromkeys(n for n, _, _ in self.tracks)
+                if (counts[n] > 1 or n in self.external) and n not in last]
+        nets += [n for n in self.external if n not in nets and n not in last]
+        nets += [n for n in last if n in counts or n in self.external]
         x = max(self.right + 1.2, getattr(self, "min_channel", 0.0))
         if width is not None:
             x = max(x, width - 1.0 - SPINE_PITCH * (len(nets) - 1))
@@ -440,6 +440,7 @@ def draw_rect(layout, name, n=None):
     vdd, vss, inp, inn, ib = (nets[k] for k in ("vdd", "vss", "inp", "inn", "ib"))
     stack = Stack(layout, name, external=[nets["vdd"], nets["vss"], inp, inn,
                                           nets["isum"], ib])
+    stack.ports = nets
     small, rep, taila, tailb, outcas = (f"{name}_{k}" for k in
                                         ("small", "rep", "taila", "tailb", "outcas"))
 
@@ -557,6 +558,7 @@ def draw_gain(layout, name, n):
     outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
     sp, sn, up, un = (f"{name}_{k}" for k in ("sp", "sn", "tailp", "tailn"))
     stack = Stack(layout, name, external=[vdd, vss, ib, vb, gp, gn, tp, tn, outp, outn])
+    stack.nets = n
     stack.begin("p", vss)
 
     # resistors: taps, R1, then RD, RT and RS, which stay below the MIM column
@@ -604,7 +606,8 @@ def draw_gain(layout, name, n):
 
 
 def finish_gain(stack):
-    stack.finish()
+    # the outputs leave to the right, past the other spines
+    stack.finish(last=[stack.nets[k] for k in ("outp", "outn") if k in stack.nets])
     for (x, y), net in stack.tabs:
         link(stack.drawing, x, y, stack.spines[net])
     return stack
@@ -633,6 +636,7 @@ def draw_lna(layout, name, n):
     outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
     vbin, tail, tg = (f"{name}_{k}" for k in ("vbin", "tail", "tg"))
     stack = Stack(layout, name, external=[vdd, vss, ib, vb, gp, gn, tp, tn, outp, outn, vbin])
+    stack.nets = n
     stack.begin("p", vss)
 
     w, l = LNA["rt1"]
@@ -691,3 +695,172 @@ def draw_lna(layout, name, n):
 
 def finish_lna(stack):
     return finish_gain(stack)
+
+
+# =============================================================================
+# Tap of the limiter output
+# =============================================================================
+def draw_tap(layout, name, n):
+    vss, vb, tp, tn = n["vss"], n["vb"], n["tp"], n["tn"]
+    stack = Stack(layout, name, external=[vss, vb, tp, tn])
+    stack.nets = n
+    stack.begin("p", vss)
+    w, l = GAIN["r1"]
+    rows = stack.resistors([(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]})])
+    stack.end()
+    size = GAIN["c1"]
+    column = Column(stack.drawing, 0.0, rows[0].body[0] + 1.0, size,
+                    [(n["inn"], tn), (n["inp"], tp)])
+    stack.column = column
+    stack.min_channel = column.x2 + 2.0
+    stack.tabs = [(column.tab(0), tn), (column.tab(1), tp)]
+    return stack
+
+
+# =============================================================================
+# Chain
+# =============================================================================
+BUS_PITCH = 1.5
+SLICE_GAP = 4.0
+
+
+def draw_chain(layout):
+    chain = Drawing(layout, "rssi_chain")
+    common = {"vdd": "vdd", "vss": "vss", "vb": "vb"}
+
+    # stages, each with the tap of its input node
+    stages = []
+    nodes = [("inp", "inn"), ("s1p", "s1n")] + [(f"s{k}p", f"s{k}n") for k in range(2, 9)] + \
+        [("limp", "limn")]
+    lna = draw_lna(layout, "lna", dict(common, ib="ib_lna", inp="inp", inn="inn", outp="s1p",
+                                       outn="s1n", gp="lna_gp", gn="lna_gn", tp="t1p", tn="t1n"))
+    stages.append(finish_lna(lna))
+    for k in range(1, 9):
+        inp, inn = nodes[k]
+        outp, outn = nodes[k + 1]
+        stage = draw_gain(layout, f"g{k}", dict(common, ib=f"ib_g{k}", inp=inp, inn=inn,
+                                                 outp=outp, outn=outn, gp=f"g{k}_gp",
+                                                 gn=f"g{k}_gn", tp=f"t{k + 1}p", tn=f"t{k + 1}n"))
+        stages.append(finish_gain(stage))
+    tap = draw_tap(layout, "tap10", dict(common, inp="limp", inn="limn", tp="t10p", tn="t10n"))
+    stages.append(finish_gain(tap))
+
+    rects = []
+    for j in range(1, 11):
+        rect = draw_rect(layout, f"r{j}", dict(vdd="vdd", vss="vss", inp=f"t{j}p", inn=f"t{j}n",
+                                                isum="isum", ib=f"ib_r{j}"))
+        rects.append(rect.finish())
+
+    # placement: stages along x, each rectifier above its tap
+    x = 0.0
+    slices = []
+    for stage, rect in zip(stages, rects):
+        slices.append(x)
+        x += max(stage.width, rect.width) + SLICE_GAP + 2.0
+    right_end = x - SLICE_GAP
+    stage_top = max(stage.height for stage in stages)
+    rect_y = stage_top + 8.0
+    for x0, stage, rect in zip(slices, stages, rects):
+        chain.place(stage.drawing, x0, 0.0)
+        chain.place(rect.drawing, x0, rect_y)
+        stage.origin = (x0, 0.0)
+        rect.origin = (x0, rect_y)
+
+    def spine_x(stack, net):
+        return stack.origin[0] + stack.spines[net]
+
+    def extend(stack, net, y):
+        sx = spine_x(stack, net)
+        y0 = stack.origin[1] + (-0.6 if y < stack.origin[1] else stack.height)
+        chain.box("met3", sx - SPINE_WIDTH / 2, min(y, y0) - 0.3, sx + SPINE_WIDTH / 2, max(y, y0) + 0.3)
+        return sx
+
+    # lower buses: vss, vdd, vb; stage bias pins below them
+    low = {"vss": -3.0, "vdd": -3.0 - BUS_PITCH, "vb": -3.0 - 2 * BUS_PITCH}
+    pin_low = -3.0 - 3 * BUS_PITCH
+    for net, y in low.items():
+        chain.box("met4", -8.0, y - 0.3, right_end + 4.0, y + 0.3)
+        chain.label("met4", -7.0, y, net)
+        for stage in stages:
+            if net in stage.spines:
+                chain.via3(extend(stage, net, y), y)
+    for stage in stages:
+        ib = stage.nets.get("ib")
+        if ib:
+            sx = extend(stage, ib, pin_low)
+            chain.label("met3", sx, pin_low, ib)
+
+    # upper buses: isum, vdd, vss; rectifier bias pins above them
+    rect_top = rect_y + max(rect.height for rect in rects)
+    high = {"isum": rect_top + 3.0, "vdd": rect_top + 3.0 + BUS_PITCH,
+            "vss": rect_top + 3.0 + 2 * BUS_PITCH}
+    pin_high = rect_top + 3.0 + 3 * BUS_PITCH
+    for net, y in high.items():
+        chain.box("met4", -8.0, y - 0.3, right_end + 4.0, y + 0.3)
+        for rect in rects:
+            chain.via3(extend(rect, net, y), y)
+    chain.label("met4", -7.0, high["isum"], "isum")
+    for j, rect in enumerate(rects, start=1):
+        sx = extend(rect, f"ib_r{j}", pin_high)
+        chain.label("met3", sx, pin_high, f"ib_r{j}")
+
+    # supplies joined at the right end
+    for k, net in enumerate(("vss", "vdd")):
+        xj = right_end + 1.0 + 1.5 * k
+        chain.box("met3", xj - 0.3, low[net] - 0.5, xj + 0.3, high[net] + 0.5)
+        chain.via3(xj, low[net])
+        chain.via3(xj, high[net])
+
+    # taps to their rectifiers through the gap under the rectifiers
+    for stage, rect in zip(stages, rects):
+        for k, (net_stage, net_rect) in enumerate(((stage.nets["tp"], rect_net(rect, "inp")),
+                                                    (stage.nets["tn"], rect_net(rect, "inn")))):
+            y = rect_y - 2.0 - 1.5 * k
+            x1 = extend(stage, net_stage, y)
+            x2 = extend(rect, net_rect, y)
+            chain.via3(x1, y)
+            link(chain, x1, y, x2)
+
+    # stage outputs to the next MIM column, the input from the left edge
+    for k, stage in enumerate(stages[:-1]):
+        target = stages[k + 1]
+        column = target.column
+        for index, net in ((0, stage.nets["outn"]), (len(column.plates) - 1, stage.nets["outp"])):
+            cx, cy = column.top_edge(index)
+            y = cy + 6.0
+            sx = spine_x(stage, net)
+            chain.via3(sx, y)
+            chain.box("met4", sx - 0.2, y - 0.25, target.origin[0] + cx + 1.0, y + 0.25)
+            if net in ("limp", "limn"):
+                chain.label("met4", target.origin[0] + cx - 1.0, y, net)
+    inputs = {"inp": [], "inn": []}
+    for column, index, net in ((lna.column, 0, "inn"), (lna.column, 1, "inp"),
+                               (lna.banks, 0, "inp"), (lna.banks, 1, "inn")):
+        cx, cy = column.top_edge(index)
+        xv = -4.0 if net == "inp" else -6.0
+        chain.box("met4", xv - 0.3, cy - 0.3, cx + 1.0, cy + 0.3)
+        inputs[net].append(cy)
+    for net, xv in (("inp", -4.0), ("inn", -6.0)):
+        chain.box("met4", xv - 0.3, min(inputs[net]) - 0.3, xv + 0.3, max(inputs[net]) + 0.3)
+        chain.label("met4", xv, min(inputs[net]), net)
+    return chain
+
+
+def rect_net(rect, port):
+    return rect.ports[port]
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else "build/gds/rssi_chain.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    chain = draw_chain(layout)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    box = chain.bbox()
+    print(f"rssi_chain: {box.width():.1f} x {box.height():.1f} um, "
+          f"{box.width() * box.height() / 1e6:.4f} mm2, written to {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
