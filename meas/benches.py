@@ -122,12 +122,15 @@ def _period_means(time, values, start=0.0, end=None, frequency=IF_HZ):
 
 # ---- ac -----------------------------------------------------------------------
 
-def ac_figures(directory):
-    plot = _plot(directory, "ac.raw")
+def _band(plot):
     frequency = np.real(plot["frequency"])
     response = plot["v(limp)"] - plot["v(limn)"]
     gain_db, low, high = band_edges(frequency, response, IF_HZ)
-    figures = {"gain_db": gain_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
+    return {"gain_db": gain_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
+
+
+def ac_figures(directory):
+    figures = _band(_plot(directory, "ac.raw"))
 
     reverse = _plot(directory, "reverse.raw")
     frequency = np.real(reverse["frequency"])
@@ -139,8 +142,15 @@ def ac_figures(directory):
     ratio = np.interp(math.log10(IF_HZ), np.log10(frequency), gates / drive)
     back_db = 20 * math.log10(max(ratio, 1e-30))
     figures["reverse_db"] = float(back_db)
-    figures["reverse_margin_db"] = float(-back_db - gain_db)
+    figures["reverse_margin_db"] = float(-back_db - figures["gain_db"])
     return figures
+
+
+# ---- drawn chain alone ----------------------------------------------------------
+
+def chain_figures(directory):
+    """Gain and band edges of the drawn chain alone, from the source EMF."""
+    return _band(_plot(directory, "chain.raw"))
 
 
 # ---- noise --------------------------------------------------------------------
@@ -269,6 +279,7 @@ def offset_figures(directory):
 BENCHES = {
     "sweep": sweep_figures,
     "ac": ac_figures,
+    "chain": chain_figures,
     "noise": noise_figures,
     "idd": idd_figures,
     "ringdown": ringdown_figures,

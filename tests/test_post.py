@@ -187,6 +187,54 @@ def test_ac_of_a_known_chain(tmp_path):
     assert figures["reverse_margin_db"] == pytest.approx(120 - reference, abs=0.01)
 
 
+# ---- drawn chain alone --------------------------------------------------------
+
+def write_chain(directory, gain_db, **vectors):
+    frequency = np.logspace(5, 9, 641)
+    s = 1j * frequency
+    chain = 10 ** (gain_db / 20) * (s / (s + 0.8e6)) ** 9 / (1 + s / 75e6) ** 8
+    columns = {"frequency": frequency.astype(complex), "v(limp)": chain / 2, "v(limn)": -chain / 2}
+    columns.update(vectors)
+    write_raw(directory / "chain.raw", columns, "AC Analysis")
+
+
+@pytest.mark.parametrize("gain_db", [84.0, 90.0])
+def test_chain_of_a_known_gain(tmp_path, gain_db):
+    write_chain(tmp_path, gain_db)
+    result, figures = run_post("chain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    reference = gain_db + 20 * math.log10(abs((1j * 10e6 / (1j * 10e6 + 0.8e6)) ** 9
+                                              / (1 + 1j * 10e6 / 75e6) ** 8))
+    assert figures["gain_db"] == pytest.approx(reference, abs=0.01)
+    assert 2.0 < figures["f_low_mhz"] < 3.5
+    assert 25.0 < figures["f_high_mhz"] < 40.0
+
+
+def test_chain_reads_the_difference_of_both_outputs(tmp_path):
+    frequency = np.logspace(5, 9, 641)
+    write_chain(tmp_path, 90.0, **{"v(limn)": np.zeros(641, dtype=complex)})
+    _, halved = run_post("chain", tmp_path)
+    write_chain(tmp_path, 90.0)
+    _, full = run_post("chain", tmp_path)
+    assert full["gain_db"] - halved["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert frequency.size == 641
+
+
+def test_chain_without_its_raw_file_fails(tmp_path):
+    result, figures = run_post("chain", tmp_path)
+    assert result.returncode != 0
+    assert "gain_db" not in figures
+
+
+def test_chain_with_a_missing_output_fails(tmp_path):
+    frequency = np.logspace(5, 9, 641)
+    write_raw(tmp_path / "chain.raw", {"frequency": frequency.astype(complex),
+                                       "v(limp)": np.ones(641, dtype=complex)}, "AC Analysis")
+    result, figures = run_post("chain", tmp_path)
+    assert result.returncode != 0
+    assert "gain_db" not in figures
+
+
 # ---- offset -------------------------------------------------------------------
 
 def write_offset(directory, nominal_60, nominal_20, mismatch):
