@@ -33,6 +33,8 @@ RES_STAGGER = 3.00          # head offset between interleaved resistors
 MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
 MIM_CLEAR = 1.60            # other met3 to a plate
+OUTPUT_SPACE = 3.00         # extra space beside an output spine
+WIDE_GAP = 2.50             # between high-impedance resistors of opposite sides
 
 
 def snap(value):
@@ -180,7 +182,7 @@ def resistor_strip(drawing, x, y, w, l):
     return heads
 
 
-def resistor_group(drawing, x0, y0, w, length, pattern, nets):
+def resistor_group(drawing, x0, y0, w, length, pattern, nets, gap=RES_GAP):
     """Interleaved resistors, each in equal series segments joined in met1.
 
     pattern is a string such as "ABABAB"; nets[letter] is the list of nodes of that
@@ -192,7 +194,7 @@ def resistor_group(drawing, x0, y0, w, length, pattern, nets):
     offset = {letter: k * RES_STAGGER for k, letter in enumerate(letters)}
     seen = {letter: 0 for letter in letters}
     last = {}
-    pitch = w + RES_GAP
+    pitch = w + gap
     for k, letter in enumerate(pattern):
         x = x0 + w / 2 + k * pitch
         bottom, top = resistor_strip(drawing, x, y0 + offset[letter], w, length)
@@ -215,7 +217,7 @@ def resistor_group(drawing, x0, y0, w, length, pattern, nets):
     for letter in letters:
         if seen[letter] != len(nets[letter]) - 1:
             raise ValueError(f"resistor {letter}: {seen[letter]} segments for {nets[letter]}")
-    span = len(pattern) * pitch - RES_GAP
+    span = len(pattern) * pitch - gap
     top = y0 + offset[letters[-1]] + 2 * HEAD + length
     drawing.box("rpm", x0 - 0.46, y0 - 0.2, x0 + span + 0.46, top + 0.2)
     row.x1, row.x2 = x0, x0 + span
@@ -248,7 +250,7 @@ def mim(drawing, x, y, size, units=1, gap=1.0):
 class Stack:
     """Blocks stacked upwards in one cell, sharing a channel of spines on the right."""
 
-    def __init__(self, layout, name, external=()):
+    def __init__(self, layout, name, external=(), full=()):
         self.drawing = Drawing(layout, name)
         self.layout = layout
         self.name = name
@@ -256,7 +258,8 @@ class Stack:
         self.tracks = []          # (net, y, [x ...])
         self.blocks = []          # (kind, net, y1, y2)
         self.right = 0.0
-        self.external = list(external)
+        self.external = list(external) + [n for n in full if n not in external]
+        self.full = list(full)
         self.count = 0
         self.block_start = None
         self.straps = []
@@ -287,14 +290,14 @@ class Stack:
         self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
 
     def resistors(self, groups):
-        """Resistor groups side by side: each (w, length, pattern, nets)."""
+        """Resistor groups side by side: each (w, length, pattern, nets[, gap])."""
         cell = self.row_cell()
         band = Row()
         band.x1 = band.y1 = 0.0
         x = 0.0
         rows = []
-        for w, length, pattern, nets in groups:
-            row = resistor_group(cell, x, 0.0, w, length, pattern, nets)
+        for group in groups:
+            row = resistor_group(cell, x, 0.0, *group)
             band.up += row.up
             band.down += row.down
             band.y2 = max(band.y2, row.y2)
@@ -345,6 +348,9 @@ class Stack:
             x = max(x, width - 1.0 - SPINE_PITCH * (len(nets) - 1))
         self.spines = {}
         for net in nets:
+            # signal spines are long, so they keep away from each other
+            if net in last:
+                x += OUTPUT_SPACE
             self.spines[net] = x
             x += SPINE_PITCH
         self.width = x - SPINE_PITCH + 1.0
@@ -364,11 +370,23 @@ class Stack:
                 d.box("nwell", -2.05, y1 - 0.45, self.width + 0.45, y2 + 0.45)
         for y, ring in self.straps:
             tap_strip(d, -1.6, self.width, y, ring)
+        self.extent = {}
         for net, sx in self.spines.items():
             ys = [y for n, y, _ in self.tracks if n == net]
-            y1, y2 = (bottom, top) if net in self.external else (min(ys), max(ys))
+            y1, y2 = (bottom, top) if net in self.full or not ys else (min(ys), max(ys))
             d.box("met3", sx - SPINE_WIDTH / 2, y1 - 0.2, sx + SPINE_WIDTH / 2, y2 + 0.2)
+            self.extent[net] = [y1, y2]
         return self
+
+    def reach(self, net, y):
+        """Extends a spine to y (in the stack's own frame); returns its x."""
+        sx = self.spines[net]
+        y1, y2 = self.extent[net]
+        if y < y1 or y > y2:
+            a, b = (y, y1) if y < y1 else (y2, y)
+            self.drawing.box("met3", sx - SPINE_WIDTH / 2, a - 0.2, sx + SPINE_WIDTH / 2, b + 0.2)
+            self.extent[net] = [min(y, y1), max(y, y2)]
+        return sx
 
 
 def tap_strip(d, x1, x2, y, kind):
@@ -438,8 +456,8 @@ def draw_rect(layout, name, n=None):
     nets = {k: k for k in ("vdd", "vss", "inp", "inn", "isum", "ib")}
     nets.update(n or {})
     vdd, vss, inp, inn, ib = (nets[k] for k in ("vdd", "vss", "inp", "inn", "ib"))
-    stack = Stack(layout, name, external=[nets["vdd"], nets["vss"], inp, inn,
-                                          nets["isum"], ib])
+    stack = Stack(layout, name, external=[inp, inn],
+                  full=[nets["vdd"], nets["vss"], nets["isum"], ib])
     stack.ports = nets
     small, rep, taila, tailb, outcas = (f"{name}_{k}" for k in
                                         ("small", "rep", "taila", "tailb", "outcas"))
@@ -557,13 +575,14 @@ def draw_gain(layout, name, n):
     vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
     outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
     sp, sn, up, un = (f"{name}_{k}" for k in ("sp", "sn", "tailp", "tailn"))
-    stack = Stack(layout, name, external=[vdd, vss, ib, vb, gp, gn, tp, tn, outp, outn])
+    stack = Stack(layout, name, external=[gp, gn, tp, tn, outp, outn], full=[vdd, vss, ib, vb])
     stack.nets = n
     stack.begin("p", vss)
 
     # resistors: taps, R1, then RD, RT and RS, which stay below the MIM column
     w, l = GAIN["r1"]
-    groups = [(w, l, "CABD", {"A": [vb, gp], "B": [vb, gn], "C": [vb, tp], "D": [vb, tn]})]
+    groups = [(w, l, "CABD", {"A": [vb, gp], "B": [vb, gn], "C": [vb, tp], "D": [vb, tn]},
+               WIDE_GAP)]
     w, l = GAIN["rd"]
     groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
     w, l = GAIN["rt"]
@@ -606,10 +625,11 @@ def draw_gain(layout, name, n):
 
 
 def finish_gain(stack):
-    # the outputs leave to the right, past the other spines
-    stack.finish(last=[stack.nets[k] for k in ("outp", "outn") if k in stack.nets])
+    # signal spines last, spaced apart, p side before n side
+    keys = ("outp", "gp", "tp", "tn", "gn", "outn")
+    stack.finish(last=[stack.nets[k] for k in keys if k in stack.nets])
     for (x, y), net in stack.tabs:
-        link(stack.drawing, x, y, stack.spines[net])
+        link(stack.drawing, x, y, stack.reach(net, y))
     return stack
 
 
@@ -635,15 +655,16 @@ def draw_lna(layout, name, n):
     vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
     outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
     vbin, tail, tg = (f"{name}_{k}" for k in ("vbin", "tail", "tg"))
-    stack = Stack(layout, name, external=[vdd, vss, ib, vb, gp, gn, tp, tn, outp, outn, vbin])
+    stack = Stack(layout, name, external=[gp, gn, tp, tn, outp, outn, vbin],
+                  full=[vdd, vss, ib, vb])
     stack.nets = n
     stack.begin("p", vss)
 
     w, l = LNA["rt1"]
-    groups = [(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]})]
+    groups = [(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]}, WIDE_GAP)]
     w, l = LNA["r1"]
     groups.append((w, l, "AEBAEB", {"A": [vbin, f"{name}_r1p", gp], "B": [vbin, f"{name}_r1n", gn],
-                                   "E": [vb, f"{name}_rf", vbin]}))
+                                   "E": [vb, f"{name}_rf", vbin]}, WIDE_GAP))
     w, l = LNA["rd"]
     groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
     rows = stack.resistors(groups)
@@ -702,11 +723,11 @@ def finish_lna(stack):
 # =============================================================================
 def draw_tap(layout, name, n):
     vss, vb, tp, tn = n["vss"], n["vb"], n["tp"], n["tn"]
-    stack = Stack(layout, name, external=[vss, vb, tp, tn])
+    stack = Stack(layout, name, external=[tp, tn], full=[vss, vb])
     stack.nets = n
     stack.begin("p", vss)
     w, l = GAIN["r1"]
-    rows = stack.resistors([(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]})])
+    rows = stack.resistors([(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]}, WIDE_GAP)])
     stack.end()
     size = GAIN["c1"]
     column = Column(stack.drawing, 0.0, rows[0].body[0] + 1.0, size,
@@ -770,10 +791,7 @@ def draw_chain(layout):
         return stack.origin[0] + stack.spines[net]
 
     def extend(stack, net, y):
-        sx = spine_x(stack, net)
-        y0 = stack.origin[1] + (-0.6 if y < stack.origin[1] else stack.height)
-        chain.box("met3", sx - SPINE_WIDTH / 2, min(y, y0) - 0.3, sx + SPINE_WIDTH / 2, max(y, y0) + 0.3)
-        return sx
+        return stack.origin[0] + stack.reach(net, y - stack.origin[1])
 
     # lower buses: vss, vdd, vb; stage bias pins below them
     low = {"vss": -3.0, "vdd": -3.0 - BUS_PITCH, "vb": -3.0 - 2 * BUS_PITCH}
@@ -828,7 +846,7 @@ def draw_chain(layout):
         for index, net in ((0, stage.nets["outn"]), (len(column.plates) - 1, stage.nets["outp"])):
             cx, cy = column.top_edge(index)
             y = cy + 6.0
-            sx = spine_x(stage, net)
+            sx = extend(stage, net, y)
             chain.via3(sx, y)
             chain.box("met4", sx - 0.2, y - 0.25, target.origin[0] + cx + 1.0, y + 0.25)
             if net in ("limp", "limn"):
