@@ -6,7 +6,9 @@ CONFIG  := signoff/rssi.toml
 SIMRUNS := build/signoff/rssi.sim.sweep/spec/sweep
 CORNER  ?= tt
 
-.PHONY: setup build sweep test blocks crossings plots clean
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+.PHONY: setup build sweep test blocks crossings layout plots clean
 
 # ---- set-up -------------------------------------------------------------------
 setup: build/.setup
@@ -47,9 +49,16 @@ blocks: build
 		grep -E '^[a-z_0-9]+ = ' build/blocks/$$(basename $$deck .sp).log; \
 	done
 
+# ---- drawn chain ---------------------------------------------------------------
+# Always redrawn: it takes seconds, and a patched copy must never keep an old GDS.
+layout:
+	$(LAYOUT_PYTHON) layout/rssi_chain.py build/gds/rssi_chain.gds
+
 # ---- committed plots ---------------------------------------------------------
-plots: sweep
+plots: sweep layout
 	cp build/plots/rssi_sweep_tt.png doc/plots/rssi_sweep_tt.png
+	$(PYTHON) scripts/plot_layout.py build/gds/rssi_chain.gds --png doc/plots/rssi_chain_layout.png \
+		--title "rssi_chain, drawn"
 
 clean:
 	rm -rf build spec

@@ -80,8 +80,8 @@ class Drawing:
 
     def via3(self, x, y):
         self.square("via3", x, y, 0.20)
-        self.square("met3", x, y, 0.40)
-        self.square("met4", x, y, 0.40)
+        self.square("met3", x, y, 0.50)
+        self.square("met4", x, y, 0.50)
 
     def stack(self, x, y, top):
         """Vias from met1 up to met2, met3 or met4 at one point."""
