@@ -113,3 +113,22 @@ from signoff sim runs of the chain schematic, as named.
    silent devices, and the post script lifts each reading by the noise power that the sweep's own
    .noise run finds, on a detector that reads total power. err_db is taken from the lifted
    readings, and err_silent_db is printed beside it.
+
+6 Layout
+========
+
+6.1 Band edge lost at extraction
+   The first drawn chain gave 85.5 dB and an upper band edge of 14.6 MHz at tt against 91.9 dB
+   and 40.2 MHz for the same chain as schematic (chain testbench, signoff/rssi_chain.toml). The
+   tap and gate nodes sit behind 1.2 pF, so every femtofarad there divides the signal, and a tap
+   node loads the stage output through its cap. Magic put 13 to 28 fF between the p and n
+   sides of each stage: the four 175 um resistors under the MIM column ran 0.6 um apart and
+   the signal spines 0.6 um apart for the full height of the stack. The high-impedance
+   resistors are now 2.5 um apart, every signal spine has 3 um more space on either side, and a
+   spine runs only between the tracks and links it serves. The chain then gave 88.4 dB and
+   18.4 MHz at tt.
+
+6.2 Lone via3 below the minimum met4 area
+   Where a tap spine and its rectifier's input spine fell on one x, the link between them was
+   only the 0.4 um pad of its via3, under the 0.24 um2 met4 minimum. Every via3 pad is now
+   0.5 um.
