@@ -462,13 +462,15 @@ def draw_rect(layout, name, n=None):
     small, rep, taila, tailb, outcas = (f"{name}_{k}" for k in
                                         ("small", "rep", "taila", "tailb", "outcas"))
 
-    # pair: both 1:5 pairs mirror-symmetric about their shared small node
+    # pairs: finger order A B B A A a b A B B B A puts the centroid of each pair's
+    # five large devices on its small device
     stack.begin("p", vss)
     w, l = RECT["pair"]
     stack.mos("n", w, l, [dummy(vss),
-                          ([vdd, taila, vdd, taila, vdd, taila, small,
-                            tailb, vdd, tailb, vdd, tailb, vdd],
-                           [inn] * 5 + [inp, inn] + [inp] * 5),
+                          ([taila, vdd, tailb, vdd, taila, vdd], [inn, inp, inp, inn, inn]),
+                          ([taila, small, tailb], [inp, inn]),
+                          ([taila, vdd, tailb, vdd, tailb], [inn, inp, inp, inp]),
+                          ([vdd, taila], [inn]),
                           dummy(vss)])
 
     # n mirror: two fingers a row, tails and replica between the reference rows
