@@ -447,7 +447,7 @@ RECT = {
     "pair": (1.0, 0.5),
     "mirror_p": (1.0, 16.0),     # replica and threshold
     "output": (4.0, 8.0),        # output mirror diode and outputs
-    "cascode": (6.0, 1.0, 4),    # w, l, fingers
+    "cascode": (24.0, 1.0, 1),   # w, l, fingers
 }
 
 
@@ -477,7 +477,7 @@ def draw_rect(layout, name, n=None):
     w, l = RECT["mirror_n"]
     for drain in (ib, taila, None, tailb, ib):
         if drain is None:
-            stack.mos("n", w, l, [([vss, vss, rep], [vss, ib])])
+            stack.mos("n", w, l, [([vss, rep], [ib])])
         else:
             stack.mos("n", w, l, [([vss, drain, vss], [ib, ib])])
     stack.end()
@@ -487,21 +487,21 @@ def draw_rect(layout, name, n=None):
     w, l = RECT["mirror_p"]
     for drain in (rep, small, None, small, rep):
         if drain is None:
-            stack.mos("plvt", w, l, [([vdd, vdd, rep], [vdd, rep])])
+            stack.mos("plvt", w, l, [([vdd, rep], [rep])])
         else:
             stack.mos("plvt", w, l, [([vdd, drain, vdd], [rep, rep])])
     w, l = RECT["output"]
     stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas, vdd], [small] * 4)])
     stack.mos("plvt", w, l, [([vdd, small, vdd, outcas, vdd], [small] * 4)])
     stack.mos("plvt", w, l, [([vdd, outcas, vdd, small, vdd], [small] * 4)])
-    stack.mos("plvt", w, l, [([vdd, vdd, outcas, vdd, outcas], [vdd] + [small] * 3)])
+    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas], [small] * 3)])
     stack.end()
 
     # cascode in its own well, tied to its source
     stack.begin("n", outcas)
     w, l, fingers = RECT["cascode"]
     sds = [outcas if k % 2 == 0 else nets["isum"] for k in range(fingers + 1)]
-    stack.mos("plvt", w, l, [dummy(outcas), (sds, [rep] * fingers), dummy(outcas)])
+    stack.mos("plvt", w, l, [(sds, [rep] * fingers)])
     stack.end()
     return stack
 
@@ -559,7 +559,7 @@ class Column:
 GAIN = {
     "c1": 24.5,                    # coupling and tap MIM side
     "r1": (0.35, 175.0),           # R1 and tap resistors, one segment each
-    "pair": (4.5, 0.4, 4),         # w, l, fingers for each side of 18 um
+    "pair": (9.0, 0.4, 2),         # w, l, fingers for each side of 18 um
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
     "rs": (1.41, 4.60),            # two segments
@@ -600,11 +600,10 @@ def draw_gain(layout, name, n):
     for k in range(4):
         order = alternate(side_a, side_b, per_row) if k % 2 == 0 else \
             alternate(side_b, side_a, per_row)
-        stack.mos("n", w, l, [dummy(vss)] + order + [dummy(vss)])
+        stack.mos("n", w, l, order)
         if k == 1:
             dw, dl, dfingers = GAIN["diode"]
-            stack.mos("n", dw, dl, [dummy(vss), (alternate(vss, ib, dfingers + 1), [ib] * dfingers),
-                                    dummy(vss)])
+            stack.mos("n", dw, dl, [(alternate(vss, ib, dfingers + 1), [ib] * dfingers)])
 
     w, l, fingers = GAIN["pair"]
     side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
@@ -646,7 +645,7 @@ LNA = {
     "r1": (0.35, 49.51),           # R1 and RF, two segments each
     "rd": (2.85, 6.815),           # two segments a side
     "rt": (5.73, 3.6),
-    "pair": (10.0, 0.5, 28),       # w, l, fingers a side
+    "pair": (17.5, 0.5, 16),       # w, l, fingers a side
     "tail": (12.0, 1.2, 4, 10),    # w, l, fingers an island, islands
     "diode": (1.0, 8.0, 4),
 }
@@ -674,11 +673,11 @@ def draw_lna(layout, name, n):
     stack.resistors([(w, l, "A", {"A": [tg, vss]})])
 
     w, l, fingers = LNA["diode"]
-    stack.mos("n", w, l, [dummy(vss), (alternate(vss, ib, fingers + 1), [ib] * fingers), dummy(vss)])
+    stack.mos("n", w, l, [(alternate(vss, ib, fingers + 1), [ib] * fingers)])
     w, l, fingers, islands = LNA["tail"]
     unit = (alternate(tg, tail, fingers + 1), [ib] * fingers)
     for k in range(2):
-        stack.mos("n", w, l, [dummy(vss)] + [unit] * (islands // 2) + [dummy(vss)])
+        stack.mos("n", w, l, [unit] * (islands // 2))
 
     # pair: AABB groups on a shared tail, the second row mirrored
     w, l, fingers = LNA["pair"]
