@@ -676,22 +676,17 @@ def draw_lna(layout, name, n):
     stack.mos("n", w, l, [(alternate(vss, ib, fingers + 1), [ib] * fingers)])
     w, l, fingers, islands = LNA["tail"]
     unit = (alternate(tg, tail, fingers + 1), [ib] * fingers)
-    for k in range(2):
-        stack.mos("n", w, l, [unit] * (islands // 2))
+    stack.mos("n", w, l, [unit] * islands)
 
-    # pair: AABB groups on a shared tail, the second row mirrored
+    # pair: finger pairs in the order A B B A on a shared tail
     w, l, fingers = LNA["pair"]
-    groups_a = ([tail, outn, tail], [gp, gp])
-    groups_b = ([tail, outp, tail], [gn, gn])
-    repeats = fingers // 4
-    for k in range(2):
-        first, second = (groups_a, groups_b) if k == 0 else (groups_b, groups_a)
-        sds, gates = [tail], []
-        for _ in range(repeats):
-            for group in (first, second):
-                sds += group[0][1:]
-                gates += group[1]
-        stack.mos("n", w, l, [dummy(vss), (sds, gates), dummy(vss)])
+    group_a = ([tail, outn, tail], [gp, gp])
+    group_b = ([tail, outp, tail], [gn, gn])
+    sds, gates = [tail], []
+    for group in [group_a, group_b, group_b, group_a] * (fingers // 4):
+        sds += group[0][1:]
+        gates += group[1]
+    stack.mos("n", w, l, [dummy(vss), (sds, gates), dummy(vss)])
     stack.end()
 
     # MIM: tap column beside the short resistors, banks above them
