@@ -132,3 +132,12 @@ from signoff sim runs of the chain schematic, as named.
    Where a tap spine and its rectifier's input spine fell on one x, the link between them was
    only the 0.4 um pad of its via3, under the 0.24 um2 met4 minimum. Every via3 pad is now
    0.5 um.
+
+6.3 Extracted transient run time
+   The extracted chain holds every drawn unit as its own device, about 1,300 transistors where
+   the schematic has about 170 instances with m. The sweep testbench at tt took 27.7 minutes on
+   an early drawing against 3.0 minutes on the schematic, and ran past its 15 minute limit. In a
+   2 us transient, 40% of the time went to reading the netlist and 60% to the analysis, which
+   was 12 times slower at the same number of time points. Dummies away from the pairs were then
+   left out and the pair fingers widened, but the rectifier units and the tail units set the
+   count.
