@@ -50,7 +50,8 @@ blocks: build
 	done
 
 # ---- drawn chain ---------------------------------------------------------------
-# Always redrawn: it takes seconds, and a patched copy must never keep an old GDS.
+# The chain is always redrawn, because it takes seconds and a patched copy must never
+# keep an old GDS.
 layout:
 	$(LAYOUT_PYTHON) layout/rssi_chain.py build/gds/rssi_chain.gds
 

@@ -32,7 +32,6 @@ RES_GAP = 0.60              # between resistor strips
 RES_STAGGER = 3.00          # head offset between interleaved resistors
 MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
-MIM_CLEAR = 1.60            # other met3 to a plate
 OUTPUT_SPACE = 3.00         # extra space beside an output spine
 WIDE_GAP = 2.50             # between high-impedance resistors of opposite sides
 
@@ -433,12 +432,6 @@ def dummy(net):
     return ([net, net], [net])
 
 
-def label_spines(stack, nets, y=None):
-    """Port texts on the spines of a stack that is itself the top cell."""
-    for net in nets:
-        stack.drawing.label("met3", stack.spines[net], 0.0 if y is None else y, net)
-
-
 # =============================================================================
 # Rectifier
 # =============================================================================
@@ -528,16 +521,12 @@ class Column:
         self.x2 = x + length
         self.y2 = y + len(caps) * (plate + MIM_GAP) - MIM_GAP
 
-    def tab(self, index, side="right", length=1.2, shift=0.0):
-        """met3 tab of a bottom plate with a via3 at its end; returns the via point."""
-        x1, y1, x2, y2, _, _ = self.plates[index]
+    def tab(self, index, length=1.2, shift=0.0):
+        """met3 tab of a bottom plate to the right, with a via3 at its end."""
+        _, y1, x2, y2, _, _ = self.plates[index]
         cy = (y1 + y2) / 2 + shift
-        if side == "right":
-            self.drawing.box("met3", x2 - 0.1, cy - 0.3, x2 + length, cy + 0.3)
-            point = (x2 + length - 0.3, cy)
-        else:
-            self.drawing.box("met3", x1 - length, cy - 0.3, x1 + 0.1, cy + 0.3)
-            point = (x1 - length + 0.3, cy)
+        self.drawing.box("met3", x2 - 0.1, cy - 0.3, x2 + length, cy + 0.3)
+        point = (x2 + length - 0.3, cy)
         self.drawing.via3(*point)
         return point
 
@@ -548,9 +537,10 @@ class Column:
         self.drawing.box("met4", x2 - 1.0, cy - 0.25, x2 + length, cy + 0.25)
         return x2 + length - 0.2, cy
 
-    def top_edge(self, index, side="left"):
-        x1, y1, x2, y2, _, _ = self.plates[index]
-        return (x1 + MIM_MARGIN if side == "left" else x2 - MIM_MARGIN), (y1 + y2) / 2
+    def top_edge(self, index):
+        """Left edge of a top plate, at its centre height."""
+        x1, y1, _, y2, _, _ = self.plates[index]
+        return x1 + MIM_MARGIN, (y1 + y2) / 2
 
 
 # =============================================================================
@@ -710,10 +700,6 @@ def draw_lna(layout, name, n):
     return stack
 
 
-def finish_lna(stack):
-    return finish_gain(stack)
-
-
 # =============================================================================
 # Tap of the limiter output
 # =============================================================================
@@ -751,7 +737,7 @@ def draw_chain(layout):
         [("limp", "limn")]
     lna = draw_lna(layout, "lna", dict(common, ib="ib_lna", inp="inp", inn="inn", outp="s1p",
                                        outn="s1n", gp="lna_gp", gn="lna_gn", tp="t1p", tn="t1n"))
-    stages.append(finish_lna(lna))
+    stages.append(finish_gain(lna))
     for k in range(1, 9):
         inp, inn = nodes[k]
         outp, outn = nodes[k + 1]
@@ -782,9 +768,6 @@ def draw_chain(layout):
         chain.place(rect.drawing, x0, rect_y)
         stage.origin = (x0, 0.0)
         rect.origin = (x0, rect_y)
-
-    def spine_x(stack, net):
-        return stack.origin[0] + stack.spines[net]
 
     def extend(stack, net, y):
         return stack.origin[0] + stack.reach(net, y - stack.origin[1])
