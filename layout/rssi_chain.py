@@ -26,13 +26,12 @@ TRACK_PITCH = 0.60          # met2 tracks
 TRACK_WIDTH = 0.30
 SPINE_PITCH = 1.00          # met3 spines
 SPINE_WIDTH = 0.40
-ROW_GAP = 0.80              # device edge to first track
 HEAD = 2.16                 # res_high_po head: licon slot plus both margins
 RES_GAP = 0.60              # between resistor strips
 RES_STAGGER = 3.00          # head offset between interleaved resistors
 MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
-OUTPUT_SPACE = 3.00         # extra space beside an output spine
+OUTPUT_SPACE = 3.00         # extra space beside a signal spine
 WIDE_GAP = 2.50             # between high-impedance resistors of opposite sides
 
 
@@ -81,14 +80,6 @@ class Drawing:
         self.square("via3", x, y, 0.20)
         self.square("met3", x, y, 0.50)
         self.square("met4", x, y, 0.50)
-
-    def stack(self, x, y, top):
-        """Vias from met1 up to met2, met3 or met4 at one point."""
-        self.via1(x, y)
-        if top >= 3:
-            self.via2(x, y)
-        if top >= 4:
-            self.via3(x, y)
 
     def wire(self, layer, x1, y1, x2, y2, width):
         half = width / 2
