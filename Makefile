@@ -6,7 +6,9 @@ CONFIG  := signoff/rssi.toml
 SIMRUNS := build/signoff/rssi.sim.sweep/spec/sweep
 CORNER  ?= tt
 
-.PHONY: setup build sweep test blocks crossings dip plots clean
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+.PHONY: setup build sweep test blocks crossings dip layout extract plots clean
 
 # ---- set-up -------------------------------------------------------------------
 setup: build/.setup
@@ -60,9 +62,17 @@ crossings: build
 dip: build
 	signoff sim $(CONFIG) dip --corner ss_cold_hirc,ff_cold_lorc -j 2 --out build/dip
 
+# ---- drawn chain ---------------------------------------------------------------
+# The chain is always redrawn, because it takes seconds and a patched copy must never
+# keep an old GDS.
+layout:
+	$(LAYOUT_PYTHON) layout/rssi_chain.py build/gds/rssi_chain.gds
+
 # ---- committed plots ---------------------------------------------------------
-plots: sweep
+plots: sweep layout
 	cp build/plots/rssi_sweep_tt.png doc/plots/rssi_sweep_tt.png
+	$(PYTHON) scripts/plot_layout.py build/gds/rssi_chain.gds --png doc/plots/rssi_chain_layout.png \
+		--title "rssi_chain, drawn"
 
 clean:
 	rm -rf build spec

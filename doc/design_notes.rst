@@ -143,3 +143,31 @@ from signoff sim runs of the chain schematic, as named.
    breakpoints the silent run is held by its step limit, and a 2 ns limit reads within 0.01 mV
    of a 1 ns one (a 4 ns limit moves the reading by 3 mV), so the silent run uses 2 ns. The
    noisy run keeps about 3,100 points per us and dominates the sweep's 10.6 min at tt.
+
+6 Layout
+========
+
+6.1 Band edge lost at extraction
+   The first drawn chain gave 85.5 dB and an upper band edge of 14.6 MHz at tt against 91.9 dB
+   and 40.2 MHz for the same chain as schematic (chain testbench, signoff/rssi_chain.toml). The
+   tap and gate nodes sit behind 1.2 pF, so every femtofarad there divides the signal, and a tap
+   node loads the stage output through its cap. Magic put 13 to 28 fF between the p and n
+   sides of each stage: the four 175 um resistors under the MIM column ran 0.6 um apart and
+   the signal spines 0.6 um apart for the full height of the stack. The high-impedance
+   resistors are now 2.5 um apart, every signal spine has 3 um more space on either side, and a
+   spine runs only between the tracks and links it serves. The chain then gave 88.4 dB and
+   18.4 MHz at tt.
+
+6.2 Lone via3 below the minimum met4 area
+   Where a tap spine and its rectifier's input spine fell on one x, the link between them was
+   only the 0.4 um pad of its via3, under the 0.24 um2 met4 minimum. Every via3 pad is now
+   0.5 um.
+
+6.3 Extracted transient run time
+   The extracted chain holds every drawn unit as its own device, about 1,300 transistors where
+   the schematic has about 170 instances with m. The sweep testbench at tt took 27.7 minutes on
+   an early drawing against 3.0 minutes on the schematic, and ran past its 15 minute limit. In a
+   2 us transient, 40% of the time went to reading the netlist and 60% to the analysis, which
+   was 12 times slower at the same number of time points. Dummies away from the pairs were then
+   left out and the pair fingers widened, but the rectifier units and the tail units set the
+   count.

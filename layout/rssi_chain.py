@@ -1,0 +1,854 @@
+# =============================================================================
+# rssi_chain.py   klayout.db drawing of the LNA, gain and rectifier chain
+# =============================================================================
+import os
+import sys
+
+import klayout.db as db
+
+# ---- layers -------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44),
+    "capm": (89, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+
+# ---- rule values (um) ---------------------------------------------------------
+SD = 0.34                   # source/drain strip between gates
+ISLAND_GAP = 0.60           # diffusion break between islands
+TRACK_PITCH = 0.60          # met2 tracks
+TRACK_WIDTH = 0.30
+SPINE_PITCH = 1.00          # met3 spines
+SPINE_WIDTH = 0.40
+HEAD = 2.16                 # res_high_po head: licon slot plus both margins
+RES_GAP = 0.60              # between resistor strips
+RES_STAGGER = 3.00          # head offset between interleaved resistors
+MIM_MARGIN = 0.20           # met3 plate beyond capm
+MIM_GAP = 1.50              # plate to plate
+OUTPUT_SPACE = 3.00         # extra space beside a signal spine
+WIDE_GAP = 2.50             # between high-impedance resistors of opposite sides
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    """A cell with helpers that draw on named layers in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.label_index = {key: layout.layer(*pair) for key, pair in LABELS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+    def bbox(self):
+        return self.cell.dbbox()
+
+    # ---- vias ----------------------------------------------------------------
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.square("met1", x, y, 0.32)
+        self.square("met2", x, y, 0.32)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.20)
+        self.square("met2", x, y, 0.40)
+        self.square("met3", x, y, 0.40)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.20)
+        self.square("met3", x, y, 0.50)
+        self.square("met4", x, y, 0.50)
+
+    def wire(self, layer, x1, y1, x2, y2, width):
+        half = width / 2
+        if abs(x1 - x2) < 1e-9:
+            self.box(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+        else:
+            self.box(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+
+    # ---- contacts --------------------------------------------------------------
+    def contact_column(self, x, y1, y2):
+        """licon, li, mcon and met1 over a diffusion strip from y1 to y2."""
+        count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+        span = 0.17 + (count - 1) * 0.34
+        start = y1 + (y2 - y1 - span) / 2
+        for k in range(count):
+            self.box("licon", x - 0.085, start + k * 0.34, x + 0.085, start + k * 0.34 + 0.17)
+        li_bottom, li_top = start - 0.08, start + span + 0.08
+        self.box("li", x - 0.085, li_bottom, x + 0.085, li_top)
+        mcount = max(1, int((li_top - li_bottom - 0.17) / 0.38 + 1e-9) + 1)
+        mspan = 0.17 + (mcount - 1) * 0.38
+        mstart = li_bottom + (li_top - li_bottom - mspan) / 2
+        for k in range(mcount):
+            self.box("mcon", x - 0.085, mstart + k * 0.38, x + 0.085, mstart + k * 0.38 + 0.17)
+        self.box("met1", x - 0.115, mstart - 0.06, x + 0.115, mstart + mspan + 0.06)
+        return mstart - 0.06, mstart + mspan + 0.06
+
+
+# =============================================================================
+# Devices
+# =============================================================================
+class Row:
+    """Points where a row of devices meets its tracks above and below."""
+
+    def __init__(self):
+        self.up = []        # (x, y, net): met1 rises from y to the net's track
+        self.down = []      # (x, y, net): met1 falls from y to the net's track
+        self.x1 = self.x2 = self.y1 = self.y2 = 0.0
+
+
+def mos_row(drawing, x0, y0, kind, w, l, islands):
+    """Islands of fingers along x, gates vertical, gate contacts below the diffusion.
+
+    Each island is (sd_nets, gate_nets) with one more source/drain net than gates.
+    kind is "n", "p" or "plvt".
+    """
+    row = Row()
+    x = x0
+    for sd_nets, gate_nets in islands:
+        width = len(sd_nets) * SD + len(gate_nets) * l
+        drawing.box("diff", x, y0, x + width, y0 + w)
+        for k, net in enumerate(sd_nets):
+            cx = x + k * (SD + l) + SD / 2
+            bottom, top = drawing.contact_column(cx, y0, y0 + w)
+            row.up.append((cx, top, net))
+        for k, net in enumerate(gate_nets):
+            gx = x + SD + k * (SD + l) + l / 2
+            drawing.box("poly", gx - l / 2, y0 - 0.55, gx + l / 2, y0 + w + 0.15)
+            drawing.box("licon", gx - 0.085, y0 - 0.47, gx + 0.085, y0 - 0.30)
+            drawing.box("li", gx - 0.085, y0 - 0.55, gx + 0.085, y0 - 0.22)
+            drawing.box("mcon", gx - 0.085, y0 - 0.47, gx + 0.085, y0 - 0.30)
+            drawing.box("met1", gx - 0.115, y0 - 0.53, gx + 0.115, y0 - 0.24)
+            row.down.append((gx, y0 - 0.53, net))
+        x += width + ISLAND_GAP
+    row.x1, row.x2 = x0, x - ISLAND_GAP
+    drawing.box("npc", row.x1, y0 - 0.57, row.x2, y0 - 0.20)
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.box(implant, row.x1 - 0.125, y0 - 0.125, row.x2 + 0.125, y0 + w + 0.125)
+    row.y1, row.y2 = y0 - 0.6, y0 + w
+    if kind == "plvt":
+        drawing.box("lvtn", row.x1 - 0.18, y0 - 0.18, row.x2 + 0.18, y0 + w + 0.18)
+    return row
+
+
+def resistor_strip(drawing, x, y, w, l):
+    """One vertical res_high_po segment; returns the centres of its two heads."""
+    top = y + 2 * HEAD + l
+    drawing.box("poly", x - w / 2, y, x + w / 2, top)
+    drawing.box("polyres", x - w / 2, y + HEAD, x + w / 2, y + HEAD + l)
+    drawing.box("psdm", x - w / 2 - 0.11, y - 0.11, x + w / 2 + 0.11, top + 0.11)
+    drawing.box("npc", x - w / 2 - 0.095, y - 0.095, x + w / 2 + 0.095, top + 0.095)
+    heads = []
+    for base in (y + 0.08, top - 0.08 - 2.0):
+        drawing.box("licon", x - 0.095, base, x + 0.095, base + 2.0)
+        drawing.box("li", x - max(0.17, w) / 2, base - 0.08, x + max(0.17, w) / 2, base + 2.08)
+        mid = base + 1.0
+        for k in (-0.5, 0.5):
+            drawing.square("mcon", x, mid + k, 0.17)
+        drawing.box("met1", x - 0.16, mid - 0.645, x + 0.16, mid + 0.645)
+        heads.append(mid)
+    return heads
+
+
+def resistor_group(drawing, x0, y0, w, length, pattern, nets, gap=RES_GAP):
+    """Interleaved resistors, each in equal series segments joined in met1.
+
+    pattern is a string such as "ABABAB"; nets[letter] is the list of nodes of that
+    resistor from its first to its last segment end (segments + 1 names). Each letter
+    is raised by RES_STAGGER over the one before, so that joins pass over bodies only.
+    """
+    row = Row()
+    letters = sorted(set(pattern))
+    offset = {letter: k * RES_STAGGER for k, letter in enumerate(letters)}
+    seen = {letter: 0 for letter in letters}
+    last = {}
+    pitch = w + gap
+    for k, letter in enumerate(pattern):
+        x = x0 + w / 2 + k * pitch
+        bottom, top = resistor_strip(drawing, x, y0 + offset[letter], w, length)
+        segment = seen[letter]
+        names = nets[letter]
+        # first segment starts at the bottom; ends alternate
+        start, end = (bottom, top) if segment % 2 == 0 else (top, bottom)
+        if segment == 0:
+            row.down.append((x, bottom - 0.645, names[0]))
+        else:
+            px, py = last[letter]
+            drawing.wire("met1", px, start, x, start, 0.32)
+        if segment == len(names) - 2:
+            if end == top:
+                row.up.append((x, top + 0.645, names[-1]))
+            else:
+                row.down.append((x, bottom - 0.645, names[-1]))
+        last[letter] = (x, end)
+        seen[letter] += 1
+    for letter in letters:
+        if seen[letter] != len(nets[letter]) - 1:
+            raise ValueError(f"resistor {letter}: {seen[letter]} segments for {nets[letter]}")
+    span = len(pattern) * pitch - gap
+    top = y0 + offset[letters[-1]] + 2 * HEAD + length
+    drawing.box("rpm", x0 - 0.46, y0 - 0.2, x0 + span + 0.46, top + 0.2)
+    row.x1, row.x2 = x0, x0 + span
+    row.y1, row.y2 = y0, top
+    row.body = (y0 + offset[letters[-1]] + HEAD, y0 + HEAD + length)
+    return row
+
+
+def mim(drawing, x, y, size, units=1, gap=1.0):
+    """Square cap_mim_m3_1 units in a row on one met3 plate, lower left corner at x, y."""
+    plate = size + 2 * MIM_MARGIN
+    length = units * size + (units - 1) * gap + 2 * MIM_MARGIN
+    drawing.box("met3", x, y, x + length, y + plate)
+    drawing.box("met4", x + MIM_MARGIN, y + MIM_MARGIN, x + length - MIM_MARGIN, y + plate - MIM_MARGIN)
+    count = int((size - 0.6 - 0.2) / 0.4) + 1
+    for unit in range(units):
+        cx1, cy1 = x + MIM_MARGIN + unit * (size + gap), y + MIM_MARGIN
+        drawing.box("capm", cx1, cy1, cx1 + size, cy1 + size)
+        start = (size - (0.2 + (count - 1) * 0.4)) / 2
+        for i in range(count):
+            for j in range(count):
+                drawing.box("via3", cx1 + start + i * 0.4, cy1 + start + j * 0.4,
+                            cx1 + start + i * 0.4 + 0.2, cy1 + start + j * 0.4 + 0.2)
+    return length
+
+
+# =============================================================================
+# Blocks: rows stacked over met2 tracks, one met3 spine for each net
+# =============================================================================
+class Stack:
+    """Blocks stacked upwards in one cell, sharing a channel of spines on the right."""
+
+    def __init__(self, layout, name, external=(), full=()):
+        self.drawing = Drawing(layout, name)
+        self.layout = layout
+        self.name = name
+        self.cursor = 0.0
+        self.tracks = []          # (net, y, [x ...])
+        self.blocks = []          # (kind, net, y1, y2)
+        self.right = 0.0
+        self.external = list(external) + [n for n in full if n not in external]
+        self.full = list(full)
+        self.count = 0
+        self.block_start = None
+        self.straps = []
+
+    # ---- blocks --------------------------------------------------------------
+    def begin(self, ring="p", net="vss"):
+        self.cursor += 1.6
+        self.block_start = (self.cursor - 1.6, ring, net)
+
+    def end(self):
+        self.cursor += 0.4
+        y1, ring, net = self.block_start
+        self.blocks.append((ring, net, y1, self.cursor))
+        if net not in self.external:
+            self.external.append(net)
+        self.cursor += 2.4 if ring == "n" else 1.6
+
+    # ---- rows ------------------------------------------------------------------
+    def row_cell(self):
+        self.count += 1
+        return Drawing(self.layout, f"{self.name}_{self.count}")
+
+    def mos(self, kind, w, l, islands):
+        # a tap strip below every row of transistors keeps each diffusion near a tap
+        self.straps.append((self.cursor + 0.35, self.block_start[1]))
+        self.cursor += 0.7
+        cell = self.row_cell()
+        self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
+
+    def resistors(self, groups):
+        """Resistor groups side by side: each (w, length, pattern, nets[, gap])."""
+        cell = self.row_cell()
+        band = Row()
+        band.x1 = band.y1 = 0.0
+        x = 0.0
+        rows = []
+        for group in groups:
+            row = resistor_group(cell, x, 0.0, *group)
+            band.up += row.up
+            band.down += row.down
+            band.y2 = max(band.y2, row.y2)
+            rows.append(row)
+            x = row.x2 + 2.0
+        band.x2 = x - 2.0
+        offset = self.add(cell, band)
+        for row in rows:
+            row.y1 += offset
+            row.y2 += offset
+            row.body = (row.body[0] + offset, row.body[1] + offset)
+        return rows
+
+    def add(self, cell, row):
+        down = list(dict.fromkeys(net for _, _, net in row.down))
+        up = list(dict.fromkeys(net for _, _, net in row.up))
+        down_y = {net: self.cursor + TRACK_PITCH * (k + 0.5) for k, net in enumerate(down)}
+        lowest = min([row.y1] + [y for _, y, _ in row.down])
+        offset = self.cursor + TRACK_PITCH * len(down) + 0.6 - lowest
+        self.drawing.place(cell, 0.0, offset)
+        highest = max([row.y2] + [y for _, y, _ in row.up]) + offset
+        up_y = {net: highest + 0.6 + TRACK_PITCH * k for k, net in enumerate(up)}
+        d = self.drawing
+        for points, ys in ((row.down, down_y), (row.up, up_y)):
+            xs = {net: [] for net in ys}
+            for x, y, net in points:
+                d.wire("met1", x, y + offset, x, ys[net], 0.23)
+                d.via1(x, ys[net])
+                xs[net].append(x)
+            for net, y in ys.items():
+                self.tracks.append((net, y, xs[net]))
+        self.cursor = max(up_y.values()) + TRACK_PITCH / 2 if up_y else highest + 1.0
+        self.right = max(self.right, row.x2)
+        return offset
+
+    # ---- spines and rings --------------------------------------------------------
+    def finish(self, last=(), width=None):
+        d = self.drawing
+        counts = {}
+        for net, _, _ in self.tracks:
+            counts[net] = counts.get(net, 0) + 1
+        nets = [n for n in dict.fromkeys(n for n, _, _ in self.tracks)
+                if (counts[n] > 1 or n in self.external) and n not in last]
+        nets += [n for n in self.external if n not in nets and n not in last]
+        nets += [n for n in last if n in counts or n in self.external]
+        x = max(self.right + 1.2, getattr(self, "min_channel", 0.0))
+        if width is not None:
+            x = max(x, width - 1.0 - SPINE_PITCH * (len(nets) - 1))
+        self.spines = {}
+        for net in nets:
+            # signal spines are long, so they keep away from each other
+            if net in last:
+                x += OUTPUT_SPACE
+            self.spines[net] = x
+            x += SPINE_PITCH
+        self.width = x - SPINE_PITCH + 1.0
+        bottom, top = -0.4, self.cursor - 1.2
+        self.height = top + 0.4
+        for net, y, xs in self.tracks:
+            x2 = self.spines.get(net, max(xs) + 0.16)
+            d.box("met2", min(xs) - 0.16, y - TRACK_WIDTH / 2, x2 + 0.2, y + TRACK_WIDTH / 2)
+            if net in self.spines:
+                d.via2(self.spines[net], y)
+        for ring, net, y1, y2 in self.blocks:
+            ring_ring(d, -1.6, y1, self.width, y2, ring)
+            d.via1(self.spines[net], y1)
+            d.via2(self.spines[net], y1)
+            self.tracks.append((net, y1, [self.spines[net]]))
+            if ring == "n":
+                d.box("nwell", -2.05, y1 - 0.45, self.width + 0.45, y2 + 0.45)
+        for y, ring in self.straps:
+            tap_strip(d, -1.6, self.width, y, ring)
+        self.extent = {}
+        for net, sx in self.spines.items():
+            ys = [y for n, y, _ in self.tracks if n == net]
+            y1, y2 = (bottom, top) if net in self.full or not ys else (min(ys), max(ys))
+            d.box("met3", sx - SPINE_WIDTH / 2, y1 - 0.2, sx + SPINE_WIDTH / 2, y2 + 0.2)
+            self.extent[net] = [y1, y2]
+        return self
+
+    def reach(self, net, y):
+        """Extends a spine to y (in the stack's own frame); returns its x."""
+        sx = self.spines[net]
+        y1, y2 = self.extent[net]
+        if y < y1 or y > y2:
+            a, b = (y, y1) if y < y1 else (y2, y)
+            self.drawing.box("met3", sx - SPINE_WIDTH / 2, a - 0.2, sx + SPINE_WIDTH / 2, b + 0.2)
+            self.extent[net] = [min(y, y1), max(y, y2)]
+        return sx
+
+
+def tap_strip(d, x1, x2, y, kind):
+    """Horizontal tap joined in li to the sides of its ring."""
+    d.box("tap", x1, y - 0.25, x2, y + 0.25)
+    implant = "psdm" if kind == "p" else "nsdm"
+    d.box(implant, x1, y - 0.375, x2, y + 0.375)
+    d.box("li", x1, y - 0.17, x2, y + 0.17)
+    for k in range(int((x2 - x1 - 0.6) / 0.5)):
+        d.square("licon", x1 + 0.55 + k * 0.5, y, 0.17)
+
+
+def link(drawing, x1, y, x2, width=0.5):
+    """Horizontal met4 from a via3 at x1 to one at x2."""
+    drawing.box("met4", min(x1, x2) - 0.2, y - width / 2, max(x1, x2) + 0.2, y + width / 2)
+    drawing.via3(x2, y)
+
+
+def ring_ring(d, x1, y1, x2, y2, kind):
+    """Tap ring centred on the rectangle x1 y1 x2 y2; met1 on its lower side."""
+    half = 0.25
+    implant = "psdm" if kind == "p" else "nsdm"
+    for a, b, c, e in ((x1 - half, y1 - half, x2 + half, y1 + half),
+                       (x1 - half, y2 - half, x2 + half, y2 + half),
+                       (x1 - half, y1 - half, x1 + half, y2 + half),
+                       (x2 - half, y1 - half, x2 + half, y2 + half)):
+        d.box("tap", a, b, c, e)
+        d.box(implant, a - 0.125, b - 0.125, c + 0.125, e + 0.125)
+        d.box("li", a + 0.08, b + 0.08, c - 0.08, e - 0.08)
+    count = int((x2 - x1 - 0.6) / 0.5)
+    for y in (y1, y2):
+        for k in range(count):
+            d.square("licon", x1 + 0.55 + k * 0.5, y, 0.17)
+    for k in range(count):
+        d.square("mcon", x1 + 0.55 + k * 0.5, y1, 0.17)
+    d.box("met1", x1 + 0.3, y1 - 0.145, x2 - 0.3, y1 + 0.145)
+    vcount = int((y2 - y1 - 0.6) / 0.5)
+    for x in (x1, x2):
+        for k in range(vcount):
+            d.square("licon", x, y1 + 0.55 + k * 0.5, 0.17)
+
+
+def dummy(net):
+    return ([net, net], [net])
+
+
+# =============================================================================
+# Rectifier
+# =============================================================================
+RECT = {
+    "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l
+    "pair": (1.0, 0.5),
+    "mirror_p": (1.0, 16.0),     # replica and threshold
+    "output": (4.0, 8.0),        # output mirror diode and outputs
+    "cascode": (24.0, 1.0, 1),   # w, l, fingers
+}
+
+
+def draw_rect(layout, name, n=None):
+    """rssi_rect: pair and n mirror in a p ring, p mirrors in the vdd well, cascode alone."""
+    nets = {k: k for k in ("vdd", "vss", "inp", "inn", "isum", "ib")}
+    nets.update(n or {})
+    vdd, vss, inp, inn, ib = (nets[k] for k in ("vdd", "vss", "inp", "inn", "ib"))
+    stack = Stack(layout, name, external=[inp, inn],
+                  full=[nets["vdd"], nets["vss"], nets["isum"], ib])
+    stack.ports = nets
+    small, rep, taila, tailb, outcas = (f"{name}_{k}" for k in
+                                        ("small", "rep", "taila", "tailb", "outcas"))
+
+    # pairs: finger order A B B A A a b A B B B A puts the centroid of each pair's
+    # five large devices on its small device
+    stack.begin("p", vss)
+    w, l = RECT["pair"]
+    stack.mos("n", w, l, [dummy(vss),
+                          ([taila, vdd, tailb, vdd, taila, vdd], [inn, inp, inp, inn, inn]),
+                          ([taila, small, tailb], [inp, inn]),
+                          ([taila, vdd, tailb, vdd, tailb], [inn, inp, inp, inp]),
+                          ([vdd, taila], [inn]),
+                          dummy(vss)])
+
+    # n mirror: two fingers a row, tails and replica between the reference rows
+    w, l = RECT["mirror_n"]
+    for drain in (ib, taila, None, tailb, ib):
+        if drain is None:
+            stack.mos("n", w, l, [([vss, rep], [ib])])
+        else:
+            stack.mos("n", w, l, [([vss, drain, vss], [ib, ib])])
+    stack.end()
+
+    # p mirrors in the vdd well
+    stack.begin("n", vdd)
+    w, l = RECT["mirror_p"]
+    for drain in (rep, small, None, small, rep):
+        if drain is None:
+            stack.mos("plvt", w, l, [([vdd, rep], [rep])])
+        else:
+            stack.mos("plvt", w, l, [([vdd, drain, vdd], [rep, rep])])
+    w, l = RECT["output"]
+    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas, vdd], [small] * 4)])
+    stack.mos("plvt", w, l, [([vdd, small, vdd, outcas, vdd], [small] * 4)])
+    stack.mos("plvt", w, l, [([vdd, outcas, vdd, small, vdd], [small] * 4)])
+    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas], [small] * 3)])
+    stack.end()
+
+    # cascode in its own well, tied to its source
+    stack.begin("n", outcas)
+    w, l, fingers = RECT["cascode"]
+    sds = [outcas if k % 2 == 0 else nets["isum"] for k in range(fingers + 1)]
+    stack.mos("plvt", w, l, [(sds, [rep] * fingers)])
+    stack.end()
+    return stack
+
+
+# =============================================================================
+# MIM columns
+# =============================================================================
+class Column:
+    """cap_mim_m3_1 units stacked upwards; neighbours with one top net share met4."""
+
+    def __init__(self, drawing, x, y, size, caps, units=1):
+        # caps: (top_net, bottom_net) from the bottom up
+        self.drawing = drawing
+        self.plates = []
+        plate = size + 2 * MIM_MARGIN
+        for k, (top, bottom) in enumerate(caps):
+            py = y + k * (plate + MIM_GAP)
+            length = mim(drawing, x, py, size, units)
+            self.plates.append((x, py, x + length, py + plate, top, bottom))
+            if k and caps[k - 1][0] == top:
+                drawing.box("met4", x + MIM_MARGIN, py - MIM_GAP - MIM_MARGIN,
+                            x + length - MIM_MARGIN, py + MIM_MARGIN)
+        self.x1, self.y1 = x, y
+        self.x2 = x + length
+        self.y2 = y + len(caps) * (plate + MIM_GAP) - MIM_GAP
+
+    def tab(self, index, length=1.2, shift=0.0):
+        """met3 tab of a bottom plate to the right, with a via3 at its end."""
+        _, y1, x2, y2, _, _ = self.plates[index]
+        cy = (y1 + y2) / 2 + shift
+        self.drawing.box("met3", x2 - 0.1, cy - 0.3, x2 + length, cy + 0.3)
+        point = (x2 + length - 0.3, cy)
+        self.drawing.via3(*point)
+        return point
+
+    def top_tab(self, index, length=1.6, shift=0.0):
+        """met4 tab of a top plate to the right; returns its end."""
+        x1, y1, x2, y2, _, _ = self.plates[index]
+        cy = (y1 + y2) / 2 + shift
+        self.drawing.box("met4", x2 - 1.0, cy - 0.25, x2 + length, cy + 0.25)
+        return x2 + length - 0.2, cy
+
+    def top_edge(self, index):
+        """Left edge of a top plate, at its centre height."""
+        x1, y1, _, y2, _, _ = self.plates[index]
+        return x1 + MIM_MARGIN, (y1 + y2) / 2
+
+
+# =============================================================================
+# Gain stage with its input coupling and the tap of its input node
+# =============================================================================
+GAIN = {
+    "c1": 24.5,                    # coupling and tap MIM side
+    "r1": (0.35, 175.0),           # R1 and tap resistors, one segment each
+    "pair": (9.0, 0.4, 2),         # w, l, fingers for each side of 18 um
+    "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
+    "diode": (1.0, 4.0, 2),
+    "rs": (1.41, 4.60),            # two segments
+    "rd": (1.41, 39.10),           # two segments a side
+    "rt": (1.41, 17.87),           # two segments a side
+}
+
+
+def alternate(first, second, count):
+    return [first if k % 2 == 0 else second for k in range(count)]
+
+
+def draw_gain(layout, name, n):
+    """rssi_gain and the tap of its input: resistors under the MIM column, then the pair."""
+    vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
+    outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
+    sp, sn, up, un = (f"{name}_{k}" for k in ("sp", "sn", "tailp", "tailn"))
+    stack = Stack(layout, name, external=[gp, gn, tp, tn, outp, outn], full=[vdd, vss, ib, vb])
+    stack.nets = n
+    stack.begin("p", vss)
+
+    # resistors: taps, R1, then RD, RT and RS, which stay below the MIM column
+    w, l = GAIN["r1"]
+    groups = [(w, l, "CABD", {"A": [vb, gp], "B": [vb, gn], "C": [vb, tp], "D": [vb, tn]},
+               WIDE_GAP)]
+    w, l = GAIN["rd"]
+    groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
+    w, l = GAIN["rt"]
+    groups.append((w, l, "ABAB", {"A": [vss, f"{name}_rtp", up], "B": [vss, f"{name}_rtn", un]}))
+    w, l = GAIN["rs"]
+    groups.append((w, l, "AA", {"A": [sp, f"{name}_rs", sn]}))
+    rows = stack.resistors(groups)
+
+    w, l, fingers, islands = GAIN["tail"]
+    side_a = (alternate(up, sp, fingers + 1), [ib] * fingers)
+    side_b = (alternate(un, sn, fingers + 1), [ib] * fingers)
+    per_row = islands // 2
+    for k in range(4):
+        order = alternate(side_a, side_b, per_row) if k % 2 == 0 else \
+            alternate(side_b, side_a, per_row)
+        stack.mos("n", w, l, order)
+        if k == 1:
+            dw, dl, dfingers = GAIN["diode"]
+            stack.mos("n", dw, dl, [(alternate(vss, ib, dfingers + 1), [ib] * dfingers)])
+
+    w, l, fingers = GAIN["pair"]
+    side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
+    side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
+    stack.mos("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)])
+    stack.end()
+
+    # MIM column over the long resistors, above the short ones
+    low = max(row.y2 for row in rows[1:]) + 2.0
+    high = rows[0].body[1] - 0.5
+    size = GAIN["c1"]
+    column = Column(stack.drawing, 0.0, low, size, [(n["inn"], tn), (n["inn"], gn),
+                                                   (n["inp"], gp), (n["inp"], tp)])
+    if column.y2 > high:
+        raise ValueError(f"{name}: MIM column ends at {column.y2}, above the resistor bodies")
+    stack.column = column
+    stack.min_channel = column.x2 + 2.0
+    stack.tabs = [(column.tab(k), net) for k, net in enumerate((tn, gn, gp, tp))]
+    return stack
+
+
+def finish_gain(stack):
+    # signal spines last, spaced apart, p side before n side
+    keys = ("outp", "gp", "tp", "tn", "gn", "outn")
+    stack.finish(last=[stack.nets[k] for k in keys if k in stack.nets])
+    for (x, y), net in stack.tabs:
+        link(stack.drawing, x, y, stack.reach(net, y))
+    return stack
+
+
+# =============================================================================
+# LNA with the tap of the chain input
+# =============================================================================
+LNA = {
+    "cin": (35.3, 4),              # coupling MIM side and units a side
+    "cf": (35.3, 4),               # vbin filter
+    "ct": 24.5,                    # tap MIM
+    "rt1": (0.35, 175.0),          # tap resistors
+    "r1": (0.35, 49.51),           # R1 and RF, two segments each
+    "rd": (2.85, 6.815),           # two segments a side
+    "rt": (5.73, 3.6),
+    "pair": (17.5, 0.5, 16),       # w, l, fingers a side
+    "tail": (12.0, 1.2, 4, 10),    # w, l, fingers an island, islands
+    "diode": (1.0, 8.0, 4),
+}
+
+
+def draw_lna(layout, name, n):
+    """rssi_lna and the tap of the chain input, with the coupling and filter MIM banks."""
+    vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
+    outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
+    vbin, tail, tg = (f"{name}_{k}" for k in ("vbin", "tail", "tg"))
+    stack = Stack(layout, name, external=[gp, gn, tp, tn, outp, outn, vbin],
+                  full=[vdd, vss, ib, vb])
+    stack.nets = n
+    stack.begin("p", vss)
+
+    w, l = LNA["rt1"]
+    groups = [(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]}, WIDE_GAP)]
+    w, l = LNA["r1"]
+    groups.append((w, l, "AEBAEB", {"A": [vbin, f"{name}_r1p", gp], "B": [vbin, f"{name}_r1n", gn],
+                                   "E": [vb, f"{name}_rf", vbin]}, WIDE_GAP))
+    w, l = LNA["rd"]
+    groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
+    rows = stack.resistors(groups)
+    w, l = LNA["rt"]
+    stack.resistors([(w, l, "A", {"A": [tg, vss]})])
+
+    w, l, fingers = LNA["diode"]
+    stack.mos("n", w, l, [(alternate(vss, ib, fingers + 1), [ib] * fingers)])
+    w, l, fingers, islands = LNA["tail"]
+    unit = (alternate(tg, tail, fingers + 1), [ib] * fingers)
+    stack.mos("n", w, l, [unit] * islands)
+
+    # pair: finger pairs in the order A B B A on a shared tail
+    w, l, fingers = LNA["pair"]
+    group_a = ([tail, outn, tail], [gp, gp])
+    group_b = ([tail, outp, tail], [gn, gn])
+    sds, gates = [tail], []
+    for group in [group_a, group_b, group_b, group_a] * (fingers // 4):
+        sds += group[0][1:]
+        gates += group[1]
+    stack.mos("n", w, l, [dummy(vss), (sds, gates), dummy(vss)])
+    stack.end()
+
+    # MIM: tap column beside the short resistors, banks above them
+    short_top = max(row.y2 for row in rows[1:]) + 2.0
+    x_tap = rows[2].x2 + 3.0
+    size = LNA["ct"]
+    taps = Column(stack.drawing, x_tap, rows[1].y1 + 6.0, size, [(n["inn"], tn), (n["inp"], tp)])
+    size, units = LNA["cin"]
+    banks = Column(stack.drawing, 0.0, short_top, size,
+                   [(n["inp"], gp), (n["inn"], gn), (vbin, vss)], units=units)
+    if banks.y2 > rows[0].body[1] - 0.5:
+        raise ValueError(f"{name}: MIM banks end at {banks.y2}, above the tap resistors")
+    if taps.y2 > short_top - MIM_GAP:
+        raise ValueError(f"{name}: tap column runs into the banks")
+    stack.column = taps
+    stack.banks = banks
+    stack.min_channel = max(taps.x2, banks.x2) + 2.0
+    stack.tabs = [(taps.tab(0), tn), (taps.tab(1), tp), (banks.tab(0, shift=-5), gp),
+                  (banks.tab(1, shift=-5), gn), (banks.tab(2, shift=-5), vss),
+                  (banks.top_tab(2, shift=5), vbin)]
+    return stack
+
+
+# =============================================================================
+# Tap of the limiter output
+# =============================================================================
+def draw_tap(layout, name, n):
+    vss, vb, tp, tn = n["vss"], n["vb"], n["tp"], n["tn"]
+    stack = Stack(layout, name, external=[tp, tn], full=[vss, vb])
+    stack.nets = n
+    stack.begin("p", vss)
+    w, l = GAIN["r1"]
+    rows = stack.resistors([(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]}, WIDE_GAP)])
+    stack.end()
+    size = GAIN["c1"]
+    column = Column(stack.drawing, 0.0, rows[0].body[0] + 1.0, size,
+                    [(n["inn"], tn), (n["inp"], tp)])
+    stack.column = column
+    stack.min_channel = column.x2 + 2.0
+    stack.tabs = [(column.tab(0), tn), (column.tab(1), tp)]
+    return stack
+
+
+# =============================================================================
+# Chain
+# =============================================================================
+BUS_PITCH = 1.5
+SLICE_GAP = 4.0
+
+
+def draw_chain(layout):
+    chain = Drawing(layout, "rssi_chain")
+    common = {"vdd": "vdd", "vss": "vss", "vb": "vb"}
+
+    # stages, each with the tap of its input node
+    stages = []
+    nodes = [("inp", "inn"), ("s1p", "s1n")] + [(f"s{k}p", f"s{k}n") for k in range(2, 9)] + \
+        [("limp", "limn")]
+    lna = draw_lna(layout, "lna", dict(common, ib="ib_lna", inp="inp", inn="inn", outp="s1p",
+                                       outn="s1n", gp="lna_gp", gn="lna_gn", tp="t1p", tn="t1n"))
+    stages.append(finish_gain(lna))
+    for k in range(1, 9):
+        inp, inn = nodes[k]
+        outp, outn = nodes[k + 1]
+        stage = draw_gain(layout, f"g{k}", dict(common, ib=f"ib_g{k}", inp=inp, inn=inn,
+                                                 outp=outp, outn=outn, gp=f"g{k}_gp",
+                                                 gn=f"g{k}_gn", tp=f"t{k + 1}p", tn=f"t{k + 1}n"))
+        stages.append(finish_gain(stage))
+    tap = draw_tap(layout, "tap10", dict(common, inp="limp", inn="limn", tp="t10p", tn="t10n"))
+    stages.append(finish_gain(tap))
+
+    rects = []
+    for j in range(1, 11):
+        rect = draw_rect(layout, f"r{j}", dict(vdd="vdd", vss="vss", inp=f"t{j}p", inn=f"t{j}n",
+                                                isum="isum", ib=f"ib_r{j}"))
+        rects.append(rect.finish())
+
+    # placement: stages along x, each rectifier above its tap
+    x = 0.0
+    slices = []
+    for stage, rect in zip(stages, rects):
+        slices.append(x)
+        x += max(stage.width, rect.width) + SLICE_GAP + 2.0
+    right_end = x - SLICE_GAP
+    stage_top = max(stage.height for stage in stages)
+    rect_y = stage_top + 8.0
+    for x0, stage, rect in zip(slices, stages, rects):
+        chain.place(stage.drawing, x0, 0.0)
+        chain.place(rect.drawing, x0, rect_y)
+        stage.origin = (x0, 0.0)
+        rect.origin = (x0, rect_y)
+
+    def extend(stack, net, y):
+        return stack.origin[0] + stack.reach(net, y - stack.origin[1])
+
+    # lower buses: vss, vdd, vb; stage bias pins below them
+    low = {"vss": -3.0, "vdd": -3.0 - BUS_PITCH, "vb": -3.0 - 2 * BUS_PITCH}
+    pin_low = -3.0 - 3 * BUS_PITCH
+    for net, y in low.items():
+        chain.box("met4", -8.0, y - 0.3, right_end + 4.0, y + 0.3)
+        chain.label("met4", -7.0, y, net)
+        for stage in stages:
+            if net in stage.spines:
+                chain.via3(extend(stage, net, y), y)
+    for stage in stages:
+        ib = stage.nets.get("ib")
+        if ib:
+            sx = extend(stage, ib, pin_low)
+            chain.label("met3", sx, pin_low, ib)
+
+    # upper buses: isum, vdd, vss; rectifier bias pins above them
+    rect_top = rect_y + max(rect.height for rect in rects)
+    high = {"isum": rect_top + 3.0, "vdd": rect_top + 3.0 + BUS_PITCH,
+            "vss": rect_top + 3.0 + 2 * BUS_PITCH}
+    pin_high = rect_top + 3.0 + 3 * BUS_PITCH
+    for net, y in high.items():
+        chain.box("met4", -8.0, y - 0.3, right_end + 4.0, y + 0.3)
+        for rect in rects:
+            chain.via3(extend(rect, net, y), y)
+    chain.label("met4", -7.0, high["isum"], "isum")
+    for j, rect in enumerate(rects, start=1):
+        sx = extend(rect, f"ib_r{j}", pin_high)
+        chain.label("met3", sx, pin_high, f"ib_r{j}")
+
+    # supplies joined at the right end
+    for k, net in enumerate(("vss", "vdd")):
+        xj = right_end + 1.0 + 1.5 * k
+        chain.box("met3", xj - 0.3, low[net] - 0.5, xj + 0.3, high[net] + 0.5)
+        chain.via3(xj, low[net])
+        chain.via3(xj, high[net])
+
+    # taps to their rectifiers through the gap under the rectifiers
+    for stage, rect in zip(stages, rects):
+        for k, (net_stage, net_rect) in enumerate(((stage.nets["tp"], rect_net(rect, "inp")),
+                                                    (stage.nets["tn"], rect_net(rect, "inn")))):
+            y = rect_y - 2.0 - 1.5 * k
+            x1 = extend(stage, net_stage, y)
+            x2 = extend(rect, net_rect, y)
+            chain.via3(x1, y)
+            link(chain, x1, y, x2)
+
+    # stage outputs to the next MIM column, the input from the left edge
+    for k, stage in enumerate(stages[:-1]):
+        target = stages[k + 1]
+        column = target.column
+        for index, net in ((0, stage.nets["outn"]), (len(column.plates) - 1, stage.nets["outp"])):
+            cx, cy = column.top_edge(index)
+            y = cy + 6.0
+            sx = extend(stage, net, y)
+            chain.via3(sx, y)
+            chain.box("met4", sx - 0.2, y - 0.25, target.origin[0] + cx + 1.0, y + 0.25)
+            if net in ("limp", "limn"):
+                chain.label("met4", target.origin[0] + cx - 1.0, y, net)
+    inputs = {"inp": [], "inn": []}
+    for column, index, net in ((lna.column, 0, "inn"), (lna.column, 1, "inp"),
+                               (lna.banks, 0, "inp"), (lna.banks, 1, "inn")):
+        cx, cy = column.top_edge(index)
+        xv = -4.0 if net == "inp" else -6.0
+        chain.box("met4", xv - 0.3, cy - 0.3, cx + 1.0, cy + 0.3)
+        inputs[net].append(cy)
+    for net, xv in (("inp", -4.0), ("inn", -6.0)):
+        chain.box("met4", xv - 0.3, min(inputs[net]) - 0.3, xv + 0.3, max(inputs[net]) + 0.3)
+        chain.label("met4", xv, min(inputs[net]), net)
+    return chain
+
+
+def rect_net(rect, port):
+    return rect.ports[port]
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else "build/gds/rssi_chain.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    chain = draw_chain(layout)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    box = chain.bbox()
+    print(f"rssi_chain: {box.width():.1f} x {box.height():.1f} um, "
+          f"{box.width() * box.height() / 1e6:.4f} mm2, written to {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
