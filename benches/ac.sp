@@ -19,6 +19,7 @@ destroy all
 alter vemf ac = 0
 alter iback ac = 1m
 ac dec 10 1meg 100meg
-write reverse.raw v(limp) v(limn) v(xdut.xchain.xlna.gp) v(xdut.xchain.xlna.gn)
+* every node, because the LNA gates are named apart in the flat extracted chain
+write reverse.raw
 .endc
 .end

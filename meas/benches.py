@@ -161,6 +161,19 @@ def _period_means(time, values, start=0.0, end=None, frequency=IF_HZ):
 
 # ---- ac -----------------------------------------------------------------------
 
+# LNA gate nodes in the chain schematic and in the flat extracted chain
+LNA_GATES = (("v(xdut.xchain.xlna.gp)", "v(xdut.xchain.xlna.gn)"),
+             ("v(xdut.xchain.xlna_gp)", "v(xdut.xchain.xlna_gn)"))
+
+
+def _lna_gates(plot):
+    for positive, negative in LNA_GATES:
+        if positive in plot and negative in plot:
+            return plot[positive] - plot[negative]
+    raise MeasureError("reverse run: no LNA gate nodes under either the schematic or the "
+                       "extracted name")
+
+
 def ac_figures(directory):
     plot = _plot(directory, "ac.raw")
     frequency = np.real(plot["frequency"])
@@ -171,7 +184,7 @@ def ac_figures(directory):
     reverse = _plot(directory, "reverse.raw")
     frequency = np.real(reverse["frequency"])
     drive = np.abs(reverse["v(limp)"] - reverse["v(limn)"])
-    gates = np.abs(reverse["v(xdut.xchain.xlna.gp)"] - reverse["v(xdut.xchain.xlna.gn)"])
+    gates = np.abs(_lna_gates(reverse))
     if np.any(drive <= 0):
         raise MeasureError("reverse run: no drive on the limiter output")
     # a symmetric schematic returns almost nothing; floor at -600 dB so the figure stays a number

@@ -229,7 +229,10 @@ def test_no_run_folder_fails(tmp_path):
 
 # ---- ac -----------------------------------------------------------------------
 
-def test_ac_of_a_known_chain(tmp_path):
+@pytest.mark.parametrize("gates", [("v(xdut.xchain.xlna.gp)", "v(xdut.xchain.xlna.gn)"),
+                                   ("v(xdut.xchain.xlna_gp)", "v(xdut.xchain.xlna_gn)"),
+                                   None])
+def test_ac_of_a_known_chain(tmp_path, gates):
     frequency = np.logspace(5, 9, 641)
     s = 1j * frequency
     chain = 10 ** (90 / 20) * (s / (s + 0.8e6)) ** 9 / (1 + s / 75e6) ** 8
@@ -239,9 +242,14 @@ def test_ac_of_a_known_chain(tmp_path):
     write_raw(tmp_path / "reverse.raw",
               {"frequency": reverse_f.astype(complex),
                "v(limp)": np.full(21, 0.5 + 0j), "v(limn)": np.full(21, -0.5 + 0j),
-               "v(xdut.xchain.xlna.gp)": np.full(21, 0.5e-6 + 0j),
-               "v(xdut.xchain.xlna.gn)": np.full(21, -0.5e-6 + 0j)}, "AC Analysis")
+               (gates or ("v(other)",))[0]: np.full(21, 0.5e-6 + 0j),
+               (gates or (0, "v(xdut.xchain.xlna.gp_x)"))[1]: np.full(21, -0.5e-6 + 0j)},
+              "AC Analysis")
     result, figures = run_post("ac", tmp_path)
+    if gates is None:
+        assert result.returncode != 0
+        assert "gate" in result.stderr
+        return
     assert result.returncode == 0, result.stderr
     reference = 90 + 20 * math.log10(abs((1j * 10e6 / (1j * 10e6 + 0.8e6)) ** 9
                                          / (1 + 1j * 10e6 / 75e6) ** 8))
