@@ -139,5 +139,5 @@ from signoff sim runs of the chain schematic, as named.
    an early drawing against 3.0 minutes on the schematic, and ran past its 15 minute limit. In a
    2 us transient, 40% of the time went to reading the netlist and 60% to the analysis, which
    was 12 times slower at the same number of time points. Dummies away from the pairs were then
-   left out and the pair fingers widened, but the rectifier units and the tail units set the
-   count.
+   left out and the pair fingers widened, which brought the sweep to 23.3 minutes. The
+   rectifier units and the tail units set the count.
