@@ -29,7 +29,7 @@ sweep: build
 		--title "RSSI sweep, schematic, $(CORNER)"
 
 # ---- tests: measurements, then sign-off of every configuration ----------------
-test: build
+test: build extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|*crossings.toml) continue;; esac; \
@@ -67,6 +67,13 @@ dip: build
 # keep an old GDS.
 layout:
 	$(LAYOUT_PYTHON) layout/rssi_chain.py build/gds/rssi_chain.gds
+
+# The sign-off netlist of the chain is Magic's extraction with its parallel units
+# merged into m instances, so that a transient runs at the schematic's speed.
+extract: layout
+	signoff extract signoff/rssi_chain.toml rssi_chain
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/rssi_chain.spice \
+		build/extracted/rssi_chain_reduced.spice
 
 # ---- committed plots ---------------------------------------------------------
 plots: sweep layout
