@@ -1,11 +1,7 @@
 * =============================================================================
 * rect_law.sp   rssi_rect mean output against input amplitude
 * =============================================================================
-* Run from the repository root. Another corner is run by naming it on the .lib line.
-
 .options num_threads=1
-.lib build/spice/corners.lib tt
-.include cells/rssi_rect.spice
 
 * -----------------------------------------------------------------------------
 * Supply and vb replica

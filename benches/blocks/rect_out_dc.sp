@@ -1,12 +1,7 @@
 * =============================================================================
 * rect_out_dc.sp   rssi_rect output compliance and input-pair headroom
 * =============================================================================
-* Run from the repository root at ss_cold_hirc and ss_hot_lorc, naming the
-* corner on the .lib line.
-
 .options num_threads=1
-.lib build/spice/corners.lib ss_cold_hirc
-.include cells/rssi_rect.spice
 
 * -----------------------------------------------------------------------------
 * Supply and vb replica
