@@ -6,51 +6,66 @@
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-* reference diode
-xmref1     ib      ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 m=4 mult=4 $ strong inversion for matching, 0.625 uA a unit
+* Every NMOS column is two 1/16 units in series. The stack doubles the area
+* and raises the overdrive, so the tails and the replica hold about 0.4% of
+* IR where single units gave 0.9%. The tails reach IR 1.7 times over.
 
-* pair tails
-xmtaila1   taila   ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 m=2 mult=2 $ two units, I0 = ib/2
-xmtailb1   tailb   ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 m=2 mult=2
+* reference diode, 8 columns
+xmref1     ib      ib      refmid  vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8  mult=8
+xmref2     refmid  ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8  mult=8
 
-* threshold replica
-xmrep      rep    ib     vss    vss    sky130_fd_pr__nfet_01v8     w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 $ one unit, ib/4
+* pair tails, 4 columns each (I0 = ib/2)
+xmtaila1   taila   ib      tamid   vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4  mult=4
+xmtaila2   tamid   ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4  mult=4
+xmtailb1   tailb   ib      tbmid   vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4  mult=4
+xmtailb2   tbmid   ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4  mult=4
+
+* threshold replica, 2 columns (ib/4)
+xmrep1     rep     ib      repmid  vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2  mult=2
+xmrep2     repmid  ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2  mult=2
 
 * -----------------------------------------------------------------------------
 * Unbalanced pairs
 * -----------------------------------------------------------------------------
 * The small devices of the two 1:5 pairs share node small, so their summed
 * current is an even function of the input. The large devices drain to vdd.
-xma        small  inp    taila  vss    sky130_fd_pr__nfet_01v8     w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 $ small gates hold the pin load near 11 fF
-xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 m=5 mult=5 $ five units for the 1:5 ratio
-xmb        small  inn    tailb  vss    sky130_fd_pr__nfet_01v8     w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbb1      vdd     inp     tailb   vss     sky130_fd_pr__nfet_01v8      w=1   l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 m=5 mult=5
+* A pair offset moves the edge of its half-wave, which sets the law between
+* its onset and saturation, so the units are 4.5 um2 rather than 0.5 um2.
+xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 1.4% of IR at mid law, pin load near 90 fF
+xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5 $ five units for the 1:5 ratio
+xmb        small   inn     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
+xmbb1      vdd     inp     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5
 
 * -----------------------------------------------------------------------------
 * Threshold
 * -----------------------------------------------------------------------------
 * 0.4 I0 is fed into node small, above the 0.33 I0 the pairs draw at zero input.
 * The diode below stays off until the mean rectified current passes it, so the
-* pedestal and its mismatch never reach isum.
-xmpref1    rep     rep     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 m=5 mult=5 $ strong inversion holds the 4:5 ratio
-xmpthr1    small   rep     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 m=4 mult=4
+* pedestal and its mismatch never reach isum. Columns of two units in series
+* keep the single unit's Vsg, which the cascode gate shares, at four times
+* the area.
+xmpref1    rep     rep     prefmid vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=10 mult=10 $ 10:8 sets 0.4 I0
+xmpref2    prefmid rep     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=10 mult=10
+xmpthr1    small   rep     pthrmid vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8  mult=8
+xmpthr2    pthrmid rep     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8  mult=8
 
 * -----------------------------------------------------------------------------
 * Output mirror
 * -----------------------------------------------------------------------------
-* Moderate inversion is a compromise. Weak inversion would leave the pairs more
-* drain headroom at ss and -40 C but about triples the lvt mismatch.
-xmpdio1    small   small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=4   l=8    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 m=4 mult=4 $ 4/8 units, near 1.2% sigma in the ratio
-xmpout1    outcas  small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=4   l=8    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 m=11 mult=11 $ 11:4 sets IR to 2 uA
+* Moderate inversion is a compromise. A longer unit would match better but
+* raises Vsg, which the pairs and the output compliance cannot spare at ss and
+* -40 C, and a larger one slows node small, whose gate load sets the settling.
+xmpdio1    small   small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=12   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 m=4  mult=4  $ 6/12 units, near 0.8% sigma in the ratio
+xmpout1    outcas  small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=12   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 m=11 mult=11 $ 11:4 sets IR to 2 uA
 
 * The cascode has its own n-well tied to its source, because body effect would
 * take most of the 0.3 V left below vdd. Its gate shares the replica diode.
-xmpcas     isum   rep    outcas outcas sky130_fd_pr__pfet_01v8_lvt w=24  l=1    nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58 $ wide for a low Vsg
+xmpcas     isum    rep     outcas  outcas  sky130_fd_pr__pfet_01v8_lvt  w=24  l=1    nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58         $ wide for a low Vsg
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-cwinp      inp    vss    2f $ wire, 20 um from the tap (estimate)
-cwinn      inn    vss    2f $ wire, 20 um from the tap (estimate)
+cwinp      inp     vss     2f $ wire, 20 um from the tap (estimate)
+cwinn      inn     vss     2f $ wire, 20 um from the tap (estimate)
 
 .ends rssi_rect
