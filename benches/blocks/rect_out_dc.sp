@@ -32,19 +32,19 @@ set vsup = "$&supply"
 * voltage at which the current falls 2% below its value at 0.6 V.
 dc vout 0 $vsup 0.005
 let iout = i(vout)
-meas dc full_ua find iout at=0.6
-let target = 0.98*full_ua
+meas dc full_a find iout at=0.6
+let target = 0.98*full_a
 meas dc vdrop_v when iout=target cross=last
 let vdrop_below_vdd_mv = ($vsup - vdrop_v)*1e3
-let full_ua = full_ua*1e6
-print full_ua vdrop_v vdrop_below_vdd_mv
+let full_ua = full_a*1e6
+print full_ua vdrop_below_vdd_mv
 
 alter vinp dc=0
 alter vinn dc=0
 dc vout 0 $vsup 0.005
 let iout = i(vout)
-meas dc zero_na find iout at=0.6
-let zero_na = zero_na*1e9
+meas dc zero_a find iout at=0.6
+let zero_na = zero_a*1e9
 let zero_max_na = vecmax(abs(iout))*1e9
 print zero_na zero_max_na
 
