@@ -30,12 +30,11 @@ xmrep2     repmid  ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=
 * The small devices of the two 1:5 pairs share node small, so their summed
 * current is an even function of the input. The large devices drain to vdd.
 * A pair offset moves the edge of its half-wave, which sets the law between
-* its onset and saturation, so the units are 2.9 um2 rather than 0.5 um2.
-* They keep the W/L of 2, and with it the weak-inversion law.
-xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=2.4 l=1.2  nf=1 ad=0.696 as=0.696 pd=5.38  ps=5.38          $ 1.7% of IR at mid law, pin load near 56 fF
-xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=2.4 l=1.2  nf=1 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=5  mult=5 $ five units for the 1:5 ratio
-xmb        small   inn     tailb   vss     sky130_fd_pr__nfet_01v8      w=2.4 l=1.2  nf=1 ad=0.696 as=0.696 pd=5.38  ps=5.38
-xmbb1      vdd     inp     tailb   vss     sky130_fd_pr__nfet_01v8      w=2.4 l=1.2  nf=1 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=5  mult=5
+* its onset and saturation, so the units are 4.5 um2 rather than 0.5 um2.
+xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 1.4% of IR at mid law, pin load near 90 fF
+xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5 $ five units for the 1:5 ratio
+xmb        small   inn     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
+xmbb1      vdd     inp     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5
 
 * -----------------------------------------------------------------------------
 * Threshold
@@ -55,11 +54,9 @@ xmpthr2    pthrmid rep     vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=
 * -----------------------------------------------------------------------------
 * Moderate inversion is a compromise. A longer unit would match better but
 * raises Vsg, which the pairs and the output compliance cannot spare at ss and
-* -40 C. The gate area on node small sets the settling near the law's onset,
-* so only the diode, whose area weighs most in the ratio, was enlarged. The
-* mirror holds about 0.9% sigma with 1.3 times the old gate load.
-xmpdio1    small   small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=12   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 m=4  mult=4  $ 288 um2, the diode dominates the ratio
-xmpout1    outcas  small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=4   l=8    nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=10 mult=10 $ 10 units set IR to 2 uA, the short L gives 10% more
+* -40 C, and a larger one slows node small, whose gate load sets the settling.
+xmpdio1    small   small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=12   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 m=4  mult=4  $ 6/12 units, near 0.8% sigma in the ratio
+xmpout1    outcas  small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=12   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 m=11 mult=11 $ 11:4 sets IR to 2 uA
 
 * The cascode has its own n-well tied to its source, because body effect would
 * take most of the 0.3 V left below vdd. Its gate shares the replica diode.
