@@ -106,7 +106,9 @@ from signoff sim runs of the chain schematic, as named.
    pair units are now 1.5/3 um, the NMOS bias and the threshold PMOS are columns of two units in
    series, and the mirror units are 6/12 um. rect_mc now gives 0.78% of IR for IR, 1.4% at mid
    law, 0.78% at the top and at most 1.3 nA at zero input. The offset row then holds 0.79 dB at
-   worst, with a sigma of 0.31 dB at -60 dBm.
+   worst, with a sigma of 0.31 dB at -60 dBm. In the worst sample (9, +0.79 dB) RECT6 reads
+   +0.48 dB and RECT7 to RECT10 +0.07 to +0.13 dB, and the LNA and G1 to G4 together put
+   0.17 dB more signal on RECT6's tap, so RECT6 still carries most of the deviation.
 
    The longer pair units take the pairs into moderate inversion, which widens the law (0.90 of
    IR at 500 mV peak against 0.83), so the RSSI slope rises from 10.6 to 11.9 mV/dB at tt. The
@@ -114,13 +116,24 @@ from signoff sim runs of the chain schematic, as named.
    30 to 19 MHz.
 
 3.7 Mirror area against settling
-   The gate area of the output mirror sits on node small, which swings to the diode's
-   operating point only through the net rectified current, so it sets the settling near the
-   law's onset. Mirror units of 6/12 um with the first cell's 1/0.5 um pairs raised the sweep's
-   drift over the -20 dBm window from 0.12 to 0.65 dB and the silent error at tt from 0.19 to
-   0.44 dB, and with 2.4/1.2 um pairs the silent error at ss_cold_hirc reached 0.98 dB. Only
-   the 1.5/3 um pairs, whose wider law averages the lag over more of each stage, bring it back
-   below 0.6 dB. The mirror cannot grow further at the plan's currents, and a stronger
+   The gate area of the output mirror sits on node small, which reaches the diode's operating
+   point only through the net rectified current, so it sets the settling near the law's onset.
+   The sweep reads each 4 us step over its last 1 us and shows the lag as silent error. The
+   table gives the silent error of the sweep for the cells that were tried (schematic).
+
+   ================================================  ==========  ============
+   Pairs and mirror (bias and threshold stacked)     tt          ss_cold_hirc
+   ================================================  ==========  ============
+   first cell: 1/0.5 pairs, 4/8 mirror, unstacked    0.19 dB     0.57 dB
+   1/0.5 pairs, 4/8 mirror                                       0.62 dB
+   1/2 pairs, 6/12 mirror                            0.44 dB
+   2.4/1.2 pairs, 6/12 mirror                        0.43 dB     0.98 dB
+   2.4/1.2 pairs, 6/12 diode, 4/8 outputs            0.27 dB     0.78 dB
+   1.5/3 pairs, 6/12 mirror (now)                    0.43 dB     0.53 dB
+   ================================================  ==========  ============
+
+   A larger mirror lags, and the wider law of the 1.5/3 um pairs spreads the lag over more of
+   each stage. The mirror cannot grow further at the plan's currents, and a stronger
    inversion would cost the pairs' drain room and the output compliance at ss and -40 C.
 
 4 Bias
