@@ -37,7 +37,25 @@ dev_m20_db, mean and sigma                     +0.087 dB, 0.381 dB
 slope_mv_db                                    11.85
 =============================================  ===========
 
-The row is met, but the sigma at -60 dBm misses 0.30 dB by a little. The 1.5/3 um pair also
-stretched the law upward (IR from 0.4 V of DC is reached only near 0.8 V peak), which raised the
-slope from 10.6 to 11.9 mV/dB, and the larger mirror slowed the rectifier, so the sweep at tt
-read 0.43 dB of silent error against 0.19 dB before (drift over the -20 dBm window 0.60 dB).
+The row is met, but the sigma at -60 dBm misses 0.30 dB by a little. The 1.5/3 um pairs
+also widen the law (0.90 of IR at 500 mV peak against 0.83), which raises the RSSI slope, and
+the larger mirror slows the rectifier near the onset of its law. The table gives the sweep at
+the five corners (``signoff sim signoff/rssi.toml sweep``, schematic, 12 CPU minutes) against
+the first cell, whose figures at tt and ss_cold_hirc were run again here and whose others are
+the README's.
+
+==============  ===========  ===========  =============  ============  =============
+Corner          slope        err_silent   err_silent     err_db        drift at
+                (mV/dB)      (dB)         first cell     (dB)          -20 dBm (dB)
+==============  ===========  ===========  =============  ============  =============
+tt              12.05        0.43         0.19           0.50          0.60
+ss_hot_lorc     10.98        0.25         0.12           0.76          0.47
+ss_hot_hirc     14.16        0.29         0.12           0.43          0.67
+ss_cold_hirc    12.61        0.53         0.57           0.46          0.97
+ff_cold_lorc    10.12        0.62         0.28           0.76          0.63
+==============  ===========  ===========  =============  ============  =============
+
+The conformity row holds at every corner, but the silent error at ff_cold_lorc passes the
+0.6 dB target by 0.02 dB, and the reading at -20 dBm still drifts by 0.5 to 1 dB over its
+window where the first cell drifted by about 0.15 dB. The tap load of 92 fF a rectifier moves
+the upper band edge at ss_hot_hirc from 30.2 to 19.4 MHz (ac, schematic).
