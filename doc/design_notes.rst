@@ -243,4 +243,9 @@ from signoff sim runs of the chain schematic, as named.
    2 us transient, 40% of the time went to reading the netlist and 60% to the analysis, which
    was 12 times slower at the same number of time points. Dummies away from the pairs were then
    left out and the pair fingers widened, which brought the sweep to 23.3 minutes. The
-   rectifier units and the tail units set the count.
+   rectifier units and the tail units set the count. The main configuration now simulates
+   Magic's extraction with the units that share all four nets merged into one instance with m
+   and mult (scripts/reduce_extracted.py, run by make extract), as the schematic writes them,
+   and with the shorted dummies left out. Every wire capacitor is kept. The 1,262 units of that
+   drawing became 174 instances, and an 8 us transient ran in 12.5 s against 10.9 s on the
+   schematic. signoff/rssi_chain.toml still signs the drawing off on Magic's own netlist.
