@@ -129,11 +129,14 @@ from signoff sim runs of the chain schematic, as named.
    1/2 pairs, 6/12 mirror                            0.44 dB
    2.4/1.2 pairs, 6/12 mirror                        0.43 dB     0.98 dB
    2.4/1.2 pairs, 6/12 diode, 4/8 outputs            0.27 dB     0.78 dB
+   1.5/3 pairs, 4/8 mirror                           0.19 dB     0.58 dB
    1.5/3 pairs, 6/12 mirror (now)                    0.43 dB     0.53 dB
    ================================================  ==========  ============
 
    A larger mirror lags, and the wider law of the 1.5/3 um pairs spreads the lag over more of
-   each stage. The mirror cannot grow further at the plan's currents, and a stronger
+   each stage. With the 6/12 um mirror the reading at -20 dBm drifts by 0.5 to 1 dB over its
+   window at the five corners, against 0.05 to 0.28 dB with the 4/8 um mirror, whose offset
+   sigma is 0.35 dB against 0.31 dB (doc/attempts, attempts 1 and 3). The mirror cannot grow further at the plan's currents, and a stronger
    inversion would cost the pairs' drain room and the output compliance at ss and -40 C.
 
 4 Bias
