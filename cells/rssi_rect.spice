@@ -8,7 +8,7 @@
 * -----------------------------------------------------------------------------
 * Every NMOS column is two 1/16 units in series. The stack doubles the area
 * and raises the overdrive, so the tails and the replica hold about 0.4% of
-* IR where single units gave 0.9%. The tails reach IR 1.7 times over.
+* IR where single units gave 0.8%. The tails reach IR 1.7 times over.
 
 * reference diode, 8 columns
 xmref1     ib      ib      refmid  vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8  mult=8
