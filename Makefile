@@ -39,7 +39,8 @@ test: build extract
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # ---- block testbenches and crossings, outside CI -------------------------------
-BLOCKS            := gain_ac gain_noise stage_tran lna_ac load_ac bias_dc bias_startup
+BLOCKS            := gain_ac gain_noise stage_tran lna_ac load_ac bias_dc bias_startup \
+                     rect_law rect_out_dc rect_mc
 CROSSING_BENCHES  := gain_ac lna_ac rect_out_dc rect_law load_ac bias_dc loop
 CROSSING_CORNERS  := ff_hot_lorc,ss_cold_lorc,ff_cold_hirc
 
