@@ -427,12 +427,37 @@ def dummy(net):
 # Rectifier
 # =============================================================================
 RECT = {
-    "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l
-    "pair": (1.0, 0.5),
+    "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l of each series unit
+    "pair": (1.5, 3.0),
     "mirror_p": (1.0, 16.0),     # replica and threshold
-    "output": (4.0, 8.0),        # output mirror diode and outputs
+    "output": (6.0, 12.0),       # output mirror diode and outputs
     "cascode": (24.0, 1.0, 1),   # w, l, fingers
 }
+
+# Bias columns, two a row on a shared source, one row each. Each half holds half
+# of every group and the lower half mirrors the upper, so every group has its
+# centroid at the middle of the block.
+RECT_N_COLUMNS = "RA RB PB RA RR AR BP BR AR"
+RECT_P_COLUMNS = "FT FT FT FT FF TF TF TF TF"
+
+# Output mirror units, three a row between dummies
+RECT_OUTPUT_ROWS = ("OOO", "DDO", "OOO", "ODD", "OOO")
+
+
+def series_columns(pair, source, columns):
+    """One island of two stacked columns, mirrored about their shared source."""
+    (drain_a, mid_a), (drain_b, mid_b) = (columns[letter] for letter in pair)
+    return [drain_a, mid_a, source, mid_b, drain_b]
+
+
+def mirror_row(pattern, vdd, nets):
+    """Units on one diffusion with shared sources; a drain strip serves two units."""
+    first = nets[pattern[0]]
+    if len(pattern) == 3 and pattern[0] == pattern[1]:
+        return [vdd, first, vdd, nets[pattern[2]]]
+    if len(pattern) == 3 and pattern[1] == pattern[2]:
+        return [first, vdd, nets[pattern[1]], vdd]
+    raise ValueError(f"output row {pattern}: two adjacent units must share a drain")
 
 
 def draw_rect(layout, name, n=None):
@@ -443,7 +468,9 @@ def draw_rect(layout, name, n=None):
     stack = Stack(layout, name, external=[inp, inn],
                   full=[nets["vdd"], nets["vss"], nets["isum"], ib])
     stack.ports = nets
-    small, rep, taila, tailb, outcas = (f"{name}_{k}" for k in
+    local = {k: f"{name}_{k}" for k in ("small", "rep", "taila", "tailb", "outcas", "refmid",
+                                        "tamid", "tbmid", "repmid", "prefmid", "pthrmid")}
+    small, rep, taila, tailb, outcas = (local[k] for k in
                                         ("small", "rep", "taila", "tailb", "outcas"))
 
     # pairs: finger order A B B A A a b A B B B A puts the centroid of each pair's
@@ -457,28 +484,24 @@ def draw_rect(layout, name, n=None):
                           ([vdd, taila], [inn]),
                           dummy(vss)])
 
-    # n mirror: two fingers a row, tails and replica between the reference rows
+    # n bias columns: reference, tails and replica interleaved
     w, l = RECT["mirror_n"]
-    for drain in (ib, taila, None, tailb, ib):
-        if drain is None:
-            stack.mos("n", w, l, [([vss, rep], [ib])])
-        else:
-            stack.mos("n", w, l, [([vss, drain, vss], [ib, ib])])
+    columns = {"R": (ib, local["refmid"]), "A": (taila, local["tamid"]),
+               "B": (tailb, local["tbmid"]), "P": (rep, local["repmid"])}
+    for pair in RECT_N_COLUMNS.split():
+        stack.mos("n", w, l, [(series_columns(pair, vss, columns), [ib] * 4)])
     stack.end()
 
-    # p mirrors in the vdd well
+    # p columns and the output mirror in the vdd well
     stack.begin("n", vdd)
     w, l = RECT["mirror_p"]
-    for drain in (rep, small, None, small, rep):
-        if drain is None:
-            stack.mos("plvt", w, l, [([vdd, rep], [rep])])
-        else:
-            stack.mos("plvt", w, l, [([vdd, drain, vdd], [rep, rep])])
+    columns = {"F": (rep, local["prefmid"]), "T": (small, local["pthrmid"])}
+    for pair in RECT_P_COLUMNS.split():
+        stack.mos("plvt", w, l, [(series_columns(pair, vdd, columns), [rep] * 4)])
     w, l = RECT["output"]
-    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas, vdd], [small] * 4)])
-    stack.mos("plvt", w, l, [([vdd, small, vdd, outcas, vdd], [small] * 4)])
-    stack.mos("plvt", w, l, [([vdd, outcas, vdd, small, vdd], [small] * 4)])
-    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas], [small] * 3)])
+    for pattern in RECT_OUTPUT_ROWS:
+        stack.mos("plvt", w, l, [dummy(vdd), (mirror_row(pattern, vdd, {"D": small, "O": outcas}),
+                                              [small] * 3), dummy(vdd)])
     stack.end()
 
     # cascode in its own well, tied to its source
