@@ -27,7 +27,7 @@ xload  0 isum rssi rssi_load
 cadc   rssi 0 1p
 
 * ---- bias and the chain -----------------------------------------------------
-xbias  vdd 0 iref vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
+xbias  vdd 0 iref vb vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6 ib_g7 ib_g8
 +      ib_r1 ib_r2 ib_r3 ib_r4 ib_r5 ib_r6 ib_r7 ib_r8 ib_r9 ib_r10 rssi_bias
 xchain vdd 0 inp inn limp limn isum vb ib_lna ib_g1 ib_g2 ib_g3 ib_g4 ib_g5 ib_g6
 +      ib_g7 ib_g8 ib_r1 ib_r2 ib_r3 ib_r4 ib_r5 ib_r6 ib_r7 ib_r8 ib_r9 ib_r10 rssi_chain
