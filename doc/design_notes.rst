@@ -244,3 +244,31 @@ from signoff sim runs of the chain schematic, as named.
    was 12 times slower at the same number of time points. Dummies away from the pairs were then
    left out and the pair fingers widened, which brought the sweep to 23.3 minutes. The
    rectifier units and the tail units set the count.
+
+6.4 Rectifier drawn for the stacked bias columns
+   The rectifier with two 1/16 units in series in every bias column has four times the bias
+   area of the first drawing, and its block grew from 45.9 x 131.1 um to 83.9 x 222.7 um. Each
+   row of the n and p bias blocks holds two stacked columns on one shared source, and the rows
+   interleave the groups that share a gate, so every group has its centroid at the middle of
+   its block. The table gives the row order, one pair of columns a row, from the bottom up.
+
+   ======================  ===================================================
+   Block                   Columns a row
+   ======================  ===================================================
+   n bias (ib)             RA RB PB RA RR AR BP BR AR
+   p threshold (rep)       FT FT FT FT FF TF TF TF TF
+   ======================  ===================================================
+
+   R is the reference diode, A and B the tails, P the threshold replica, F the p replica
+   diode and T the threshold source. The 15 output mirror units are too long (12 um) for one
+   row of the block's width, so they sit three a row in five rows, each row between two
+   dummies. The four diode units take the rows DDO and ODD, whose centroid is the middle unit
+   of the array. Because the wider rectifiers no longer fit above the gain stages, the
+   rectifiers and the stages are now each packed along x and every tap reaches its rectifier
+   on its own met4 level of the gap between them. The chain is 907 x 496 um (0.450 mm2)
+   against 0.335 mm2 with the first rectifier.
+
+6.5 Chain testbench stopped at the bias instance
+   The chain testbench of the drawn chain gave no value at any corner after rssi_bias gained
+   its vbsense input, because the testbench still named the old ports. Its bias instance now
+   ties vbsense to vb, as rssi_top does.

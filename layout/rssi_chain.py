@@ -739,6 +739,17 @@ def draw_tap(layout, name, n):
 # =============================================================================
 BUS_PITCH = 1.5
 SLICE_GAP = 4.0
+LINK_PITCH = 1.5
+LINK_SPACE = 1.5
+
+
+def packed(stacks):
+    """Left edges of stacks placed side by side."""
+    edges, x = [], 0.0
+    for stack in stacks:
+        edges.append(x)
+        x += stack.width + SLICE_GAP + 2.0
+    return edges
 
 
 def draw_chain(layout):
@@ -768,20 +779,52 @@ def draw_chain(layout):
                                                 isum="isum", ib=f"ib_r{j}"))
         rects.append(rect.finish())
 
-    # placement: stages along x, each rectifier above its tap
-    x = 0.0
-    slices = []
-    for stage, rect in zip(stages, rects):
-        slices.append(x)
-        x += max(stage.width, rect.width) + SLICE_GAP + 2.0
-    right_end = x - SLICE_GAP
+    # placement: stages and rectifiers each packed along x
+    stage_x, rect_x = packed(stages), packed(rects)
+    right_end = max(stage_x[-1] + stages[-1].width, rect_x[-1] + rects[-1].width) + 2.0
     stage_top = max(stage.height for stage in stages)
-    rect_y = stage_top + 8.0
-    for x0, stage, rect in zip(slices, stages, rects):
+
+    # each tap reaches its rectifier on a met4 level of the gap below the rectifiers
+    links = []
+    for j, (stage, rect) in enumerate(zip(stages, rects)):
+        for net_stage, net_rect in ((stage.nets["tp"], rect_net(rect, "inp")),
+                                    (stage.nets["tn"], rect_net(rect, "inn"))):
+            links.append((stage, net_stage, stage_x[j] + stage.spines[net_stage],
+                          rect, net_rect, rect_x[j] + rect.spines[net_rect]))
+    levels = []
+    for stage, net_stage, xs, rect, net_rect, xr in links:
+        a, b = min(xs, xr) - LINK_SPACE, max(xs, xr) + LINK_SPACE
+        for level, spans in enumerate(levels):
+            if all(b < c or a > d for c, d in spans):
+                spans.append((a, b))
+                break
+        else:
+            levels.append([(a, b)])
+            level = len(levels) - 1
+    rect_y = stage_top + 8.0 + LINK_PITCH * (max(2, len(levels)) - 2)
+    link_levels = []
+    for stage, net_stage, xs, rect, net_rect, xr in links:
+        a, b = min(xs, xr) - LINK_SPACE, max(xs, xr) + LINK_SPACE
+        level = next(k for k, spans in enumerate(levels) if (a, b) in spans)
+        link_levels.append(rect_y - 2.0 - LINK_PITCH * level)
+
+    for x0, stage in zip(stage_x, stages):
         chain.place(stage.drawing, x0, 0.0)
-        chain.place(rect.drawing, x0, rect_y)
         stage.origin = (x0, 0.0)
+    for x0, rect in zip(rect_x, rects):
+        chain.place(rect.drawing, x0, rect_y)
         rect.origin = (x0, rect_y)
+
+    # Spines rise from the stages and fall from the rectifiers into the gap, where
+    # two of them on one x would short, so the script refuses such a drawing.
+    risers = []
+    for (stage, net_stage, xs, rect, net_rect, xr), y in zip(links, link_levels):
+        risers.append((xs, stage.extent[net_stage][1], y, net_stage))
+        risers.append((xr, y, rect_y + rect.extent[net_rect][0], net_rect))
+    for k, (x1, a1, b1, net1) in enumerate(risers):
+        for x2, a2, b2, net2 in risers[k + 1:]:
+            if net1 != net2 and abs(x1 - x2) < 1.0 and a1 < b2 + 0.5 and a2 < b1 + 0.5:
+                raise ValueError(f"spines of {net1} and {net2} meet in the gap at x {x1:.2f}")
 
     def extend(stack, net, y):
         return stack.origin[0] + stack.reach(net, y - stack.origin[1])
@@ -823,14 +866,11 @@ def draw_chain(layout):
         chain.via3(xj, high[net])
 
     # taps to their rectifiers through the gap under the rectifiers
-    for stage, rect in zip(stages, rects):
-        for k, (net_stage, net_rect) in enumerate(((stage.nets["tp"], rect_net(rect, "inp")),
-                                                    (stage.nets["tn"], rect_net(rect, "inn")))):
-            y = rect_y - 2.0 - 1.5 * k
-            x1 = extend(stage, net_stage, y)
-            x2 = extend(rect, net_rect, y)
-            chain.via3(x1, y)
-            link(chain, x1, y, x2)
+    for (stage, net_stage, _, rect, net_rect, _), y in zip(links, link_levels):
+        x1 = extend(stage, net_stage, y)
+        x2 = extend(rect, net_rect, y)
+        chain.via3(x1, y)
+        link(chain, x1, y, x2)
 
     # stage outputs to the next MIM column, the input from the left edge
     for k, stage in enumerate(stages[:-1]):
