@@ -272,3 +272,13 @@ from signoff sim runs of the chain schematic, as named.
    The chain testbench of the drawn chain gave no value at any corner after rssi_bias gained
    its vbsense input, because the testbench still named the old ports. Its bias instance now
    ties vbsense to vb, as rssi_top does.
+
+6.6 Upper band edge after the matched rectifier
+   With the matched rectifier drawn, the extracted chain gives an upper band edge of 14.21 MHz
+   at ss_hot_hirc and 14.49 MHz at ss_cold_hirc against the specification's 15 MHz, and 15.42
+   MHz at tt (ac testbench, extracted). The first rectifier gave 16.62, 17.17 and 18.48 MHz in
+   the same runs. Every tap node sits on a stage output through its 1.2 pF tap cap, so the
+   rectifier's input load is the stage's load at 10 MHz. The 1.5/3 pair units add about 50 fF
+   of gate capacitance to each tap node, and the drawing adds about 10 fF of wiring there (104
+   against 95 fF extracted on t5p). The schematic chain, which has no wiring, still gives 20.9
+   MHz at ss_hot_hirc, so the loss shows only after extraction. No fix is in place yet.
