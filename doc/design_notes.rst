@@ -278,7 +278,7 @@ from signoff sim runs of the chain schematic, as named.
    at ss_hot_hirc and 14.49 MHz at ss_cold_hirc against the specification's 15 MHz, and 15.42
    MHz at tt (ac testbench, extracted). The first rectifier gave 16.62, 17.17 and 18.48 MHz in
    the same runs. Every tap node sits on a stage output through its 1.2 pF tap cap, so the
-   rectifier's input load is the stage's load at 10 MHz. The 1.5/3 pair units add about 50 fF
-   of gate capacitance to each tap node, and the drawing adds about 10 fF of wiring there (104
-   against 95 fF extracted on t5p). The schematic chain, which has no wiring, still gives 20.9
+   rectifier's input load is the stage's load at 10 MHz. The 1.5/3 pair units put about 90 fF
+   of gate load on each tap node where the 1/0.5 units put about 11 fF, and the drawing adds
+   about 10 fF of wiring there (104 against 95 fF extracted on t5p). The schematic chain, which has no wiring, still gives 20.9
    MHz at ss_hot_hirc, so the loss shows only after extraction. No fix is in place yet.
