@@ -791,22 +791,17 @@ def draw_chain(layout):
                                     (stage.nets["tn"], rect_net(rect, "inn"))):
             links.append((stage, net_stage, stage_x[j] + stage.spines[net_stage],
                           rect, net_rect, rect_x[j] + rect.spines[net_rect]))
-    levels = []
+    levels, chosen = [], []
     for stage, net_stage, xs, rect, net_rect, xr in links:
         a, b = min(xs, xr) - LINK_SPACE, max(xs, xr) + LINK_SPACE
-        for level, spans in enumerate(levels):
-            if all(b < c or a > d for c, d in spans):
-                spans.append((a, b))
-                break
-        else:
-            levels.append([(a, b)])
-            level = len(levels) - 1
+        level = next((k for k, spans in enumerate(levels)
+                      if all(b < c or a > d for c, d in spans)), len(levels))
+        if level == len(levels):
+            levels.append([])
+        levels[level].append((a, b))
+        chosen.append(level)
     rect_y = stage_top + 8.0 + LINK_PITCH * (max(2, len(levels)) - 2)
-    link_levels = []
-    for stage, net_stage, xs, rect, net_rect, xr in links:
-        a, b = min(xs, xr) - LINK_SPACE, max(xs, xr) + LINK_SPACE
-        level = next(k for k, spans in enumerate(levels) if (a, b) in spans)
-        link_levels.append(rect_y - 2.0 - LINK_PITCH * level)
+    link_levels = [rect_y - 2.0 - LINK_PITCH * level for level in chosen]
 
     for x0, stage in zip(stage_x, stages):
         chain.place(stage.drawing, x0, 0.0)
