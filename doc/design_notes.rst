@@ -252,3 +252,41 @@ from signoff sim runs of the chain schematic, as named.
    and with the shorted dummies left out. Every wire capacitor is kept. The 1,262 units of that
    drawing became 174 instances, and an 8 us transient ran in 12.5 s against 10.9 s on the
    schematic. signoff/rssi_chain.toml still signs the drawing off on Magic's own netlist.
+
+6.4 Rectifier drawn for the stacked bias columns
+   The rectifier with two 1/16 units in series in every bias column has four times the bias
+   area of the first drawing, and its block grew from 45.9 x 131.1 um to 83.9 x 222.7 um. Each
+   row of the n and p bias blocks holds two stacked columns on one shared source, and the rows
+   interleave the groups that share a gate, so every group has its centroid at the middle of
+   its block. The table gives the row order, one pair of columns a row, from the bottom up.
+
+   ======================  ===================================================
+   Block                   Columns a row
+   ======================  ===================================================
+   n bias (ib)             RA RB PB RA RR AR BP BR AR
+   p threshold (rep)       FT FT FT FT FF TF TF TF TF
+   ======================  ===================================================
+
+   R is the reference diode, A and B the tails, P the threshold replica, F the p replica
+   diode and T the threshold source. The 15 output mirror units are too long (12 um) for one
+   row of the block's width, so they sit three a row in five rows, each row between two
+   dummies. The four diode units take the rows DDO and ODD, whose centroid is the middle unit
+   of the array. Because the wider rectifiers no longer fit above the gain stages, the
+   rectifiers and the stages are now each packed along x and every tap reaches its rectifier
+   on its own met4 level of the gap between them. The chain is 907 x 496 um (0.450 mm2)
+   against 0.335 mm2 with the first rectifier.
+
+6.5 Chain testbench stopped at the bias instance
+   The chain testbench of the drawn chain gave no value at any corner after rssi_bias gained
+   its vbsense input, because the testbench still named the old ports. Its bias instance now
+   ties vbsense to vb, as rssi_top does.
+
+6.6 Upper band edge after the matched rectifier
+   With the matched rectifier drawn, the extracted chain gives an upper band edge of 14.21 MHz
+   at ss_hot_hirc and 14.49 MHz at ss_cold_hirc against the specification's 15 MHz, and 15.42
+   MHz at tt (ac testbench, extracted). The first rectifier gave 16.62, 17.17 and 18.48 MHz in
+   the same runs. Every tap node sits on a stage output through its 1.2 pF tap cap, so the
+   rectifier's input load is the stage's load at 10 MHz. The 1.5/3 pair units put about 90 fF
+   of gate load on each tap node where the 1/0.5 units put about 11 fF, and the drawing adds
+   about 10 fF of wiring there (104 against 95 fF extracted on t5p). The schematic chain, which has no wiring, still gives 20.9
+   MHz at ss_hot_hirc, so the loss shows only after extraction. No fix is in place yet.

@@ -427,12 +427,37 @@ def dummy(net):
 # Rectifier
 # =============================================================================
 RECT = {
-    "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l
-    "pair": (1.0, 0.5),
+    "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l of each series unit
+    "pair": (1.5, 3.0),
     "mirror_p": (1.0, 16.0),     # replica and threshold
-    "output": (4.0, 8.0),        # output mirror diode and outputs
+    "output": (6.0, 12.0),       # output mirror diode and outputs
     "cascode": (24.0, 1.0, 1),   # w, l, fingers
 }
+
+# Bias columns, two a row on a shared source, one row each. Each half holds half
+# of every group and the lower half mirrors the upper, so every group has its
+# centroid at the middle of the block.
+RECT_N_COLUMNS = "RA RB PB RA RR AR BP BR AR"
+RECT_P_COLUMNS = "FT FT FT FT FF TF TF TF TF"
+
+# Output mirror units, three a row between dummies
+RECT_OUTPUT_ROWS = ("OOO", "DDO", "OOO", "ODD", "OOO")
+
+
+def series_columns(pair, source, columns):
+    """One island of two stacked columns, mirrored about their shared source."""
+    (drain_a, mid_a), (drain_b, mid_b) = (columns[letter] for letter in pair)
+    return [drain_a, mid_a, source, mid_b, drain_b]
+
+
+def mirror_row(pattern, vdd, nets):
+    """Units on one diffusion with shared sources; a drain strip serves two units."""
+    first = nets[pattern[0]]
+    if len(pattern) == 3 and pattern[0] == pattern[1]:
+        return [vdd, first, vdd, nets[pattern[2]]]
+    if len(pattern) == 3 and pattern[1] == pattern[2]:
+        return [first, vdd, nets[pattern[1]], vdd]
+    raise ValueError(f"output row {pattern}: two adjacent units must share a drain")
 
 
 def draw_rect(layout, name, n=None):
@@ -443,7 +468,9 @@ def draw_rect(layout, name, n=None):
     stack = Stack(layout, name, external=[inp, inn],
                   full=[nets["vdd"], nets["vss"], nets["isum"], ib])
     stack.ports = nets
-    small, rep, taila, tailb, outcas = (f"{name}_{k}" for k in
+    local = {k: f"{name}_{k}" for k in ("small", "rep", "taila", "tailb", "outcas", "refmid",
+                                        "tamid", "tbmid", "repmid", "prefmid", "pthrmid")}
+    small, rep, taila, tailb, outcas = (local[k] for k in
                                         ("small", "rep", "taila", "tailb", "outcas"))
 
     # pairs: finger order A B B A A a b A B B B A puts the centroid of each pair's
@@ -457,28 +484,24 @@ def draw_rect(layout, name, n=None):
                           ([vdd, taila], [inn]),
                           dummy(vss)])
 
-    # n mirror: two fingers a row, tails and replica between the reference rows
+    # n bias columns: reference, tails and replica interleaved
     w, l = RECT["mirror_n"]
-    for drain in (ib, taila, None, tailb, ib):
-        if drain is None:
-            stack.mos("n", w, l, [([vss, rep], [ib])])
-        else:
-            stack.mos("n", w, l, [([vss, drain, vss], [ib, ib])])
+    columns = {"R": (ib, local["refmid"]), "A": (taila, local["tamid"]),
+               "B": (tailb, local["tbmid"]), "P": (rep, local["repmid"])}
+    for pair in RECT_N_COLUMNS.split():
+        stack.mos("n", w, l, [(series_columns(pair, vss, columns), [ib] * 4)])
     stack.end()
 
-    # p mirrors in the vdd well
+    # p columns and the output mirror in the vdd well
     stack.begin("n", vdd)
     w, l = RECT["mirror_p"]
-    for drain in (rep, small, None, small, rep):
-        if drain is None:
-            stack.mos("plvt", w, l, [([vdd, rep], [rep])])
-        else:
-            stack.mos("plvt", w, l, [([vdd, drain, vdd], [rep, rep])])
+    columns = {"F": (rep, local["prefmid"]), "T": (small, local["pthrmid"])}
+    for pair in RECT_P_COLUMNS.split():
+        stack.mos("plvt", w, l, [(series_columns(pair, vdd, columns), [rep] * 4)])
     w, l = RECT["output"]
-    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas, vdd], [small] * 4)])
-    stack.mos("plvt", w, l, [([vdd, small, vdd, outcas, vdd], [small] * 4)])
-    stack.mos("plvt", w, l, [([vdd, outcas, vdd, small, vdd], [small] * 4)])
-    stack.mos("plvt", w, l, [([vdd, outcas, vdd, outcas], [small] * 3)])
+    for pattern in RECT_OUTPUT_ROWS:
+        stack.mos("plvt", w, l, [dummy(vdd), (mirror_row(pattern, vdd, {"D": small, "O": outcas}),
+                                              [small] * 3), dummy(vdd)])
     stack.end()
 
     # cascode in its own well, tied to its source
@@ -716,6 +739,17 @@ def draw_tap(layout, name, n):
 # =============================================================================
 BUS_PITCH = 1.5
 SLICE_GAP = 4.0
+LINK_PITCH = 1.5
+LINK_SPACE = 1.5
+
+
+def packed(stacks):
+    """Left edges of stacks placed side by side."""
+    edges, x = [], 0.0
+    for stack in stacks:
+        edges.append(x)
+        x += stack.width + SLICE_GAP + 2.0
+    return edges
 
 
 def draw_chain(layout):
@@ -745,20 +779,47 @@ def draw_chain(layout):
                                                 isum="isum", ib=f"ib_r{j}"))
         rects.append(rect.finish())
 
-    # placement: stages along x, each rectifier above its tap
-    x = 0.0
-    slices = []
-    for stage, rect in zip(stages, rects):
-        slices.append(x)
-        x += max(stage.width, rect.width) + SLICE_GAP + 2.0
-    right_end = x - SLICE_GAP
+    # placement: stages and rectifiers each packed along x
+    stage_x, rect_x = packed(stages), packed(rects)
+    right_end = max(stage_x[-1] + stages[-1].width, rect_x[-1] + rects[-1].width) + 2.0
     stage_top = max(stage.height for stage in stages)
-    rect_y = stage_top + 8.0
-    for x0, stage, rect in zip(slices, stages, rects):
+
+    # each tap reaches its rectifier on a met4 level of the gap below the rectifiers
+    links = []
+    for j, (stage, rect) in enumerate(zip(stages, rects)):
+        for net_stage, net_rect in ((stage.nets["tp"], rect_net(rect, "inp")),
+                                    (stage.nets["tn"], rect_net(rect, "inn"))):
+            links.append((stage, net_stage, stage_x[j] + stage.spines[net_stage],
+                          rect, net_rect, rect_x[j] + rect.spines[net_rect]))
+    levels, chosen = [], []
+    for stage, net_stage, xs, rect, net_rect, xr in links:
+        a, b = min(xs, xr) - LINK_SPACE, max(xs, xr) + LINK_SPACE
+        level = next((k for k, spans in enumerate(levels)
+                      if all(b < c or a > d for c, d in spans)), len(levels))
+        if level == len(levels):
+            levels.append([])
+        levels[level].append((a, b))
+        chosen.append(level)
+    rect_y = stage_top + 8.0 + LINK_PITCH * (max(2, len(levels)) - 2)
+    link_levels = [rect_y - 2.0 - LINK_PITCH * level for level in chosen]
+
+    for x0, stage in zip(stage_x, stages):
         chain.place(stage.drawing, x0, 0.0)
-        chain.place(rect.drawing, x0, rect_y)
         stage.origin = (x0, 0.0)
+    for x0, rect in zip(rect_x, rects):
+        chain.place(rect.drawing, x0, rect_y)
         rect.origin = (x0, rect_y)
+
+    # Spines rise from the stages and fall from the rectifiers into the gap, where
+    # two of them on one x would short, so the script refuses such a drawing.
+    risers = []
+    for (stage, net_stage, xs, rect, net_rect, xr), y in zip(links, link_levels):
+        risers.append((xs, stage.extent[net_stage][1], y, net_stage))
+        risers.append((xr, y, rect_y + rect.extent[net_rect][0], net_rect))
+    for k, (x1, a1, b1, net1) in enumerate(risers):
+        for x2, a2, b2, net2 in risers[k + 1:]:
+            if net1 != net2 and abs(x1 - x2) < 1.0 and a1 < b2 + 0.5 and a2 < b1 + 0.5:
+                raise ValueError(f"spines of {net1} and {net2} meet in the gap at x {x1:.2f}")
 
     def extend(stack, net, y):
         return stack.origin[0] + stack.reach(net, y - stack.origin[1])
@@ -800,14 +861,11 @@ def draw_chain(layout):
         chain.via3(xj, high[net])
 
     # taps to their rectifiers through the gap under the rectifiers
-    for stage, rect in zip(stages, rects):
-        for k, (net_stage, net_rect) in enumerate(((stage.nets["tp"], rect_net(rect, "inp")),
-                                                    (stage.nets["tn"], rect_net(rect, "inn")))):
-            y = rect_y - 2.0 - 1.5 * k
-            x1 = extend(stage, net_stage, y)
-            x2 = extend(rect, net_rect, y)
-            chain.via3(x1, y)
-            link(chain, x1, y, x2)
+    for (stage, net_stage, _, rect, net_rect, _), y in zip(links, link_levels):
+        x1 = extend(stage, net_stage, y)
+        x2 = extend(rect, net_rect, y)
+        chain.via3(x1, y)
+        link(chain, x1, y, x2)
 
     # stage outputs to the next MIM column, the input from the left edge
     for k, stage in enumerate(stages[:-1]):
