@@ -566,9 +566,9 @@ GAIN = {
     "pair": (9.0, 0.4, 2),         # w, l, fingers for each side of 18 um
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
-    "rs": (1.41, 4.60),            # two segments
-    "rd": (1.41, 39.10),           # two segments a side
-    "rt": (1.41, 17.87),           # two segments a side
+    "rs": (1.41, 3.73),            # two segments
+    "rd": (1.41, 33.05),           # two segments a side
+    "rt": (1.41, 15.01),           # two segments a side
 }
 
 

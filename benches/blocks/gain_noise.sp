@@ -46,10 +46,11 @@ let vn_g_nv = inoise_spectrum*1e9
 * contributions referred to the input
 let pair = {onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8}^2 + {onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8}^2
 let flick = {onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf}^2 + {onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8.1overf}^2
-let rs = {onoise_r.xdut.xrs.rbody}^2 + {onoise_r.xdut.xrs.rhead}^2
-let rd = {onoise_r.xdut.xrdp.rbody}^2 + {onoise_r.xdut.xrdp.rhead}^2 + {onoise_r.xdut.xrdn.rbody}^2 + {onoise_r.xdut.xrdn.rhead}^2
+let rs = {onoise_r.xdut.xrs1.rbody}^2 + {onoise_r.xdut.xrs1.rhead}^2 + {onoise_r.xdut.xrs2.rbody}^2 + {onoise_r.xdut.xrs2.rhead}^2
+let rd = {onoise_r.xdut.xrdp1.rbody}^2 + {onoise_r.xdut.xrdp1.rhead}^2 + {onoise_r.xdut.xrdp2.rbody}^2 + {onoise_r.xdut.xrdp2.rhead}^2
++ + {onoise_r.xdut.xrdn1.rbody}^2 + {onoise_r.xdut.xrdn1.rhead}^2 + {onoise_r.xdut.xrdn2.rbody}^2 + {onoise_r.xdut.xrdn2.rhead}^2
 let r1 = {onoise_r.xdut.xr1p.rbody}^2 + {onoise_r.xdut.xr1p.rhead}^2 + {onoise_r.xdut.xr1n.rbody}^2 + {onoise_r.xdut.xr1n.rhead}^2
-let tails = {onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8}^2 + {onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8}^2 + {onoise_r.xdut.xrtp.rbody}^2 + {onoise_r.xdut.xrtn.rbody}^2
+let tails = {onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8}^2 + {onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8}^2 + {onoise_r.xdut.xrtp1.rbody}^2 + {onoise_r.xdut.xrtp2.rbody}^2 + {onoise_r.xdut.xrtn1.rbody}^2 + {onoise_r.xdut.xrtn2.rbody}^2
 let vn_pair_nv = sqrt(pair)/gain*1e9
 let vn_pair_flicker_nv = sqrt(flick)/gain*1e9
 let vn_rs_nv = sqrt(rs)/gain*1e9

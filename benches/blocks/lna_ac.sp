@@ -93,9 +93,11 @@ let vn_nv = inoise_spectrum*1e9
 let src = {onoise_rsrcp}^2 + {onoise_rsrcn}^2
 let pair = {onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8}^2 + {onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8}^2
 let flick = {onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf}^2 + {onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8.1overf}^2
-let rd = {onoise_r.xdut.xrdp.rbody}^2 + {onoise_r.xdut.xrdp.rhead}^2 + {onoise_r.xdut.xrdn.rbody}^2 + {onoise_r.xdut.xrdn.rhead}^2
-let r1 = {onoise_r.xdut.xr1p.rbody}^2 + {onoise_r.xdut.xr1p.rhead}^2 + {onoise_r.xdut.xr1n.rbody}^2 + {onoise_r.xdut.xr1n.rhead}^2
-let own = pair + rd + r1 + {onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8}^2 + {onoise_r.xdut.xrt.rbody}^2 + {onoise_r.xdut.xrf.rbody}^2
+let rd = {onoise_r.xdut.xrdp1.rbody}^2 + {onoise_r.xdut.xrdp1.rhead}^2 + {onoise_r.xdut.xrdp2.rbody}^2 + {onoise_r.xdut.xrdp2.rhead}^2
++ + {onoise_r.xdut.xrdn1.rbody}^2 + {onoise_r.xdut.xrdn1.rhead}^2 + {onoise_r.xdut.xrdn2.rbody}^2 + {onoise_r.xdut.xrdn2.rhead}^2
+let r1 = {onoise_r.xdut.xr1p1.rbody}^2 + {onoise_r.xdut.xr1p1.rhead}^2 + {onoise_r.xdut.xr1p2.rbody}^2 + {onoise_r.xdut.xr1p2.rhead}^2
++ + {onoise_r.xdut.xr1n1.rbody}^2 + {onoise_r.xdut.xr1n1.rhead}^2 + {onoise_r.xdut.xr1n2.rbody}^2 + {onoise_r.xdut.xr1n2.rhead}^2
+let own = pair + rd + r1 + {onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8}^2 + {onoise_r.xdut.xrt.rbody}^2 + {onoise_r.xdut.xrf1.rbody}^2 + {onoise_r.xdut.xrf2.rbody}^2
 let vn_source_nv = sqrt(src)/gain*1e9
 let vn_pair_nv = sqrt(pair)/gain*1e9
 let vn_pair_flicker_nv = sqrt(flick)/gain*1e9
