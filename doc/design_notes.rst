@@ -288,5 +288,10 @@ from signoff sim runs of the chain schematic, as named.
    the same runs. Every tap node sits on a stage output through its 1.2 pF tap cap, so the
    rectifier's input load is the stage's load at 10 MHz. The 1.5/3 pair units put about 90 fF
    of gate load on each tap node where the 1/0.5 units put about 11 fF, and the drawing adds
-   about 10 fF of wiring there (104 against 95 fF extracted on t5p). The schematic chain, which has no wiring, still gives 20.9
-   MHz at ss_hot_hirc, so the loss shows only after extraction. No fix is in place yet.
+   about 10 fF of wiring there (104 against 95 fF extracted on t5p). The schematic chain, which
+   has no wiring, still gave 20.9 MHz at ss_hot_hirc, so the loss showed only after
+   extraction. RD, RS and RT of every gain stage are now 15% lower, which raises the tail
+   current by 13% (16.9 uA at tt) and keeps the stage gain and the limited swing. The extracted
+   chain then gives 15.25 MHz at ss_hot_hirc, 15.61 MHz at ss_cold_hirc and 16.77 MHz at tt,
+   with the gain 0.8 dB lower at every corner, and the supply current at tt rises from 697 to
+   729 uA. The margin at ss_hot_hirc is 0.25 MHz.
