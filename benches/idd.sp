@@ -9,7 +9,7 @@ bemf   emf 0 v = 1e-3*(time < 0.5u ? 0.5*(1 - cos(pi*time/0.5u)) : 1)*sin(2*pi*1
 
 .control
 save i(vsup) v(xdut.vb) v(xdut.xbias.replica)
-tran 0.5n 3u 0 1n
+tran 0.5n 3u 0 2n
 write idd.raw i(vsup) v(xdut.vb) v(xdut.xbias.replica)
 .endc
 .end
