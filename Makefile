@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup build sweep test blocks crossings dip layout extract plots clean
+.PHONY: setup build sweep test blocks crossings dip layout extract results plots clean
 
 # ---- set-up -------------------------------------------------------------------
 setup: build/.setup
@@ -29,7 +29,7 @@ sweep: build
 		--title "RSSI sweep, schematic, $(CORNER)"
 
 # ---- tests: measurements, then sign-off of every configuration ----------------
-test: build extract
+test: build layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|*crossings.toml) continue;; esac; \
@@ -69,12 +69,27 @@ dip: build
 layout:
 	$(LAYOUT_PYTHON) layout/rssi_chain.py build/gds/rssi_chain.gds
 
-# The sign-off netlist of the chain is Magic's extraction with its parallel units
-# merged into m instances, so that a transient runs at the schematic's speed.
+# Magic's extraction with its parallel units merged into m instances, so that the
+# chain testbenches run on the extracted chain at the schematic's speed
 extract: layout
 	signoff extract signoff/rssi_chain.toml rssi_chain
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/rssi_chain.spice \
 		build/extracted/rssi_chain_reduced.spice
+
+# ---- results tables, outside CI -------------------------------------------------
+CORNERS   := tt,ss_hot_lorc,ss_hot_hirc,ss_cold_hirc,ff_cold_lorc
+CHAIN     := sweep ac noise idd ringdown startup loop
+EXTRACTED := -D chain_layout=build/gds/rssi_chain.gds \
+             -D chain_extracted=build/extracted/rssi_chain_reduced.spice
+
+results: build extract
+	signoff sim $(CONFIG) $(CHAIN) --corner $(CORNERS) --schematic --out build/results/schematic
+	signoff sim $(CONFIG) offset --corner tt --samples 30 --schematic --out build/results/schematic_offset
+	signoff sim $(CONFIG) $(CHAIN) --corner $(CORNERS) $(EXTRACTED) --out build/results/extracted
+	signoff sim $(CONFIG) offset --corner tt --samples 30 $(EXTRACTED) --out build/results/extracted_offset
+	cat build/results/schematic*/spec/values.csv > build/results/schematic.csv
+	cat build/results/extracted*/spec/values.csv > build/results/extracted.csv
+	$(PYTHON) scripts/results_table.py build/results/schematic.csv build/results/extracted.csv
 
 # ---- committed plots ---------------------------------------------------------
 plots: sweep layout

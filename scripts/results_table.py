@@ -18,6 +18,7 @@ ROWS = (
     ("band_high", "ac.f_high_mhz", "at least 15 MHz", 1),
     ("noise", "noise.vn_nv", "at most 9 nV/rtHz", 2),
     ("limiter", "sweep.lim_var_db", "at most 1.0 dB", 3),
+    ("offset", "offset.dev_db", "at most 1.0 dB, 30 samples", 2),
     ("supply", "idd.idd_ua", "at most 800 uA", 0),
     ("stability", "ringdown.ring_mv", "at most 10 mV", 4),
     ("bias_loop", "loop.pm_deg", "at least 60 deg", 1),
@@ -32,10 +33,17 @@ def read_values(path):
     values = {}
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
+            # files written one after another repeat their header
+            if record.get("row") == "row":
+                continue
             try:
-                values[(record["row"], record["where"])] = float(record["value"])
-            except (KeyError, ValueError) as error:
+                row, where, value = record["row"], record["where"], float(record["value"])
+            except (KeyError, TypeError, ValueError) as error:
                 raise ValueError(f"{path}: unreadable record {record}") from error
+            # mismatch samples keep the worst |value| of their corner
+            corner, sample, _ = where.partition(" sample ")
+            if not sample or abs(value) >= abs(values.get((row, corner), 0.0)):
+                values[(row, corner)] = value
     if not values:
         raise ValueError(f"{path}: no values")
     return values

@@ -112,3 +112,11 @@ def test_results_table_refuses_empty_or_garbled_values(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         read_values(path)
+
+
+def test_results_table_takes_the_worst_sample_and_skips_repeated_headers(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\noffset,tt sample 1,0.26,dB,schematic\n"
+                    "row,where,value,unit,netlist\noffset,tt sample 2,-0.79,dB,schematic\n"
+                    "offset,tt sample 3,0.45,dB,schematic\n")
+    assert read_values(path)[("offset", "tt")] == -0.79
