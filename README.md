@@ -28,49 +28,66 @@ doc/architecture.rst.
 
 ## 2 Results
 
-The table gives every row of the specification at each corner. Every figure comes from the
-schematic of the whole IP (cells/rssi_top.spice with bias, chain and load, junction areas and
-estimated wire loads) in ngspice, from `signoff sim signoff/rssi.toml BENCH --corner CORNER`,
-run on 2026-12-20. No layout exists yet, so no figure is from an extracted netlist. The corners
-are tt (1.8 V, 27 C), ss_hot_lorc and ss_hot_hirc (1.62 V, 85 C, low and high passives),
-ss_cold_hirc (1.62 V, -40 C, high passives) and ff_cold_lorc (1.98 V, -40 C, low passives).
+The table gives every row of the specification, and the project's row vb_tie, at each corner
+as schematic / extracted. The schematic figure comes from the chain schematic (cells/rssi_top.spice
+with bias, chain and load, junction areas and estimated wire loads), the extracted one from the
+drawn rssi_chain extracted by Magic with its parallel units merged (`make extract`) and the bias
+and load still schematic. Both come from the runs of `make results` on this tree, that is
+`signoff sim signoff/rssi.toml BENCH --corner CORNER` with `--schematic` or with the extracted
+netlist, and the offset with `--samples 30`. Corners are tt (1.8 V, 27 C), ss_hot_lorc and
+ss_hot_hirc (ss, 1.62 V, 85 C, low and high passives), ss_cold_hirc (ss, 1.62 V, -40 C, high) and
+ff_cold_lorc (ff, 1.98 V, -40 C, low). A row held at tt alone shows tt alone.
 
-| Row | Testbench figure | Limit | tt | ss_hot_lorc | ss_hot_hirc | ss_cold_hirc | ff_cold_lorc |
+| Row | Figure | Limit | tt | ss_hot_lorc | ss_hot_hirc | ss_cold_hirc | ff_cold_lorc |
 |---|---|---|---|---|---|---|---|
-| conformity, -70 to -20 dBm | sweep.err_db | at most 1.0 dB | 0.73 | 0.91 | 0.74 | 0.78 | 0.62 |
-| function_tt | sweep.err_db | at most 1.0 dB | 0.73 | | | | |
-| gain at 10 MHz | ac.gain_db | at least 80 dB | 91.6 | 86.7 | 93.2 | 94.6 | 88.0 |
-| lower band edge | ac.f_low_mhz | at most 5 MHz | 1.88 | 2.48 | 1.46 | 1.56 | 2.48 |
-| upper band edge | ac.f_high_mhz | at least 15 MHz | 35.3 | 42.0 | 30.2 | 31.4 | 42.5 |
-| input noise at 10 MHz | noise.vn_nv | at most 9 nV/rtHz | 6.31 | 7.17 | 6.93 | 5.28 | 5.76 |
-| offset, 30 samples | offset.dev_db | at most 1.0 dB | 1.94, missed | | | | |
-| limiter spread | sweep.lim_var_db | at most 1.0 dB | 0.005 | 0.008 | 0.005 | 0.003 | 0.005 |
-| supply current | idd.idd_ua | at most 800 uA | 698 | | | | |
-| stability | ringdown.ring_mv | at most 10 mV | 0.00004 | 0.00003 | 0.0009 | 0.0004 | 0.00002 |
-| start-up | startup.settle_us | at most 20 us | 8.2 | 7.4 | 10.2 | 9.5 | 6.3 |
-| model agreement | model.agree_db | at most 1.0 dB | not built | | | | |
-| conformity, -75 to -15 dBm (stretch) | sweep.err_wide_db | at most 1.0 dB | 1.65 | | | | |
-| noise (stretch) | noise.vn_nv | at most 7 nV/rtHz | 6.31 | 7.17 | 6.93 | 5.28 | 5.76 |
+| conformity | sweep.err_db | at most 1.0 dB | 0.44 / 0.49 | 0.54 / 0.28 | 0.41 / 0.37 | 0.69 / 1.10 | 0.70 / 0.61 |
+| function_tt | sweep.err_db | at most 1.0 dB | 0.44 / 0.49 |  |  |  |  |
+| gain | ac.gain_db | at least 80 dB | 91.2 / 88.3 | 86.5 / 83.7 | 93.1 / 89.9 | 94.3 / 91.3 | 87.3 / 84.5 |
+| band_low | ac.f_low_mhz | at most 5 MHz | 1.90 / 1.53 | 2.56 / 2.12 | 1.46 / 1.13 | 1.55 / 1.22 | 2.53 / 2.11 |
+| band_high | ac.f_high_mhz | at least 15 MHz | 26.7 / 16.8 | 31.9 / 18.7 | 23.4 / 15.3 | 23.7 / 15.6 | 31.5 / 19.0 |
+| noise | noise.vn_nv | at most 9 nV/rtHz | 6.21 / 6.38 | 7.05 / 7.26 | 6.82 / 7.00 | 5.20 / 5.33 | 5.67 / 5.83 |
+| limiter | sweep.lim_var_db | at most 1.0 dB | 0.003 / 0.002 | 0.007 / 0.002 | 0.001 / 0.002 | 0.003 / 0.001 | 0.008 / 0.001 |
+| offset | offset.dev_db | at most 1.0 dB, 30 samples | 0.72 / 0.79 |  |  |  |  |
+| supply | idd.idd_ua | at most 800 uA | 729 / 728 |  |  |  |  |
+| stability | ringdown.ring_mv | at most 10 mV | 7.6e-05 / 3.2e-05 | 6.0e-05 / 8.7e-06 | 7.3e-04 / 4.2e-04 | 4.9e-04 / 1.2e-04 | 1.9e-05 / 1.9e-05 |
+| bias_loop | loop.pm_deg | at least 60 deg | 103.1 / 103.0 | 100.8 / 100.6 | 103.2 / 103.1 | 104.8 / 104.7 | 103.1 / 102.9 |
+| startup | startup.settle_us | at most 20 us | 10.0 / 11.6 | 9.0 / 10.9 | 12.2 / 13.9 | 11.1 / 12.5 | 8.2 / 11.9 |
+| vb_tie | idd.vb_err_mv | within 10 mV | 2.9 / 3.3 | 1.9 / 2.3 | 0.5 / 1.3 | -2.6 / -2.3 | 4.7 / 5.1 |
+| conformity_wide | sweep.err_wide_db | at most 1.0 dB (stretch) | 1.27 / 0.58 |  |  |  |  |
+| noise_low | noise.vn_nv | at most 7 nV/rtHz (stretch) | 6.21 / 6.38 | 7.05 / 7.26 | 6.82 / 7.00 | 5.20 / 5.33 | 5.67 / 5.83 |
 
-err_db is taken from readings that carry the chain's noise. Devices are silent in a transient,
-so the sweep runs on silent devices and lifts each reading by the input-referred noise power of
-its own .noise run, on a detector that reads total power. This is an estimate from .noise. The
-silent error (err_silent_db) is 0.18, 0.12, 0.12, 0.58 and 0.28 dB at the five corners. The
-limited output stays between 526 and 749 mV of 10 MHz amplitude.
+CI signs the IP off on the chain schematic, where every binding row but the model's is met at
+every corner. On the extracted chain every row holds at every corner except conformity at
+ss_cold_hirc, which reads 1.10 dB against 1.0 dB. There the noise lifts the reading at -70 dBm
+by 2.2 dB over the silent one, because the matched rectifier leaves a dead zone near its
+threshold at -40 C that the noise fills, so the extracted sign-off stays open in
+signoff/pending. The upper band edge of the extracted chain holds 15.25 MHz at ss_hot_hirc.
 
-The offset row misses. Over 30 mismatch samples at tt (`signoff sim signoff/rssi.toml offset
---corner tt --samples 30`) the worst deviation at -60 dBm is 1.94 dB, four samples lie beyond
-1 dB, and the sigma is 0.44 dB. The rectifier outputs match to about 1.6% of their step against a
-budget of 0.5%, which dominates.
+The offset row, RSSI at -60 dBm with -50, 0 and +50 mV at the input over 30 fixed-seed samples
+at tt, is met on both netlists. The table gives the statistics of the deviation.
 
-Two stretch rows miss: the wide conformity, where the noise puts the -75 dBm reading 2.4 dB
-above the line at tt, and the 7 nV/rtHz noise goal at ss_hot_lorc. The model row has no
-testbench yet. Every open item, with its reason, is in signoff/pending, which CI prints.
+| Netlist | Worst | Beyond 1 dB | Mean at -60 dBm | Sigma at -60 dBm | Mean at -20 dBm | Sigma at -20 dBm |
+|---|---|---|---|---|---|---|
+| schematic | 0.72 dB (sample 28) | none | +0.04 dB | 0.289 dB | +0.02 dB | 0.361 dB |
+| extracted | 0.79 dB (sample 17) | none | -0.10 dB | 0.292 dB | -0.09 dB | 0.361 dB |
+
+The drawn chain is 907.0 x 495.6 um (0.450 mm2). `signoff run signoff/rssi_chain.toml` ends
+SIGNOFF PASS: KLayout and Magic DRC are clean, LVS matches, the planted layout fault is caught,
+and the chain alone gives 84.5 to 91.4 dB at 10 MHz over the five corners (row chain_gain). On
+the extracted chain the reverse transfer from the limiter output to the LNA gates lies 95 to
+98 dB below the inverse of the chain gain, and the limiter output 8 to 10 us after a burst is
+below 0.0005 mV at every corner (ringdown).
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
 
-The plot was written by scripts/plot_sweep.py from the tt sweep run on the schematic, the two
-steps that `make sweep` runs.
+The sweep plot was written by scripts/plot_sweep.py from the tt sweep of the extracted chain
+in `make results`. The layout plot was written by scripts/plot_layout.py from the GDS that
+`make layout` draws.
+
+![Drawn chain](doc/plots/rssi_chain_layout.png)
+
+Unmet rows, budgets and parts not built yet are listed, each with its reason, in
+signoff/pending, which CI prints.
 
 ## 3 Set-up and use
 
@@ -86,26 +103,36 @@ Two commands do all the set-up on a fresh machine:
 | `make sweep` | installs the Python packages, runs the RSSI sweep at tt, prints RSSI and error against input and writes build/plots/rssi_sweep_tt.png |
 | `make test` | installs the Python packages, runs the pytest suite, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`make sweep CORNER=ss_hot_lorc` runs another corner. `make blocks` runs the block testbenches
-under benches/blocks/ through `signoff sim` at tt (or CORNER), and `make crossings` runs each
-block's shortest testbench at the crossing corners of signoff/crossings.toml. CI runs `.ci/run`, which installs what it uses and then runs
-`make test`.
+`make sweep CORNER=ss_hot_lorc` runs another corner. `make test` draws the chain first
+(`make layout`, layout/rssi_chain.py with klayout.db), because signoff/rssi_chain.toml signs the
+drawing off. `make extract` writes the extracted netlist and `make results` runs every chain
+testbench on the schematic and on the extracted chain and prints the table above. `make blocks`
+runs the block testbenches under benches/blocks/ through `signoff sim` at tt (or CORNER), `make
+crossings` runs each block's shortest testbench at the crossing corners of
+signoff/crossings.toml, and `make dip` runs the supply dip. CI runs `.ci/run`, which installs
+what it uses and then runs `make test`.
 
 ## 4 Testbench run time
 
-Each chain testbench runs one ngspice process with one thread, so its wall time alone on a core
-is its CPU time. The times below are from `signoff sim` at tt on this machine, each with the
-kit's model load of a few seconds.
+Each chain testbench runs one ngspice process with one thread. The times below are from
+`signoff sim` on this machine, with other runs sharing the eight cores, each with the kit's
+model load of a few seconds.
 
-| Testbench | What it runs | Time |
-|---|---|---|
-| sweep | .noise, .ac and a 53 us staircase transient, -75 to -15 dBm | 3.0 min (4.4 to 4.6 min with five in parallel) |
-| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 8 s |
-| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 5 s |
-| offset | six 5 us transients a sample, with and without mismatch | 74 CPU min for 30 samples, 10 min on 8 cores |
-| idd | 3 us transient at -40 dBm | 11 s |
-| ringdown | 13 us transient with a 2 us burst | 39 s |
-| startup | 30 us transient from a 1 us supply ramp | 65 s |
+| Testbench | What it runs | Schematic | Extracted |
+|---|---|---|---|
+| sweep | .noise, .ac, a 79 us staircase from -75 to -15 dBm, then 112 us at -75, -70 and -65 dBm with input noise | 11 min a corner | 15 to 28 min a corner |
+| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 8 s | 22 s |
+| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 5 s | 20 s |
+| offset | six 5 us transients a sample, with and without mismatch | 30 CPU min for 30 samples | 48 CPU min for 30 samples |
+| idd | 3 us transient at -40 dBm | 11 s | 20 s |
+| ringdown | 13 us transient with a 2 us burst | 40 s | 1 min |
+| startup | 30 us transient from a 1 us supply ramp | 1 min | 1.5 min |
+| loop | loop-gain .ac of the vb buffer | 2 s | 10 s |
+| rect_mc, rect_out_dc | rectifier alone, 30 samples and one corner | 1.6 min, 1 s | |
+| chain (rssi_chain.toml) | .ac of the drawn chain alone | 2 s | 20 s |
+
+`make layout` takes 7 s, `make extract` about 25 s, and the drawn checks of
+signoff/rssi_chain.toml about a minute. CI_TIME_LINE
 
 ## 5 Contents
 
@@ -115,9 +142,10 @@ kit's model load of a few seconds.
 | benches/ | chain testbenches (plain ngspice decks), the shared fixture, and post.py |
 | benches/blocks/ | block testbenches, run by `signoff sim` at any corner |
 | meas/ | measurements: raw file reader, figures, and the figures of each testbench |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (rssi.toml, rssi_chain.toml, crossings.toml), the locked limits and the pending list |
 | tests/ | pytest suite, its written cases (tests/cases/) and the planted faults (tests/faults/) |
-| scripts/ | sweep plot |
+| layout/ | layout/rssi_chain.py, the klayout.db script that draws rssi_chain |
+| scripts/ | sweep and layout plots, the merging of the extracted netlist, the results table |
 | doc/ | architecture, design review, design notes, plots |
 
 The references that frame the design are "An Offset-Free 10 MHz Limiting Amplifier Designed for
