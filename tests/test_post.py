@@ -32,6 +32,13 @@ def run_post(bench, directory):
 
 # ---- sweep --------------------------------------------------------------------
 
+def assert_refused(result, figures, word):
+    """The post failed, printed no err_db and named the cause."""
+    assert result.returncode != 0
+    assert "err_db" not in figures
+    assert word in result.stderr
+
+
 def _settled(t, target, tau=0.4e-6):
     """First-order settling toward a stepped target."""
     out = np.zeros_like(t)
@@ -138,17 +145,13 @@ def test_sweep_takes_the_noisy_readings_near_the_floor(tmp_path, lift_db):
 def test_sweep_with_a_wrong_noise_source_fails(tmp_path, scale_error):
     write_sweep(tmp_path, lambda level: 0.01 * (level + 100), scale_error=scale_error)
     result, figures = run_post("sweep", tmp_path)
-    assert result.returncode != 0
-    assert "err_db" not in figures
-    assert "density" in result.stderr
+    assert_refused(result, figures, "density")
 
 
 def test_sweep_without_its_noisy_run_fails(tmp_path):
     write_sweep(tmp_path, lambda level: 0.01 * (level + 100), drop="noisy")
     result, figures = run_post("sweep", tmp_path)
-    assert result.returncode != 0
-    assert "err_db" not in figures
-    assert "sweep_noisy.raw" in result.stderr
+    assert_refused(result, figures, "sweep_noisy.raw")
 
 
 def test_sweep_limiter_spread(tmp_path):
@@ -164,17 +167,13 @@ def test_sweep_limiter_spread(tmp_path):
 def test_sweep_refuses_falling_or_flat_rssi(tmp_path, law):
     write_sweep(tmp_path, law)
     result, figures = run_post("sweep", tmp_path)
-    assert result.returncode != 0
-    assert "err_db" not in figures
-    assert "slope" in result.stderr
+    assert_refused(result, figures, "slope")
 
 
 def test_sweep_with_a_missing_vector_fails(tmp_path):
     write_sweep(tmp_path, lambda level: 0.01 * (level + 100), drop="v(rssi)")
     result, figures = run_post("sweep", tmp_path)
-    assert result.returncode != 0
-    assert "err_db" not in figures
-    assert "v(rssi)" in result.stderr
+    assert_refused(result, figures, "v(rssi)")
 
 
 def test_sweep_with_a_truncated_raw_fails(tmp_path):
