@@ -132,7 +132,8 @@ model load of a few seconds.
 | chain (rssi_chain.toml) | .ac of the drawn chain alone | 2 s | 20 s |
 
 `make layout` takes 7 s, `make extract` about 25 s, and the drawn checks of
-signoff/rssi_chain.toml about a minute. CI_TIME_LINE
+signoff/rssi_chain.toml about a minute. `.ci/run` on a clean clone with an empty HOME took
+17 min 37 s on eight cores and 118 CPU minutes in all (user and system time of the whole run).
 
 ## 5 Contents
 
