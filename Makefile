@@ -47,17 +47,9 @@ CROSSING_CORNERS  := ff_hot_lorc,ss_cold_lorc,ff_cold_hirc
 blocks: build
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) -j 2 --out build/blocks
 
-# A testbench that the configuration lacks is reported and fails the target,
-# after the others have run.
 crossings: build
-	@present=""; missing=""; for bench in $(CROSSING_BENCHES); do \
-		if grep -q "^name = \"$$bench\"" $(CONFIG); then present="$$present $$bench"; \
-		else missing="$$missing $$bench"; fi; \
-	done; \
-	status=0; signoff sim signoff/crossings.toml $$present --corner $(CROSSING_CORNERS) \
-		-j 2 --out build/crossings || status=1; \
-	if [ -n "$$missing" ]; then echo "crossings: no testbench$$missing in $(CONFIG)"; status=1; fi; \
-	exit $$status
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j 2 --out build/crossings
 
 # 300 mV supply dip at -60 dBm, recorded once
 dip: build

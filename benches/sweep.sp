@@ -49,9 +49,6 @@ write sweep_noise.raw frequency inoise_spectrum onoise_spectrum
 let noise_sigma = inoise_spectrum[40]/sqrt(4e-9)
 set noise_sigma = "$&noise_sigma"
 destroy all
-ac dec 20 100k 1g
-write sweep_gain.raw v(limp) v(limn)
-destroy all
 
 * ---- the sweep, with silent devices -----------------------------------------
 * a 2 ns step limit reads within 0.01 mV of a 1 ns one

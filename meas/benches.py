@@ -335,7 +335,7 @@ def offset_figures(directory):
 DIP_START = 15e-6
 DIP_END = 16.2e-6
 DIP_DEPTH = 0.3
-# 1 dB at the typical RSSI slope of 10.6 mV/dB
+# 1 dB at 10.6 mV/dB, the first chain's slope at tt; the slope is now 9.9 to 14.2 mV/dB
 DIP_SLOPE = 10.6e-3
 DIP_VB_BAND = 10e-3
 # the aid and the boost count as let go below this current

@@ -68,7 +68,7 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
     if drop in columns:
         del columns[drop]
     write_raw(directory / "sweep.raw", columns)
-    write_noise_spectrum(directory, "sweep_noise.raw", "sweep_gain.raw", noise_density)
+    write_noise_spectrum(directory, "sweep_noise.raw", None, noise_density)
 
     lift = lift or {}
     t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 56001)
@@ -95,6 +95,8 @@ def write_noise_spectrum(directory, noise_name, gain_name, density, gain=1e4):
     write_raw(directory / noise_name,
               {"frequency": frequency, "inoise_spectrum": np.full_like(frequency, density),
                "onoise_spectrum": np.where(band, density * gain, 0.0)}, "Noise Spectral")
+    if gain_name is None:
+        return
     write_raw(directory / gain_name,
               {"frequency": frequency.astype(complex),
                "v(limp)": np.full(frequency.size, gain / 2 + 0j),

@@ -120,7 +120,7 @@ model load of a few seconds.
 
 | Testbench | What it runs | Schematic | Extracted |
 |---|---|---|---|
-| sweep | .noise, .ac, a 79 us staircase from -75 to -15 dBm, then 112 us at -75, -70 and -65 dBm with input noise | 11 min a corner | 15 to 28 min a corner |
+| sweep | .noise, a 79 us staircase from -75 to -15 dBm, then 112 us at -75, -70 and -65 dBm with input noise | 11 min a corner | 15 to 28 min a corner |
 | ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 8 s | 22 s |
 | noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 5 s | 20 s |
 | offset | six 5 us transients a sample, with and without mismatch | 30 CPU min for 30 samples | 48 CPU min for 30 samples |
