@@ -133,7 +133,7 @@ model load of a few seconds.
 
 `make layout` takes 7 s, `make extract` about 25 s, and the drawn checks of
 signoff/rssi_chain.toml about a minute. `.ci/run` on a clean clone with an empty HOME took
-17 min 41 s on eight cores and 120 CPU minutes in all (user and system time of the whole run).
+17 min 12 s on eight cores and 116 CPU minutes in all (user and system time of the whole run).
 
 ## 5 Contents
 
