@@ -62,4 +62,21 @@ xmpout1    outcas  small   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=
 * take most of the 0.3 V left below vdd. Its gate shares the replica diode.
 xmpcas     isum    rep     outcas  outcas  sky130_fd_pr__pfet_01v8_lvt  w=24  l=1    nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58         $ wide for a low Vsg
 
+* -----------------------------------------------------------------------------
+* Clamp of node small
+* -----------------------------------------------------------------------------
+* Below the threshold the diode is off, and node small used to rise to within
+* 0.15 V of vdd, so each turn-on slewed the mirror's gate area over 0.5 V.
+* The clamp holds node small where the diode carries about 1 nA. With a
+* replica mirror unit it closes a translinear loop, so the clamp current times
+* the diode current is set by the bias current alone.
+xmcb1      clb     ib      cbm1    vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcb2      cbm1    ib      cbm2    vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcb3      cbm2    ib      cbm3    vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcb4      cbm3    ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ four in series, ib/16
+xmdrep     direp   direp   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=12   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ one mirror unit
+xmcrep     clb     clb     direp   vdd     sky130_fd_pr__pfet_01v8_lvt  w=9   l=1    nf=1 ad=2.61  as=2.61  pd=18.58 ps=18.58 m=4  mult=4
+xmclamp1   clmid   clb     small   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmclamp2   vss     clb     clmid   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1/1150 of the replica
+
 .ends rssi_rect
