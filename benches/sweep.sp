@@ -7,25 +7,26 @@
 vsup   vdd 0 {vdd}
 
 * ---- staircase of levels, -75 to -15 dBm in 5 dB steps ----------------------
-* Each level holds 6 us (the first 7 us) and is read over its last 1 us. The
+* Each level holds 8 us (the first 9 us) and is read over its last 1 us. The
 * schedule is repeated in meas/benches.py and checked against this table.
 vamp   amp 0 pwl(
-+    0.0u 5.6234e-05     7.0u 5.6234e-05     7.1u 1.0000e-04
-+   13.0u 1.0000e-04    13.1u 1.7783e-04    19.0u 1.7783e-04
-+   19.1u 3.1623e-04    25.0u 3.1623e-04    25.1u 5.6234e-04
-+   31.0u 5.6234e-04    31.1u 1.0000e-03    37.0u 1.0000e-03
-+   37.1u 1.7783e-03    43.0u 1.7783e-03    43.1u 3.1623e-03
-+   49.0u 3.1623e-03    49.1u 5.6234e-03    55.0u 5.6234e-03
-+   55.1u 1.0000e-02    61.0u 1.0000e-02    61.1u 1.7783e-02
-+   67.0u 1.7783e-02    67.1u 3.1623e-02    73.0u 3.1623e-02
-+   73.1u 5.6234e-02    79.0u 5.6234e-02 )
++     0.0u 5.6234e-05     9.0u 5.6234e-05     9.1u 1.0000e-04
++    17.0u 1.0000e-04    17.1u 1.7783e-04    25.0u 1.7783e-04
++    25.1u 3.1623e-04    33.0u 3.1623e-04    33.1u 5.6234e-04
++    41.0u 5.6234e-04    41.1u 1.0000e-03    49.0u 1.0000e-03
++    49.1u 1.7783e-03    57.0u 1.7783e-03    57.1u 3.1623e-03
++    65.0u 3.1623e-03    65.1u 5.6234e-03    73.0u 5.6234e-03
++    73.1u 1.0000e-02    81.0u 1.0000e-02    81.1u 1.7783e-02
++    89.0u 1.7783e-02    89.1u 3.1623e-02    97.0u 3.1623e-02
++    97.1u 5.6234e-02   105.0u 5.6234e-02 )
 
-* ---- staircase near the floor, run again with input noise ----------------------
-* -75 dBm holds 68 us, -70 dBm 28 us and -65 dBm 16 us, each read over all but
-* its first 8, 4 and 4 us. The windows hold one draw's sigma near 0.1 dB.
+* ---- near the floor again, with input noise -----------------------------------
+* -70 dBm holds 32 us and -65 dBm 16 us, each read over all but its first 8 and
+* 4 us. -75 dBm has its own run of 68 us, read after 8 us, at 1.8 V alone,
+* because only the wide range reads it and that range is stated at typical.
+* The windows hold one draw's sigma near 0.1 dB.
 vampn  ampn 0 pwl(
-+   0.0u 5.6234e-05   68.0u 5.6234e-05   68.1u 1.0000e-04
-+  96.0u 1.0000e-04   96.1u 1.7783e-04  112.0u 1.7783e-04 )
++   0.0u 1.0000e-04   32.0u 1.0000e-04   32.1u 1.7783e-04   48.0u 1.7783e-04 )
 vsel   sel  0 dc 0
 
 * ---- seeded input noise, off until the noisy run ----------------------------
@@ -52,15 +53,24 @@ destroy all
 
 * ---- the sweep, with silent devices -----------------------------------------
 * a 2 ns step limit reads within 0.01 mV of a 1 ns one
-save v(rssi) v(limp) v(limn) v(nunit)
-tran 0.5n 79u 0 2n
-write sweep.raw v(rssi) v(limp) v(limn)
+save v(rssi) v(limp) v(limn) v(nunit) v(vdd)
+tran 0.5n 105u 0 2n
+write sweep.raw v(rssi) v(limp) v(limn) v(vdd)
 destroy all
 
-* ---- -75 to -65 dBm again, with input noise ----------------------------------
+* ---- -70 and -65 dBm again, with input noise -------------------------------
 alter vsel dc = 1
 alter @vunit[trrandom] = [ 2 2n 0 $noise_sigma 0 ]
-tran 0.5n 112u 0 2n
+tran 0.5n 48u 0 2n
 write sweep_noisy.raw v(rssi) v(nunit)
+destroy all
+
+* ---- -75 dBm with input noise, at typical supply ------------------------------
+let supply = @vsup[dc]
+if abs(supply - 1.8) lt 1e-3
+  alter @vampn[pwl] = [ 0 5.6234e-05 6.8e-05 5.6234e-05 ]
+  tran 0.5n 68u 0 2n
+  write sweep_wide.raw v(rssi) v(nunit)
+end
 .endc
 .end

@@ -15,10 +15,10 @@ IF_HZ = 10e6
 SOURCE_OHMS = 50.0
 WINDOW_PERIODS = 10
 
-# sweep staircase: level k holds until 7 + 6k us and is read over its last 1 us
+# sweep staircase: level k holds until 9 + 8k us and is read over its last 1 us
 SWEEP_LEVELS = tuple(range(-75, -10, 5))
-SWEEP_FIRST_END = 7e-6
-SWEEP_STEP = 6e-6
+SWEEP_FIRST_END = 9e-6
+SWEEP_STEP = 8e-6
 
 
 def sweep_window_end(index):
@@ -60,11 +60,18 @@ def density_at_if(noise_plot):
 # ---- sweep --------------------------------------------------------------------
 
 # the noisy staircase: level, settling time and reading window
-NOISY_LEVELS = (-75, -70, -65)
-NOISY_SETTLE = (8e-6, 4e-6, 4e-6)
-NOISY_WINDOW = (60e-6, 24e-6, 12e-6)
+NOISY_LEVELS = (-70, -65)
+NOISY_SETTLE = (8e-6, 4e-6)
+NOISY_WINDOW = (24e-6, 12e-6)
 NOISE_STEP = 2e-9
 NOISE_SIGMA_TOLERANCE = 0.03
+
+# the wide range's -75 dBm reading, run at typical supply alone
+WIDE_LEVEL = -75
+WIDE_SETTLE = 8e-6
+WIDE_WINDOW = 60e-6
+TYPICAL_SUPPLY = 1.8
+SUPPLY_TOLERANCE = 1e-3
 
 
 def noisy_window_end(index):
@@ -93,16 +100,20 @@ def source_sigma(time, values, step=NOISE_STEP):
     return float(np.std(np.interp(instants, time, np.real(np.asarray(values)))))
 
 
-def noisy_readings(directory):
-    """Readings of the noisy staircase, after checking that the source carried the
-    density of the same run's .noise at 10 MHz."""
-    density = density_at_if(_plot(directory, "sweep_noise.raw"))
-    plot = _plot(directory, "sweep_noisy.raw")
+def _checked_noise(plot, density):
     sigma = source_sigma(plot["time"], plot["v(nunit)"])
     expected = density / math.sqrt(2.0 * NOISE_STEP)
     if not abs(sigma / expected - 1.0) <= NOISE_SIGMA_TOLERANCE:
         raise MeasureError(f"noise source sigma {sigma * 1e6:.3f} uV does not match the "
                            f"10 MHz density ({expected * 1e6:.3f} uV expected)")
+
+
+def noisy_readings(directory):
+    """Readings of the noisy staircase, after checking that the source carried the
+    density of the same run's .noise at 10 MHz."""
+    density = density_at_if(_plot(directory, "sweep_noise.raw"))
+    plot = _plot(directory, "sweep_noisy.raw")
+    _checked_noise(plot, density)
     readings = []
     for index, window in enumerate(NOISY_WINDOW):
         periods = int(round(window * IF_HZ))
@@ -111,13 +122,30 @@ def noisy_readings(directory):
     return density, np.array(readings)
 
 
+def wide_reading(directory, density):
+    """The -75 dBm reading with input noise, checked as the noisy staircase is."""
+    plot = _plot(directory, "sweep_wide.raw")
+    _checked_noise(plot, density)
+    return mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, WIDE_SETTLE + WIDE_WINDOW,
+                             int(round(WIDE_WINDOW * IF_HZ)))
+
+
+def sweep_supply(directory):
+    plot = _plot(directory, "sweep.raw")
+    return float(np.mean(plot["v(vdd)"]))
+
+
 def sweep_figures(directory):
     levels = np.array(SWEEP_LEVELS, dtype=float)
     silent, amplitudes = sweep_readings(directory)
     density, noisy_low = noisy_readings(directory)
-    noisy = silent.copy()
-    for level, reading in zip(NOISY_LEVELS, noisy_low):
-        noisy[SWEEP_LEVELS.index(level)] = reading
+    noisy = {level: reading for level, reading in zip(NOISY_LEVELS, noisy_low)}
+    # the deck runs -75 dBm with noise at typical supply, where the wide range is stated
+    if abs(sweep_supply(directory) - TYPICAL_SUPPLY) <= SUPPLY_TOLERANCE:
+        noisy[WIDE_LEVEL] = wide_reading(directory, density)
+    readings = silent.copy()
+    for level, reading in noisy.items():
+        readings[SWEEP_LEVELS.index(level)] = reading
 
     figures = {}
     for level, reading in zip(SWEEP_LEVELS, silent):
@@ -131,10 +159,11 @@ def sweep_figures(directory):
     err_silent, slope, _ = conformity(levels, silent, -70, -20)
     figures["slope_mv_db"] = 1e3 * slope
     figures["err_silent_db"] = err_silent
-    figures["err_db"] = conformity(levels, noisy, -70, -20)[0]
-    figures["err_wide_db"] = conformity(levels, noisy, -75, -15)[0]
-    for level, reading in zip(NOISY_LEVELS, noisy_low):
-        lift = (reading - silent[SWEEP_LEVELS.index(level)]) / slope
+    figures["err_db"] = conformity(levels, readings, -70, -20)[0]
+    if WIDE_LEVEL in noisy:
+        figures["err_wide_db"] = conformity(levels, readings, -75, -15)[0]
+    for level in sorted(noisy):
+        lift = (noisy[level] - silent[SWEEP_LEVELS.index(level)]) / slope
         figures[f"lift_{_label(level)}_db"] = float(lift)
 
     index = SWEEP_LEVELS.index(-20)

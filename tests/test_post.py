@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from meas import dbm_to_peak
-from meas.benches import (NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW,
-                          noisy_window_end, sweep_window_end)
+from meas.benches import (NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW, WIDE_LEVEL,
+                          WIDE_SETTLE, WIDE_WINDOW, noisy_window_end, sweep_window_end)
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
@@ -47,10 +47,19 @@ def _settled(t, target, tau=0.4e-6):
     return out
 
 
+def _noisy_run(t, target, noise_density, scale_error):
+    # one gaussian sample a noise step, held, as trrandom gives it
+    sigma = scale_error * noise_density / math.sqrt(2 * NOISE_STEP)
+    samples = np.random.default_rng(5).normal(0.0, sigma, t.size)
+    return {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
+            "v(nunit)": samples}
+
+
 def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9, lift=None,
-                scale_error=1.0, drop=None):
+                scale_error=1.0, drop=None, supply=1.8):
     """Raw files as the sweep deck writes them: the silent staircase with the readings
-    law(level), and the noisy one near the floor with law(level) + lift[level]."""
+    law(level), the noisy one near the floor with law(level) + lift[level], and the
+    noisy -75 dBm run at 1.8 V."""
     t = np.linspace(0, sweep_window_end(len(LEVELS) - 1), 158001)
     target = np.zeros_like(t)
     gain = np.zeros_like(t)
@@ -64,28 +73,30 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
     # 20 MHz ripple on the settled RSSI
     rssi = _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)
     out = gain / 2 * np.sin(2 * np.pi * 10e6 * t)
-    columns = {"time": t, "v(rssi)": rssi, "v(limp)": out, "v(limn)": -out}
+    columns = {"time": t, "v(rssi)": rssi, "v(limp)": out, "v(limn)": -out,
+               "v(vdd)": np.full_like(t, supply)}
     if drop in columns:
         del columns[drop]
     write_raw(directory / "sweep.raw", columns)
     write_noise_spectrum(directory, "sweep_noise.raw", None, noise_density)
 
     lift = lift or {}
-    t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 56001)
+    t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 24001)
     target = np.zeros_like(t)
     start = 0.0
     for index, level in enumerate(NOISY_LEVELS):
         end = noisy_window_end(index)
         target[(t >= start) & (t <= end)] = law(level) + lift.get(level, 0.0)
         start = end
-    # one gaussian sample a noise step, held, as trrandom gives it
-    sigma = scale_error * noise_density / math.sqrt(2 * NOISE_STEP)
-    samples = np.random.default_rng(5).normal(0.0, sigma, t.size)
-    columns = {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
-               "v(nunit)": samples}
-    if drop == "noisy":
+    if drop != "noisy":
+        write_raw(directory / "sweep_noisy.raw",
+                  _noisy_run(t, target, noise_density, scale_error))
+
+    if supply != 1.8 or drop == "wide":
         return
-    write_raw(directory / "sweep_noisy.raw", columns)
+    t = np.linspace(0, WIDE_SETTLE + WIDE_WINDOW, 34001)
+    target = np.full_like(t, law(WIDE_LEVEL) + lift.get(WIDE_LEVEL, 0.0))
+    write_raw(directory / "sweep_wide.raw", _noisy_run(t, target, noise_density, scale_error))
 
 
 def write_noise_spectrum(directory, noise_name, gain_name, density, gain=1e4):
@@ -156,6 +167,30 @@ def test_sweep_without_its_noisy_run_fails(tmp_path):
     assert_refused(result, figures, "sweep_noisy.raw")
 
 
+def test_sweep_at_typical_supply_needs_its_wide_run(tmp_path):
+    write_sweep(tmp_path, lambda level: 0.01 * (level + 100), drop="wide")
+    result, figures = run_post("sweep", tmp_path)
+    assert_refused(result, figures, "sweep_wide.raw")
+
+
+@pytest.mark.parametrize("supply", [1.62, 1.98])
+def test_sweep_away_from_typical_supply_reads_no_wide_range(tmp_path, supply):
+    law = lambda level: 0.01 * (level + 100)  # noqa: E731
+    lift_db = {-70: 0.8, -65: -0.3}
+    write_sweep(tmp_path, law, lift={level: 0.01 * value for level, value in lift_db.items()},
+                supply=supply)
+    result, figures = run_post("sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "err_wide_db" not in figures and "lift_m75_db" not in figures
+    for level, value in lift_db.items():
+        assert figures[f"lift_m{-level}_db"] == pytest.approx(value, abs=0.01)
+    levels = np.arange(-70, -15, 5, dtype=float)
+    readings = law(levels) + np.array([0.01 * lift_db.get(level, 0.0) for level in levels])
+    fit = np.polyfit(levels, readings, 1)
+    expected = np.max(np.abs(readings - np.polyval(fit, levels))) / fit[0]
+    assert figures["err_db"] == pytest.approx(expected, abs=0.01)
+
+
 def test_sweep_limiter_spread(tmp_path):
     write_sweep(tmp_path, lambda level: 0.01 * (level + 100),
                 amplitude=lambda level: 0.6 * 10 ** ((0.5 if level == -30 else 0.0) / 20))
@@ -209,7 +244,7 @@ def test_sweep_deck_holds_the_schedule_of_the_post():
         end = sweep_window_end(index)
         held = np.interp([end - 1e-6, end - 0.5e-6, end], times, peaks)
         assert held == pytest.approx(dbm_to_peak(level), rel=1e-3)
-    assert times[-1] >= sweep_window_end(len(LEVELS) - 1)
+    assert times[-1] >= sweep_window_end(len(LEVELS) - 1) - 1e-12
     assert f"tran 0.5n {sweep_window_end(len(LEVELS) - 1) * 1e6:.0f}u" in deck
 
     times, peaks = _pwl(deck, "vampn  ampn ")
@@ -218,8 +253,13 @@ def test_sweep_deck_holds_the_schedule_of_the_post():
         start = end - NOISY_WINDOW[index] - NOISY_SETTLE[index] + 0.2e-6
         held = np.interp(np.linspace(start, end, 20), times, peaks)
         assert held == pytest.approx(dbm_to_peak(level), rel=1e-3)
-    assert f"tran 0.5n {noisy_window_end(2) * 1e6:.0f}u" in deck
+    assert f"tran 0.5n {noisy_window_end(len(NOISY_LEVELS) - 1) * 1e6:.0f}u" in deck
     assert "trrandom] = [ 2 2n 0 $noise_sigma 0 ]" in deck and NOISE_STEP == 2e-9
+
+    wide = WIDE_SETTLE + WIDE_WINDOW
+    assert (f"alter @vampn[pwl] = [ 0 {dbm_to_peak(WIDE_LEVEL):.5g} {wide:.3g} "
+            f"{dbm_to_peak(WIDE_LEVEL):.5g} ]") in deck
+    assert f"tran 0.5n {wide * 1e6:.0f}u" in deck
 
 
 def test_no_run_folder_fails(tmp_path):
