@@ -253,6 +253,7 @@ class Stack:
         self.count = 0
         self.block_start = None
         self.straps = []
+        self.shared = {}          # net: host net whose spine x it takes over a free stretch
 
     # ---- blocks --------------------------------------------------------------
     def begin(self, ring="p", net="vss"):
@@ -333,6 +334,7 @@ class Stack:
                 if (counts[n] > 1 or n in self.external) and n not in last]
         nets += [n for n in self.external if n not in nets and n not in last]
         nets += [n for n in last if n in counts or n in self.external]
+        nets = [n for n in nets if n not in self.shared]
         x = max(self.right + 1.2, getattr(self, "min_channel", 0.0))
         if width is not None:
             x = max(x, width - 1.0 - SPINE_PITCH * (len(nets) - 1))
@@ -344,6 +346,14 @@ class Stack:
             self.spines[net] = x
             x += SPINE_PITCH
         self.width = x - SPINE_PITCH + 1.0
+
+        # shared spines: the two stretches must stay a track apart on the one x
+        for net, host in self.shared.items():
+            spans = [[y for n, y, _ in self.tracks if n == k] for k in (net, host)]
+            if host in self.full or not all(spans) or \
+                    min(spans[0]) - 1.2 < max(spans[1]) and min(spans[1]) - 1.2 < max(spans[0]):
+                raise ValueError(f"{self.name}: spine of {net} cannot share the x of {host}")
+            self.spines[net] = self.spines[host]
         bottom, top = -0.4, self.cursor - 1.2
         self.height = top + 0.4
         for net, y, xs in self.tracks:
@@ -432,6 +442,7 @@ RECT = {
     "mirror_p": (1.0, 16.0),     # replica and threshold
     "output": (6.0, 12.0),       # output mirror diode and outputs
     "cascode": (24.0, 1.0, 1),   # w, l, fingers
+    "clamp_replica": (9.0, 1.0, 4),
 }
 
 # Bias columns, two a row on a shared source, one row each. Each half holds half
@@ -440,8 +451,10 @@ RECT = {
 RECT_N_COLUMNS = "RA RB PB RA RR AR BP BR AR"
 RECT_P_COLUMNS = "FT FT FT FT FF TF TF TF TF"
 
-# Output mirror units, three a row between dummies
+# Output mirror units, three a row between dummies. The clamp's replica diode
+# takes the place of the right dummy of the first row.
 RECT_OUTPUT_ROWS = ("OOO", "DDO", "OOO", "ODD", "OOO")
+RECT_REPLICA_ROW = 0
 
 
 def series_columns(pair, source, columns):
@@ -469,7 +482,8 @@ def draw_rect(layout, name, n=None):
                   full=[nets["vdd"], nets["vss"], nets["isum"], ib])
     stack.ports = nets
     local = {k: f"{name}_{k}" for k in ("small", "rep", "taila", "tailb", "outcas", "refmid",
-                                        "tamid", "tbmid", "repmid", "prefmid", "pthrmid")}
+                                        "tamid", "tbmid", "repmid", "prefmid", "pthrmid",
+                                        "clb", "cbm1", "cbm2", "cbm3", "direp", "clmid")}
     small, rep, taila, tailb, outcas = (local[k] for k in
                                         ("small", "rep", "taila", "tailb", "outcas"))
 
@@ -490,19 +504,31 @@ def draw_rect(layout, name, n=None):
                "B": (tailb, local["tbmid"]), "P": (rep, local["repmid"])}
     for pair in RECT_N_COLUMNS.split():
         stack.mos("n", w, l, [(series_columns(pair, vss, columns), [ib] * 4)])
+
+    # clamp bias, four units stacked in one column of the row's width
+    clb, direp = local["clb"], local["direp"]
+    stack.mos("n", w, l, [([clb, local["cbm1"], local["cbm2"], local["cbm3"], vss], [ib] * 4)])
     stack.end()
 
-    # p columns and the output mirror in the vdd well
+    # p columns and the output mirror in the vdd well, clamp devices beside them
     stack.begin("n", vdd)
     w, l = RECT["mirror_p"]
+    stack.mos("plvt", w, l, [([small, local["clmid"], vss], [clb] * 2)])
     columns = {"F": (rep, local["prefmid"]), "T": (small, local["pthrmid"])}
     for pair in RECT_P_COLUMNS.split():
         stack.mos("plvt", w, l, [(series_columns(pair, vdd, columns), [rep] * 4)])
+    w, l, fingers = RECT["clamp_replica"]
+    stack.mos("plvt", w, l, [dummy(vdd), (alternate(direp, clb, fingers + 1), [clb] * fingers),
+                             dummy(vdd)])
     w, l = RECT["output"]
-    for pattern in RECT_OUTPUT_ROWS:
+    for k, pattern in enumerate(RECT_OUTPUT_ROWS):
+        end = ([vdd, direp], [direp]) if k == RECT_REPLICA_ROW else dummy(vdd)
         stack.mos("plvt", w, l, [dummy(vdd), (mirror_row(pattern, vdd, {"D": small, "O": outcas}),
-                                              [small] * 3), dummy(vdd)])
+                                              [small] * 3), end])
     stack.end()
+
+    # the clamp's nets run where the bias mids have ended
+    stack.shared = {clb: local["refmid"], direp: local["pthrmid"]}
 
     # cascode in its own well, tied to its source
     stack.begin("n", outcas)
