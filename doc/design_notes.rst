@@ -258,23 +258,37 @@ from signoff sim runs of the chain schematic, as named.
    area of the first drawing, and its block grew from 45.9 x 131.1 um to 83.9 x 222.7 um. Each
    row of the n and p bias blocks holds two stacked columns on one shared source, and the rows
    interleave the groups that share a gate, so every group has its centroid at the middle of
-   its block. The table gives the row order, one pair of columns a row, from the bottom up.
+   its block. The clamp of node small adds one row to each block. The table gives the rows
+   from the bottom up, one pair of columns a row in the matched part.
 
    ======================  ===================================================
-   Block                   Columns a row
+   Block                   Rows from the bottom up
    ======================  ===================================================
-   n bias (ib)             RA RB PB RA RR AR BP BR AR
-   p threshold (rep)       FT FT FT FT FF TF TF TF TF
+   n bias (ib)             RA RB PB RA RR AR BP BR AR, then CCCC
+   p threshold (rep)       LL, then FT FT FT FT FF TF TF TF TF
    ======================  ===================================================
 
    R is the reference diode, A and B the tails, P the threshold replica, F the p replica
-   diode and T the threshold source. The 15 output mirror units are too long (12 um) for one
-   row of the block's width, so they sit three a row in five rows, each row between two
-   dummies. The four diode units take the rows DDO and ODD, whose centroid is the middle unit
-   of the array. Because the wider rectifiers no longer fit above the gain stages, the
-   rectifiers and the stages are now each packed along x and every tap reaches its rectifier
-   on its own met4 level of the gap between them. The chain is 907 x 496 um (0.450 mm2)
-   against 0.335 mm2 with the first rectifier.
+   diode and T the threshold source. CCCC is the clamp's bias column (xmcb1 to xmcb4), whose
+   four units in series fill the width of one row, and LL is the clamp pair (xmclamp1 and
+   xmclamp2, gates on clb), which fills half a row. The two clamp rows face each other across
+   the edge of the vdd well, so clb stays short, and each stands at the outer end of a matched
+   block, where it gives the last matched row the same neighbours as the others. The 15
+   output mirror units are too long (12 um) for one row of the block's width, so they sit
+   three a row in five rows, each row between two dummies. The four diode units take the rows
+   DDO and ODD, whose centroid is the middle unit of the array. The clamp's replica mirror
+   unit (xmdrep) takes the place of the right dummy of the first output row, so the mirror
+   units keep their surroundings, and its four 9/1 replica fingers (xmcrep) lie in a row of
+   their own, between dummies, just below the output mirror. The spines of clb and direp take
+   the x of the refmid and pthrmid spines above the rows those serve, so the rectifier keeps
+   its width and its inputs, and every tap link is drawn as before. Node small gains one met2
+   track, at the clamp pair's row.
+
+   Because the wider rectifiers no longer fit above the gain stages, the rectifiers and the
+   stages are each packed along x and every tap reaches its rectifier on its own met4 level of
+   the gap between them. With the clamp the rectifier block is 83.9 x 250.6 um and the chain
+   is 907.0 x 523.4 um (0.475 mm2), against 907 x 496 um (0.450 mm2) before the clamp and
+   0.335 mm2 with the first rectifier.
 
 6.5 Chain testbench stopped at the bias instance
    The chain testbench of the drawn chain gave no value at any corner after rssi_bias gained

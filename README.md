@@ -71,9 +71,9 @@ at tt, is met on both netlists. The table gives the statistics of the deviation.
 | schematic | 0.72 dB (sample 28) | none | +0.04 dB | 0.289 dB | +0.02 dB | 0.361 dB |
 | extracted | 0.79 dB (sample 17) | none | -0.10 dB | 0.292 dB | -0.09 dB | 0.361 dB |
 
-The drawn chain is 907.0 x 495.6 um (0.450 mm2). `signoff run signoff/rssi_chain.toml` ends
+The drawn chain is 907.0 x 523.4 um (0.475 mm2). `signoff run signoff/rssi_chain.toml` ends
 SIGNOFF PASS: KLayout and Magic DRC are clean, LVS matches, the planted layout fault is caught,
-and the chain alone gives 84.5 to 91.4 dB at 10 MHz over the five corners (row chain_gain). On
+and the chain alone gives 83.7 to 91.3 dB at 10 MHz over the five corners (row chain_gain). On
 the extracted chain the reverse transfer from the limiter output to the LNA gates lies 95 to
 98 dB below the inverse of the chain gain, and the limiter output 8 to 10 us after a burst is
 below 0.0005 mV at every corner (ringdown).
