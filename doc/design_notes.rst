@@ -273,7 +273,7 @@ from signoff sim runs of the chain schematic, as named.
    four units in series fill the width of one row, and LL is the clamp pair (xmclamp1 and
    xmclamp2, gates on clb), which fills half a row. The two clamp rows face each other across
    the edge of the vdd well, so clb stays short, and each stands at the outer end of a matched
-   block, where it gives the last matched row the same neighbours as the others. The 15
+   block, where its units sit beside the last matched row. The 15
    output mirror units are too long (12 um) for one row of the block's width, so they sit
    three a row in five rows, each row between two dummies. The four diode units take the rows
    DDO and ODD, whose centroid is the middle unit of the array. The clamp's replica mirror
