@@ -442,7 +442,7 @@ RECT = {
     "mirror_p": (1.0, 16.0),     # replica and threshold
     "output": (6.0, 12.0),       # output mirror diode and outputs
     "cascode": (24.0, 1.0, 1),   # w, l, fingers
-    "clamp_replica": (9.0, 1.0, 4),
+    "clamp_replica": (9.0, 1.0, 4),  # w, l, fingers
 }
 
 # Bias columns, two a row on a shared source, one row each. Each half holds half
