@@ -23,13 +23,13 @@ build/.setup: requirements.txt
 build: setup
 
 # ---- main job: RSSI sweep at one corner ---------------------------------------
-sweep: build
+sweep: build extract
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
 	$(PYTHON) scripts/plot_sweep.py $(SIMRUNS)/$(CORNER) --png build/plots/rssi_sweep_$(CORNER).png \
-		--title "RSSI sweep, schematic, $(CORNER)"
+		--title "RSSI sweep, extracted, $(CORNER)"
 
 # ---- tests: measurements, then sign-off of every configuration ----------------
-test: build layout
+test: build extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml|*crossings.toml) continue;; esac; \
@@ -71,14 +71,12 @@ extract: layout
 # ---- results tables, outside CI -------------------------------------------------
 CORNERS   := tt,ss_hot_lorc,ss_hot_hirc,ss_cold_hirc,ff_cold_lorc
 CHAIN     := sweep ac noise idd ringdown startup loop
-EXTRACTED := -D chain_layout=build/gds/rssi_chain.gds \
-             -D chain_extracted=build/extracted/rssi_chain_reduced.spice
 
 results: build extract
 	signoff sim $(CONFIG) $(CHAIN) --corner $(CORNERS) --schematic --out build/results/schematic
 	signoff sim $(CONFIG) offset --corner tt --samples 30 --schematic --out build/results/schematic_offset
-	signoff sim $(CONFIG) $(CHAIN) --corner $(CORNERS) $(EXTRACTED) --out build/results/extracted
-	signoff sim $(CONFIG) offset --corner tt --samples 30 $(EXTRACTED) --out build/results/extracted_offset
+	signoff sim $(CONFIG) $(CHAIN) --corner $(CORNERS) --out build/results/extracted
+	signoff sim $(CONFIG) offset --corner tt --samples 30 --out build/results/extracted_offset
 	cat build/results/schematic*/spec/values.csv > build/results/schematic.csv
 	cat build/results/extracted*/spec/values.csv > build/results/extracted.csv
 	$(PYTHON) scripts/results_table.py build/results/schematic.csv build/results/extracted.csv

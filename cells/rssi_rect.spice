@@ -75,8 +75,8 @@ xmcb2      cbm1    ib      cbm2    vss     sky130_fd_pr__nfet_01v8      w=1   l=
 xmcb3      cbm2    ib      cbm3    vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmcb4      cbm3    ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ four in series, ib/16
 xmdrep     direp   direp   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=12   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ one mirror unit
-xmcrep     clb     clb     direp   vdd     sky130_fd_pr__pfet_01v8_lvt  w=9   l=1    nf=1 ad=2.61  as=2.61  pd=18.58 ps=18.58 m=4  mult=4
-xmclamp1   clmid   clb     small   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcrep     clb     clb     direp   vdd     sky130_fd_pr__pfet_01v8_lvt  w=9   l=1    nf=1 ad=2.61  as=2.61  pd=18.58 ps=18.58 m=4  mult=4  $ wide, so its Vsg stays low
+xmclamp1   clmid   clb     small   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ a threshold-column unit
 xmclamp2   vss     clb     clmid   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1/1150 of the replica
 
 .ends rssi_rect

@@ -139,6 +139,25 @@ from signoff sim runs of the chain schematic, as named.
    sigma is 0.35 dB against 0.31 dB (doc/attempts, attempts 1 and 3). The mirror cannot grow further at the plan's currents, and a stronger
    inversion would cost the pairs' drain room and the output compliance at ss and -40 C.
 
+3.8 Slow turn-on of the output mirror
+   With the input below the threshold the diode carries nothing, and the threshold source
+   pulls node small to within 0.15 V of vdd. Every rectifier that turns on must then slew the
+   gate area of its mirror (about 4 pF) over 0.5 to 0.6 V with the little current by which
+   the pairs exceed the threshold. At ss_cold_hirc this took 4 to more than 12 us a level,
+   so the silent staircase read its odd levels low, and the readings alternated by about
+   +-0.5 dB around the line. The extracted chain, with more capacitance on node small, gave
+   an error of 1.10 dB there with 6 us a level, and 0.56 dB only after 12 us. A PMOS clamp
+   (xmclamp) now sinks the threshold's excess from node small once the diode falls to about
+   1 nA, so node small rests 0.39 V below vdd at ss_cold_hirc instead of 0.14 V. Its gate
+   comes from a replica of one mirror unit and a wide diode in series, fed with ib/16, which
+   makes a translinear loop: the clamp current times the diode current is set by the bias
+   current alone (about 5e-17 A2), and the clamp takes under 1 nA once the diode carries
+   100 nA. A 12 us-a-level silent staircase at ss_cold_hirc on the schematic then reads an
+   error of 0.18 dB after 6 us, 0.08 dB after 8 us and 0.04 dB after 10 us a level, against
+   0.56 dB fully settled on the extracted chain before. Each sweep level now holds 8 us.
+   The clamp leaves 0.3 to 7 nA at zero input at the five corners (rect_out_dc), and
+   rect_mc gives 1.5 to 4.3 nA over its 30 samples.
+
 4 Bias
 ======
 
