@@ -334,7 +334,7 @@ def startup_figures(directory):
 
 # ---- offset -------------------------------------------------------------------
 
-OFFSET_END = 5e-6
+OFFSET_END = 7e-6
 
 
 def _offset_reading(directory, name):

@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 
 from meas import dbm_to_peak
-from meas.benches import (NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW, WIDE_LEVEL,
-                          WIDE_SETTLE, WIDE_WINDOW, noisy_window_end, sweep_window_end)
+from meas.benches import (NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW, OFFSET_END,
+                          WIDE_LEVEL, WIDE_SETTLE, WIDE_WINDOW, noisy_window_end,
+                          sweep_window_end)
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
@@ -352,7 +353,7 @@ def test_chain_with_a_missing_output_fails(tmp_path):
 # ---- offset -------------------------------------------------------------------
 
 def write_offset(directory, nominal_60, nominal_20, mismatch):
-    t = np.linspace(0, 5e-6, 5001)
+    t = np.linspace(0, OFFSET_END, 7001)
     readings = {"offset_nom_m60.raw": nominal_60, "offset_nom_m20.raw": nominal_20}
     readings.update(mismatch)
     for name, value in readings.items():
