@@ -227,8 +227,9 @@ from signoff sim runs of the chain schematic, as named.
    With 4 us a level the silent staircase read each level while v(rssi) still rose about
    0.12 dB per us, so the silent readings sat 0.1 to 0.2 dB below the settled ones that the
    long noisy windows give, and a mix of the two in one line fit carried that bias. Each level
-   now holds 6 us (7 us for the first, from zero), and the drift over the reading window is
-   0.004 dB at tt.
+   then held 6 us. After the rectifier's turn-on was found to take longer at -40 C (note 3.8)
+   and was clamped, each level holds 8 us (9 us for the first, from zero). There the clamped
+   schematic reads an error of 0.08 dB at ss_cold_hirc against 0.04 dB fully settled.
 
 5.5 Breakpoints of the noise source
    trrandom places a breakpoint at every step, and ngspice cuts the next time step to a tenth of
@@ -238,6 +239,23 @@ from signoff sim runs of the chain schematic, as named.
    breakpoints the silent run is held by its step limit, and a 2 ns limit reads within 0.01 mV
    of a 1 ns one (a 4 ns limit moves the reading by 3 mV), so the silent run uses 2 ns. The
    noisy run keeps about 3,100 points per us and dominates the sweep's 10.6 min at tt.
+
+5.6 Draw sigma of the noisy readings
+   The windows of note 5.3 were sized on the first matched rectifier at tt. With the clamped
+   rectifier the period means of v(rssi) in the noisy runs of the five corners (schematic and
+   extracted, signoff sim sweep) decorrelate over 1.8 to 2.2 us at -70 dBm and 3.2 to 4.2 us
+   at -75 dBm, which puts one draw's sigma at 0.11 to 0.17 dB over the 24 us window at -70 dBm,
+   0.04 to 0.08 dB over the 12 us window at -65 dBm, and about 0.13 dB over the 60 us window at
+   -75 dBm. A sigma of 0.1 dB needs about 50 us at -70 dBm and 110 us at -75 dBm. Every 2 ns
+   step of the trrandom source is a breakpoint, after which ngspice cuts its step to a tenth,
+   so the noisy runs take about 2,200 points per us against 500 for the silent staircase, and
+   those windows would add about 25 CPU minutes to CI. The windows are kept, and the
+   shortfall is listed. The two halves of each window differ by no more than a draw's sigma,
+   so the readings are settled.
+
+   The noisy staircase now starts at -70 dBm, and -75 dBm has a run of its own at 1.8 V alone,
+   because only the wide range reads it and that range is stated at typical. This saves
+   68 us of the noisy run at the four other corners.
 
 6 Layout
 ========
