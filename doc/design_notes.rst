@@ -153,8 +153,10 @@ from signoff sim runs of the chain schematic, as named.
    makes a translinear loop: the clamp current times the diode current is set by the bias
    current alone (about 5e-17 A2), and the clamp takes under 1 nA once the diode carries
    100 nA. A 12 us-a-level silent staircase at ss_cold_hirc on the schematic then reads an
-   error of 0.18 dB after 6 us, 0.08 dB after 8 us and 0.04 dB after 10 us a level, against
-   0.56 dB fully settled on the extracted chain before. Each sweep level now holds 8 us.
+   error of 0.18 dB after 6 us, 0.08 dB after 8 us and 0.04 dB after 10 us a level. Each
+   sweep level now holds 8 us, and the extracted chain at ss_cold_hirc reads 0.19 dB on the
+   silent staircase and 0.27 dB with the noisy readings (err_db), against 0.82 and 1.10 dB
+   without the clamp.
    The clamp leaves 0.3 to 7 nA at zero input at the five corners (rect_out_dc), and
    rect_mc gives 1.5 to 4.3 nA over its 30 samples.
 
