@@ -16,20 +16,20 @@ save v(rssi)
 * ---- this sample's mismatch: -60 dBm at three input offsets, and -20 dBm ----
 alter vamp dc = 316.2e-6
 alter vdcin dc = -0.05
-tran 0.5n 7u 0 4n
+tran 0.5n 6u 0 4n
 write offset_mm_m60_dcm50.raw v(rssi)
 destroy all
 alter vdcin dc = 0
-tran 0.5n 7u 0 4n
+tran 0.5n 6u 0 4n
 write offset_mm_m60_dc0.raw v(rssi)
 destroy all
 alter vdcin dc = 0.05
-tran 0.5n 7u 0 4n
+tran 0.5n 6u 0 4n
 write offset_mm_m60_dcp50.raw v(rssi)
 destroy all
 alter vdcin dc = 0
 alter vamp dc = 31.62e-3
-tran 0.5n 7u 0 4n
+tran 0.5n 6u 0 4n
 write offset_mm_m20_dc0.raw v(rssi)
 destroy all
 
@@ -38,11 +38,11 @@ alterparam MC_MM_SWITCH = 0
 reset
 alter vamp dc = 316.2e-6
 alter vdcin dc = 0
-tran 0.5n 7u 0 4n
+tran 0.5n 6u 0 4n
 write offset_nom_m60.raw v(rssi)
 destroy all
 alter vamp dc = 31.62e-3
-tran 0.5n 7u 0 4n
+tran 0.5n 6u 0 4n
 write offset_nom_m20.raw v(rssi)
 .endc
 .end

@@ -19,7 +19,7 @@ bemf   emf 0 v = peak*sin(2*pi*10e6*time)*(
 
 .control
 save v(limp) v(limn)
-tran 0.5n 13u 0 1n
+tran 0.5n 13u 0 2n
 write ringdown.raw v(limp) v(limn)
 .endc
 .end

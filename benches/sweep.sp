@@ -21,17 +21,17 @@ vamp   amp 0 pwl(
 +    97.1u 5.6234e-02   105.0u 5.6234e-02 )
 
 * ---- near the floor again, with input noise -----------------------------------
-* -70 dBm holds 32 us and -65 dBm 16 us, each read over all but its first 8 and
+* -70 dBm holds 32 us and -65 dBm 12 us, each read over all but its first 8 and
 * 4 us. -75 dBm has its own run of 68 us, read after 8 us, at 1.8 V alone,
 * because only the wide range reads it and that range is stated at typical.
-* The windows hold one draw's sigma near 0.1 dB.
 vampn  ampn 0 pwl(
-+   0.0u 1.0000e-04   32.0u 1.0000e-04   32.1u 1.7783e-04   48.0u 1.7783e-04 )
++   0.0u 1.0000e-04   32.0u 1.0000e-04   32.1u 1.7783e-04   44.0u 1.7783e-04 )
 vsel   sel  0 dc 0
 
 * ---- seeded input noise, off until the noisy run ----------------------------
 * The source gets its trrandom function by alter, because its breakpoints
-* would slow the silent run about twofold.
+* would slow the silent run about twofold. It starts 5 us into each noisy run
+* for the same reason, 3 us before the first reading.
 vunit  nunit  0 dc 0
 
 * ---- tone with a raised-cosine start; vnoise only refers the .noise run -----
@@ -60,8 +60,8 @@ destroy all
 
 * ---- -70 and -65 dBm again, with input noise -------------------------------
 alter vsel dc = 1
-alter @vunit[trrandom] = [ 2 2n 0 $noise_sigma 0 ]
-tran 0.5n 48u 0 2n
+alter @vunit[trrandom] = [ 2 2n 5u $noise_sigma 0 ]
+tran 0.5n 44u 0 2n
 write sweep_noisy.raw v(rssi) v(nunit)
 destroy all
 

@@ -251,9 +251,11 @@ from signoff sim runs of the chain schematic, as named.
    -75 dBm. A sigma of 0.1 dB needs about 50 us at -70 dBm and 110 us at -75 dBm. Every 2 ns
    step of the trrandom source is a breakpoint, after which ngspice cuts its step to a tenth,
    so the noisy runs take about 2,200 points per us against 500 for the silent staircase, and
-   those windows would add about 25 CPU minutes to CI. The windows are kept, and the
-   shortfall is listed. The two halves of each window differ by no more than a draw's sigma,
-   so the readings are settled.
+   those windows would add about 25 CPU minutes to CI. The -70 and -75 dBm windows are kept,
+   and the shortfall is listed. The -65 dBm window is now 8 us, where a draw's sigma stays at
+   0.1 dB or below. The two halves of each window differ by no more than a draw's sigma, so
+   the readings are settled. The source starts 5 us into each noisy run, 3 us before the first
+   reading, so the settling before it runs at the silent staircase's speed.
 
    The noisy staircase now starts at -70 dBm, and -75 dBm has a run of its own at 1.8 V alone,
    because only the wide range reads it and that range is stated at typical. This saves

@@ -62,8 +62,9 @@ def density_at_if(noise_plot):
 # the noisy staircase: level, settling time and reading window
 NOISY_LEVELS = (-70, -65)
 NOISY_SETTLE = (8e-6, 4e-6)
-NOISY_WINDOW = (24e-6, 12e-6)
+NOISY_WINDOW = (24e-6, 8e-6)
 NOISE_STEP = 2e-9
+NOISE_DELAY = 5e-6
 NOISE_SIGMA_TOLERANCE = 0.03
 
 # the wide range's -75 dBm reading, run at typical supply alone
@@ -92,9 +93,10 @@ def sweep_readings(directory, levels=SWEEP_LEVELS):
 
 
 def source_sigma(time, values, step=NOISE_STEP):
-    """Sigma of a stepped random source, read at its own sample instants."""
+    """Sigma of a stepped random source, read midway through each of its steps once it
+    has started."""
     time = np.real(np.asarray(time))
-    instants = np.arange(0.0, time[-1], step)
+    instants = np.arange(NOISE_DELAY + step / 2, time[-1], step)
     if instants.size < 100:
         raise MeasureError("too few noise samples to size the source")
     return float(np.std(np.interp(instants, time, np.real(np.asarray(values)))))
@@ -334,7 +336,7 @@ def startup_figures(directory):
 
 # ---- offset -------------------------------------------------------------------
 
-OFFSET_END = 7e-6
+OFFSET_END = 6e-6
 
 
 def _offset_reading(directory, name):

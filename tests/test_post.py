@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from meas import dbm_to_peak
-from meas.benches import (NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW, OFFSET_END,
-                          WIDE_LEVEL, WIDE_SETTLE, WIDE_WINDOW, noisy_window_end,
+from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW,
+                          OFFSET_END, WIDE_LEVEL, WIDE_SETTLE, WIDE_WINDOW, noisy_window_end,
                           sweep_window_end)
 from rawfile import sine, write_raw
 
@@ -51,7 +51,9 @@ def _settled(t, target, tau=0.4e-6):
 def _noisy_run(t, target, noise_density, scale_error):
     # one gaussian sample a noise step, held, as trrandom gives it
     sigma = scale_error * noise_density / math.sqrt(2 * NOISE_STEP)
-    samples = np.random.default_rng(5).normal(0.0, sigma, t.size)
+    step = np.floor((t - NOISE_DELAY) / NOISE_STEP).astype(int)
+    draws = np.random.default_rng(5).normal(0.0, sigma, int(step.max()) + 1)
+    samples = np.where(step >= 0, draws[np.clip(step, 0, None)], 0.0)
     return {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
             "v(nunit)": samples}
 
@@ -82,7 +84,7 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
     write_noise_spectrum(directory, "sweep_noise.raw", None, noise_density)
 
     lift = lift or {}
-    t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 24001)
+    t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 88001)
     target = np.zeros_like(t)
     start = 0.0
     for index, level in enumerate(NOISY_LEVELS):
@@ -95,7 +97,7 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
 
     if supply != 1.8 or drop == "wide":
         return
-    t = np.linspace(0, WIDE_SETTLE + WIDE_WINDOW, 34001)
+    t = np.linspace(0, WIDE_SETTLE + WIDE_WINDOW, 136001)
     target = np.full_like(t, law(WIDE_LEVEL) + lift.get(WIDE_LEVEL, 0.0))
     write_raw(directory / "sweep_wide.raw", _noisy_run(t, target, noise_density, scale_error))
 
@@ -255,7 +257,8 @@ def test_sweep_deck_holds_the_schedule_of_the_post():
         held = np.interp(np.linspace(start, end, 20), times, peaks)
         assert held == pytest.approx(dbm_to_peak(level), rel=1e-3)
     assert f"tran 0.5n {noisy_window_end(len(NOISY_LEVELS) - 1) * 1e6:.0f}u" in deck
-    assert "trrandom] = [ 2 2n 0 $noise_sigma 0 ]" in deck and NOISE_STEP == 2e-9
+    assert (f"trrandom] = [ 2 2n {NOISE_DELAY * 1e6:.0f}u $noise_sigma 0 ]" in deck
+            and NOISE_STEP == 2e-9)
 
     wide = WIDE_SETTLE + WIDE_WINDOW
     assert (f"alter @vampn[pwl] = [ 0 {dbm_to_peak(WIDE_LEVEL):.5g} {wide:.3g} "
