@@ -31,6 +31,7 @@ RES_GAP = 0.60              # between resistor strips
 RES_STAGGER = 3.00          # head offset between interleaved resistors
 MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
+SIDE_GAP = 4.00             # plate to plate between the p and n sides
 OUTPUT_SPACE = 3.00         # extra space beside a signal spine
 WIDE_GAP = 2.50             # between high-impedance resistors of opposite sides
 
@@ -216,21 +217,23 @@ def resistor_group(drawing, x0, y0, w, length, pattern, nets, gap=RES_GAP):
     return row
 
 
-def mim(drawing, x, y, size, units=1, gap=1.0):
-    """Square cap_mim_m3_1 units in a row on one met3 plate, lower left corner at x, y."""
-    plate = size + 2 * MIM_MARGIN
+def mim(drawing, x, y, size, units=1, gap=1.0, rows=1):
+    """Square cap_mim_m3_1 units in rows on one met3 plate, lower left corner at x, y."""
+    plate = rows * size + (rows - 1) * gap + 2 * MIM_MARGIN
     length = units * size + (units - 1) * gap + 2 * MIM_MARGIN
     drawing.box("met3", x, y, x + length, y + plate)
     drawing.box("met4", x + MIM_MARGIN, y + MIM_MARGIN, x + length - MIM_MARGIN, y + plate - MIM_MARGIN)
     count = int((size - 0.6 - 0.2) / 0.4) + 1
-    for unit in range(units):
-        cx1, cy1 = x + MIM_MARGIN + unit * (size + gap), y + MIM_MARGIN
-        drawing.box("capm", cx1, cy1, cx1 + size, cy1 + size)
-        start = (size - (0.2 + (count - 1) * 0.4)) / 2
-        for i in range(count):
-            for j in range(count):
-                drawing.box("via3", cx1 + start + i * 0.4, cy1 + start + j * 0.4,
-                            cx1 + start + i * 0.4 + 0.2, cy1 + start + j * 0.4 + 0.2)
+    start = (size - (0.2 + (count - 1) * 0.4)) / 2
+    for row in range(rows):
+        for unit in range(units):
+            cx1 = x + MIM_MARGIN + unit * (size + gap)
+            cy1 = y + MIM_MARGIN + row * (size + gap)
+            drawing.box("capm", cx1, cy1, cx1 + size, cy1 + size)
+            for i in range(count):
+                for j in range(count):
+                    drawing.box("via3", cx1 + start + i * 0.4, cy1 + start + j * 0.4,
+                                cx1 + start + i * 0.4 + 0.2, cy1 + start + j * 0.4 + 0.2)
     return length
 
 
@@ -545,21 +548,24 @@ def draw_rect(layout, name, n=None):
 class Column:
     """cap_mim_m3_1 units stacked upwards; neighbours with one top net share met4."""
 
-    def __init__(self, drawing, x, y, size, caps, units=1):
-        # caps: (top_net, bottom_net) from the bottom up
+    def __init__(self, drawing, x, y, size, caps, units=1, gaps=None):
+        # caps: (top_net, bottom_net) from the bottom up; gaps: between neighbours
         self.drawing = drawing
         self.plates = []
         plate = size + 2 * MIM_MARGIN
+        gaps = gaps or [MIM_GAP] * (len(caps) - 1)
+        py = y
         for k, (top, bottom) in enumerate(caps):
-            py = y + k * (plate + MIM_GAP)
+            if k:
+                py += plate + gaps[k - 1]
             length = mim(drawing, x, py, size, units)
             self.plates.append((x, py, x + length, py + plate, top, bottom))
             if k and caps[k - 1][0] == top:
-                drawing.box("met4", x + MIM_MARGIN, py - MIM_GAP - MIM_MARGIN,
+                drawing.box("met4", x + MIM_MARGIN, py - gaps[k - 1] - MIM_MARGIN,
                             x + length - MIM_MARGIN, py + MIM_MARGIN)
         self.x1, self.y1 = x, y
         self.x2 = x + length
-        self.y2 = y + len(caps) * (plate + MIM_GAP) - MIM_GAP
+        self.y2 = py + plate
 
     def tab(self, index, length=1.2, shift=0.0):
         """met3 tab of a bottom plate to the right, with a via3 at its end."""
@@ -581,6 +587,52 @@ class Column:
         """Left edge of a top plate, at its centre height."""
         x1, y1, _, y2, _, _ = self.plates[index]
         return x1 + MIM_MARGIN, (y1 + y2) / 2
+
+
+class Bank:
+    """Two rows of cap units in the order p n n p, on three plates.
+
+    The p units form the end columns and the n units the middle block, so both sides
+    have their centroid at the middle of the bank. The p plates are joined below the
+    bank (met3 bottom, met4 top), the n top plate is reached from the left above the
+    bank, and its bottom plate leaves to the right over the gap above the bank.
+    """
+
+    GAP = 3.0                 # above the bank: met3 stub 1.2 clear of the next plate
+
+    def __init__(self, drawing, x, y, size, p, n):
+        d = self.drawing = drawing
+        height = 2 * size + 1.0 + 2 * MIM_MARGIN
+        side = mim(d, x, y, size, rows=2)
+        xm = x + side + MIM_GAP
+        middle = mim(d, xm, y, size, units=2, rows=2)
+        xr = xm + middle + MIM_GAP
+        mim(d, xr, y, size, rows=2)
+        self.x1, self.y1 = x, y
+        self.x2, self.y2 = xr + side, y + height
+
+        # p side below the bank
+        yb = y - 1.8
+        d.box("met3", x + 2.0, yb - 0.3, self.x2 - 2.0, yb + 0.3)
+        d.box("met4", x, yb - 0.25, xr + side - 5.0, yb + 0.25)
+        for left in (x, xr):
+            d.box("met3", left + 2.0, yb - 0.3, left + 3.0, y + 0.1)
+            d.box("met4", left + side - 6.0, yb - 0.25, left + side - 5.0, y + 1.2)
+
+        # n side above the bank
+        yt = self.y2 + self.GAP / 2
+        d.box("met4", x, yt - 0.25, xm + 2.0, yt + 0.25)
+        d.box("met4", xm + 1.0, self.y2 - 1.2, xm + 2.0, yt + 0.25)
+        gx = xm + middle - 1.5
+        d.box("met3", gx - 0.3, self.y2 - 0.1, gx + 0.3, yt + 0.3)
+        d.via3(gx, yt)
+
+        # p bottom plate to the right at the middle of the end column
+        cy = y + height / 2
+        d.box("met3", self.x2 - 0.1, cy - 0.3, self.x2 + 1.2, cy + 0.3)
+        d.via3(self.x2 + 0.9, cy)
+        self.landings = {p[0]: (x, yb), n[0]: (x, yt)}
+        self.tabs = [((self.x2 + 0.9, cy), p[1]), ((gx, yt), n[1])]
 
 
 # =============================================================================
@@ -645,13 +697,16 @@ def draw_gain(layout, name, n):
     low = max(row.y2 for row in rows[1:]) + 2.0
     high = rows[0].body[1] - 0.5
     size = GAIN["c1"]
-    column = Column(stack.drawing, 0.0, low, size, [(n["inn"], tn), (n["inn"], gn),
-                                                   (n["inp"], gp), (n["inp"], tp)])
+    # p and n units of each cap side by side, n p p n from the bottom up; the wider gap
+    # between sides keeps the p-n coupling of the bottom plates near 1 fF
+    inn, inp = n["inn"], n["inp"]
+    column = Column(stack.drawing, 0.0, low, size, [(inn, tn), (inp, tp), (inp, gp), (inn, gn)],
+                    gaps=[SIDE_GAP, MIM_GAP, SIDE_GAP])
     if column.y2 > high:
         raise ValueError(f"{name}: MIM column ends at {column.y2}, above the resistor bodies")
     stack.column = column
     stack.min_channel = column.x2 + 2.0
-    stack.tabs = [(column.tab(k), net) for k, net in enumerate((tn, gn, gp, tp))]
+    stack.tabs = [(column.tab(k), net) for k, net in enumerate((tn, tp, gp, gn))]
     return stack
 
 
@@ -725,18 +780,20 @@ def draw_lna(layout, name, n):
     size = LNA["ct"]
     taps = Column(stack.drawing, x_tap, rows[1].y1 + 6.0, size, [(n["inn"], tn), (n["inp"], tp)])
     size, units = LNA["cin"]
-    banks = Column(stack.drawing, 0.0, short_top, size,
-                   [(n["inp"], gp), (n["inn"], gn), (vbin, vss)], units=units)
-    if banks.y2 > rows[0].body[1] - 0.5:
-        raise ValueError(f"{name}: MIM banks end at {banks.y2}, above the tap resistors")
-    if taps.y2 > short_top - MIM_GAP:
+    bank = Bank(stack.drawing, 0.0, short_top, size, (n["inp"], gp), (n["inn"], gn))
+    size, units = LNA["cf"]
+    filter_row = Column(stack.drawing, 0.0, bank.y2 + Bank.GAP, size, [(vbin, vss)], units=units)
+    if filter_row.y2 > rows[0].body[1] - 0.5:
+        raise ValueError(f"{name}: MIM banks end at {filter_row.y2}, above the tap resistors")
+    if taps.y2 > short_top - MIM_GAP - 2.1:
         raise ValueError(f"{name}: tap column runs into the banks")
     stack.column = taps
-    stack.banks = banks
-    stack.min_channel = max(taps.x2, banks.x2) + 2.0
-    stack.tabs = [(taps.tab(0), tn), (taps.tab(1), tp), (banks.tab(0, shift=-5), gp),
-                  (banks.tab(1, shift=-5), gn), (banks.tab(2, shift=-5), vss),
-                  (banks.top_tab(2, shift=5), vbin)]
+    stack.bank = bank
+    # The bank's p column faces the vb spine alone, so the channel keeps 5 um from it to
+    # hold the p-n imbalance of the gates' coupling to vb low.
+    stack.min_channel = max(taps.x2, bank.x2 + 5.0, filter_row.x2 + 2.0)
+    stack.tabs = [(taps.tab(0), tn), (taps.tab(1), tp)] + bank.tabs + \
+        [(filter_row.tab(0, shift=-5), vss), (filter_row.top_tab(0, shift=5), vbin)]
     return stack
 
 
@@ -897,7 +954,21 @@ def draw_chain(layout):
     for k, stage in enumerate(stages[:-1]):
         target = stages[k + 1]
         column = target.column
-        for index, net in ((0, stage.nets["outn"]), (len(column.plates) - 1, stage.nets["outp"])):
+        # An input whose plates are split by the other side's lands on each run of them
+        # from the spine of the stage before, because a strap between the runs would
+        # pass along tp and gp.
+        landings = []
+        for side, pick in (("n", 0), ("p", -1)):
+            indices = [j for j, plate in enumerate(column.plates)
+                       if plate[4] == target.nets["in" + side]]
+            runs = [[indices[0]]]
+            for j in indices[1:]:
+                if j == runs[-1][-1] + 1:
+                    runs[-1].append(j)
+                else:
+                    runs.append([j])
+            landings += [(stage.nets["out" + side], run[pick]) for run in runs]
+        for net, index in landings:
             cx, cy = column.top_edge(index)
             y = cy + 6.0
             sx = extend(stage, net, y)
@@ -906,9 +977,9 @@ def draw_chain(layout):
             if net in ("limp", "limn"):
                 chain.label("met4", target.origin[0] + cx - 1.0, y, net)
     inputs = {"inp": [], "inn": []}
-    for column, index, net in ((lna.column, 0, "inn"), (lna.column, 1, "inp"),
-                               (lna.banks, 0, "inp"), (lna.banks, 1, "inn")):
-        cx, cy = column.top_edge(index)
+    landings = [(lna.column.top_edge(0), "inn"), (lna.column.top_edge(1), "inp")] + \
+        [(point, net) for net, point in lna.bank.landings.items()]
+    for (cx, cy), net in landings:
         xv = -4.0 if net == "inp" else -6.0
         chain.box("met4", xv - 0.3, cy - 0.3, cx + 1.0, cy + 0.3)
         inputs[net].append(cy)
