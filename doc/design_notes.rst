@@ -348,3 +348,41 @@ from signoff sim runs of the chain schematic, as named.
    chain then gives 15.25 MHz at ss_hot_hirc, 15.61 MHz at ss_cold_hirc and 16.77 MHz at tt,
    with the gain 0.8 dB lower at every corner, and the supply current at tt rises from 697 to
    729 uA. The margin at ss_hot_hirc is 0.25 MHz.
+
+6.7 Interleaved coupling capacitors
+   The p and n MIM units of every coupling pair are now interleaved. In each gain stage the
+   column reads tn, tp, gp, gn from the bottom up, so the tap caps and the gate caps each sit
+   side by side, and the stage before lands its n output on both inn plates from its own
+   spine. The LNA's input bank is two rows in the order p n n p, with the p units in the two
+   end columns and the n units in the middle block, so both sides share one centroid. The p
+   plates are joined below the bank (gp in met3, inp in met4), and the n top plate is reached
+   from the left and its bottom plate led out to the right in the gap above the bank. The
+   two tap caps of the LNA and of tap10 already sat side by side and are unchanged, as are
+   the resistors and the rectifiers. The chain stays 907.0 x 523.4 um (0.475 mm2), because
+   the rectifiers set its width.
+
+   The first gain column had 1.5 um between all plates and joined the two inn plates on a
+   spine of their own in the channel. The extracted chain then gave 14.81 MHz at ss_hot_hirc
+   (ac testbench, extracted). Adjacent p and n bottom plates added 2.7 fF between t4p and t4n,
+   and the join spine put 8 fF more on every n-side stage output. The p-n gaps are now 4 um
+   and the join spine is gone, which brought the band edge to 15.20 MHz. In the LNA, the p
+   column at the right end of the bank faced the vb spine alone at 2 um, and the reverse
+   margin at ss_hot_hirc fell from 98.1 to 73.4 dB. The channel now keeps 5 um from the bank,
+   which gives 80.5 dB, against the 20 dB that the plan requires. What is left is mostly an
+   imbalance to vss (115 fF on gp, 97 fF on gn), to which the gp joint below the bank and the
+   p column beside the ring both add.
+
+   The table compares the chain before and after the change
+   (``signoff sim signoff/rssi.toml ac --corner tt,ss_hot_lorc,ss_hot_hirc,ss_cold_hirc,ff_cold_lorc -j 2``,
+   extracted, after ``make extract``).
+
+   ============  ==============  ==============  ===============  =================
+   Corner        Gain (dB)       f_low (MHz)     f_high (MHz)     Reverse margin
+                 before, after   before, after   before, after    (dB) before, after
+   ============  ==============  ==============  ===============  =================
+   tt            88.30, 88.32    1.531, 1.530    16.77, 16.70     96.0, 80.6
+   ss_hot_lorc   83.66, 83.69    2.119, 2.118    18.68, 18.58     95.2, 82.0
+   ss_hot_hirc   89.88, 89.88    1.133, 1.131    15.25, 15.20     98.1, 80.5
+   ss_cold_hirc  91.26, 91.27    1.222, 1.220    15.63, 15.56     97.3, 80.4
+   ff_cold_lorc  84.52, 84.56    2.112, 2.111    19.04, 18.95     96.2, 83.2
+   ============  ==============  ==============  ===============  =================
