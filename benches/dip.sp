@@ -11,6 +11,7 @@ vsup   vdd 0 pwl(0 {vdd} 15u {vdd} 15.1u {vdd-0.3} 16.1u {vdd-0.3} 16.2u {vdd})
 bemf   emf 0 v = 316.23e-6*(time < 0.5u ? 0.5*(1 - cos(pi*time/0.5u)) : 1)*sin(2*pi*10e6*time)
 
 .control
+option klu
 save v(rssi) v(vdd) v(xdut.vb)
 + @m.xdut.xbias.xnaid.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xnboost.msky130_fd_pr__nfet_01v8[id]
 tran 1n 40u 0 2n

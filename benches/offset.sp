@@ -11,6 +11,7 @@ bemf   emf  0 v = v(dcin)
 +             + v(amp)*(time < 0.5u ? 0.5*(1 - cos(pi*time/0.5u)) : 1)*sin(2*pi*10e6*time)
 
 .control
+option klu
 save v(rssi)
 
 * ---- this sample's mismatch: -60 dBm at three input offsets, and -20 dBm ----
@@ -36,6 +37,7 @@ destroy all
 * ---- nominal of the same run, mismatch switched off -------------------------
 alterparam MC_MM_SWITCH = 0
 reset
+option klu
 alter vamp dc = 316.2e-6
 alter vdcin dc = 0
 tran 0.5n 6u 0 4n

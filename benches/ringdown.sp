@@ -18,6 +18,7 @@ bemf   emf 0 v = peak*sin(2*pi*10e6*time)*(
 +        time < 3u   ? 0.5*(1 + cos(pi*(time - 2.5u)/0.5u)) : 0)
 
 .control
+option klu
 save v(limp) v(limn)
 tran 0.5n 13u 0 2n
 write ringdown.raw v(limp) v(limn)

@@ -52,6 +52,10 @@ set noise_sigma = "$&noise_sigma"
 destroy all
 
 * ---- the sweep, with silent devices -----------------------------------------
+* KLU takes about an eighth off the transients, but ngspice runs no .noise with
+* it, so it is set only after the noise run.
+option klu
+
 * a 2 ns step limit reads within 0.01 mV of a 1 ns one
 save v(rssi) v(limp) v(limn) v(nunit) v(vdd)
 tran 0.5n 105u 0 2n

@@ -32,11 +32,12 @@ The table gives every row of the specification, and the project's row vb_tie, at
 as schematic / extracted. The schematic figure comes from the chain schematic (cells/rssi_top.spice
 with bias, chain and load, junction areas and estimated wire loads), the extracted one from the
 drawn rssi_chain extracted by Magic with its parallel units merged (`make extract`) and the bias
-and load still schematic. Both come from the runs of `make results` on this tree, that is
-`signoff sim signoff/rssi.toml BENCH --corner CORNER` with `--schematic` or with the extracted
-netlist, and the offset with `--samples 30`. Corners are tt (1.8 V, 27 C), ss_hot_lorc and
-ss_hot_hirc (ss, 1.62 V, 85 C, low and high passives), ss_cold_hirc (ss, 1.62 V, -40 C, high) and
-ff_cold_lorc (ff, 1.98 V, -40 C, low). A row held at tt alone shows tt alone.
+and load still schematic. The extracted figures are those of `signoff run signoff/rssi.toml` in
+CI on a clean clone, and the schematic ones come from `signoff sim signoff/rssi.toml BENCH
+--corner CORNER --schematic` on the same tree (the offset with `--samples 30`), as `make results`
+runs them. Corners are tt (1.8 V, 27 C), ss_hot_lorc and ss_hot_hirc (ss, 1.62 V, 85 C, low and
+high passives), ss_cold_hirc (ss, 1.62 V, -40 C, high) and ff_cold_lorc (ff, 1.98 V, -40 C, low).
+A row held at tt alone shows tt alone.
 
 | Row | Figure | Limit | tt | ss_hot_lorc | ss_hot_hirc | ss_cold_hirc | ff_cold_lorc |
 |---|---|---|---|---|---|---|---|
@@ -100,13 +101,15 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sweep` | installs the Python packages, runs the RSSI sweep at tt, prints RSSI and error against input and writes build/plots/rssi_sweep_tt.png |
+| `make sweep` | installs the Python packages, draws and extracts the chain, runs the RSSI sweep at tt on it, prints RSSI and error against input and writes build/plots/rssi_sweep_tt.png |
 | `make test` | installs the Python packages, runs the pytest suite, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`make sweep CORNER=ss_hot_lorc` runs another corner. `make test` draws the chain first
-(`make layout`, layout/rssi_chain.py with klayout.db), because signoff/rssi_chain.toml signs the
-drawing off. `make extract` writes the extracted netlist and `make results` runs every chain
-testbench on the schematic and on the extracted chain and prints the table above. `make blocks`
+`make sweep CORNER=ss_hot_lorc` runs another corner. Both commands draw and extract the chain
+first (`make extract`, which runs layout/rssi_chain.py with klayout.db, Magic's extraction and
+the merging of parallel units), because signoff/rssi.toml simulates the drawn chain and
+signoff/rssi_chain.toml signs the drawing off. `signoff sim signoff/rssi.toml BENCH --schematic`
+runs a testbench on the chain schematic instead, and `make results` runs every chain testbench
+on both and prints the table above. `make blocks`
 runs the block testbenches under benches/blocks/ through `signoff sim` at tt (or CORNER), `make
 crossings` runs each block's shortest testbench at the crossing corners of
 signoff/crossings.toml, and `make dip` runs the supply dip. CI runs `.ci/run`, which installs
