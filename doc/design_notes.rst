@@ -264,16 +264,18 @@ from signoff sim runs of the chain schematic, as named.
 5.7 CI time of the extracted sign-off
    The first CI run on the extracted chain with the clamped rectifier took 176 CPU minutes
    against the 150 allowed: the sweep 101, the offset testbench 48, startup 13 and ringdown
-   11 (times of the runs in build/signoff/rssi). Running one of these testbenches alone took
-   as long as in CI, so the cost is the simulation itself and not the eight runs sharing the
-   machine. The transient testbenches now use KLU, which took 13% off a noisy run with
+   11 (times of the runs in build/signoff/rssi). One startup run alone took 2.8 minutes, as
+   long as in that CI run. The transient testbenches now use KLU, which took 13% off a noisy run with
    identical time points. ngspice refuses .noise under KLU, so the sweep sets it only after
    its noise run. The offset testbench reads at 6 us with a 4 ns step limit (finding L7), the
    ringdown testbench runs with a 2 ns step limit, where a quiet chain still reads below
    0.002 mV and an oscillating one limits near 600 mV, the -65 dBm noisy window is 8 us, and
    the noise source starts 5 us into each noisy run. A 4 ns step limit was also tried on the
    startup testbench and on the silent staircase and dropped, because it moved the settling
-   time by up to 1.5 us and single readings by up to 0.1 dB.
+   time by up to 1.5 us and single readings by up to 0.1 dB. A CI run after these changes,
+   with two schematic runs of the sweep sharing the machine, still took 180 CPU minutes, but
+   the next one, alone on the machine, took 137 CPU minutes and 27 minutes on eight cores
+   with the same figures. The time of a run therefore depends on what else runs beside it.
 
 6 Layout
 ========

@@ -33,57 +33,60 @@ as schematic / extracted. The schematic figure comes from the chain schematic (c
 with bias, chain and load, junction areas and estimated wire loads), the extracted one from the
 drawn rssi_chain extracted by Magic with its parallel units merged (`make extract`) and the bias
 and load still schematic. The extracted figures are those of `signoff run signoff/rssi.toml` in
-CI on a clean clone, and the schematic ones come from `signoff sim signoff/rssi.toml BENCH
---corner CORNER --schematic` on the same tree (the offset with `--samples 30`), as `make results`
-runs them. Corners are tt (1.8 V, 27 C), ss_hot_lorc and ss_hot_hirc (ss, 1.62 V, 85 C, low and
-high passives), ss_cold_hirc (ss, 1.62 V, -40 C, high) and ff_cold_lorc (ff, 1.98 V, -40 C, low).
-A row held at tt alone shows tt alone.
+CI on a clean clone of commit 52b9cbd, and the schematic ones come from `signoff sim signoff/rssi.toml BENCH
+--corner CORNER --schematic` (the offset with `--samples 30`), as `make results` runs them, on
+commits 8d79216 and 6346145, which differ from the signed-off tree only in where KLU is set and
+in the planted fault. Corners are tt (1.8 V, 27 C), ss_hot_lorc and ss_hot_hirc (ss, 1.62 V,
+85 C, low and high passives), ss_cold_hirc (ss, 1.62 V, -40 C, high) and ff_cold_lorc (ff,
+1.98 V, -40 C, low). A row held at tt alone shows tt alone.
 
 | Row | Figure | Limit | tt | ss_hot_lorc | ss_hot_hirc | ss_cold_hirc | ff_cold_lorc |
 |---|---|---|---|---|---|---|---|
-| conformity | sweep.err_db | at most 1.0 dB | 0.44 / 0.49 | 0.54 / 0.28 | 0.41 / 0.37 | 0.69 / 1.10 | 0.70 / 0.61 |
-| function_tt | sweep.err_db | at most 1.0 dB | 0.44 / 0.49 |  |  |  |  |
-| gain | ac.gain_db | at least 80 dB | 91.2 / 88.3 | 86.5 / 83.7 | 93.1 / 89.9 | 94.3 / 91.3 | 87.3 / 84.5 |
+| conformity | sweep.err_db | at most 1.0 dB | 0.30 / 0.27 | 0.42 / 0.18 | 0.27 / 0.29 | 0.15 / 0.29 | 0.29 / 0.30 |
+| function_tt | sweep.err_db | at most 1.0 dB | 0.30 / 0.27 |  |  |  |  |
+| gain | ac.gain_db | at least 80 dB | 91.2 / 88.3 | 86.5 / 83.7 | 93.1 / 89.9 | 94.3 / 91.3 | 87.3 / 84.6 |
 | band_low | ac.f_low_mhz | at most 5 MHz | 1.90 / 1.53 | 2.56 / 2.12 | 1.46 / 1.13 | 1.55 / 1.22 | 2.53 / 2.11 |
-| band_high | ac.f_high_mhz | at least 15 MHz | 26.7 / 16.8 | 31.9 / 18.7 | 23.4 / 15.3 | 23.7 / 15.6 | 31.5 / 19.0 |
+| band_high | ac.f_high_mhz | at least 15 MHz | 26.7 / 16.7 | 31.9 / 18.6 | 23.4 / 15.2 | 23.8 / 15.6 | 31.5 / 19.0 |
 | noise | noise.vn_nv | at most 9 nV/rtHz | 6.21 / 6.38 | 7.05 / 7.26 | 6.82 / 7.00 | 5.20 / 5.33 | 5.67 / 5.83 |
-| limiter | sweep.lim_var_db | at most 1.0 dB | 0.003 / 0.002 | 0.007 / 0.002 | 0.001 / 0.002 | 0.003 / 0.001 | 0.008 / 0.001 |
-| offset | offset.dev_db | at most 1.0 dB, 30 samples | 0.72 / 0.79 |  |  |  |  |
-| supply | idd.idd_ua | at most 800 uA | 729 / 728 |  |  |  |  |
-| stability | ringdown.ring_mv | at most 10 mV | 7.6e-05 / 3.2e-05 | 6.0e-05 / 8.7e-06 | 7.3e-04 / 4.2e-04 | 4.9e-04 / 1.2e-04 | 1.9e-05 / 1.9e-05 |
+| limiter | sweep.lim_var_db | at most 1.0 dB | 0.003 / 0.001 | 0.007 / 0.002 | 0.001 / 0.003 | 0.003 / 0.001 | 0.008 / 0.001 |
+| offset | offset.dev_db | at most 1.0 dB, 30 samples | 0.67 / 0.53 |  |  |  |  |
+| supply | idd.idd_ua | at most 800 uA | 731 / 730 |  |  |  |  |
+| stability | ringdown.ring_mv | at most 10 mV | 2.7e-02 / 1.2e-03 | 4.9e-03 / 2.0e-03 | 1.5e-02 / 9.1e-04 | 2.2e-02 / 2.0e-04 | 1.2e-02 / 1.7e-03 |
 | bias_loop | loop.pm_deg | at least 60 deg | 103.1 / 103.0 | 100.8 / 100.6 | 103.2 / 103.1 | 104.8 / 104.7 | 103.1 / 102.9 |
-| startup | startup.settle_us | at most 20 us | 10.0 / 11.6 | 9.0 / 10.9 | 12.2 / 13.9 | 11.1 / 12.5 | 8.2 / 11.9 |
-| vb_tie | idd.vb_err_mv | within 10 mV | 2.9 / 3.3 | 1.9 / 2.3 | 0.5 / 1.3 | -2.6 / -2.3 | 4.7 / 5.1 |
-| conformity_wide | sweep.err_wide_db | at most 1.0 dB (stretch) | 1.27 / 0.58 |  |  |  |  |
+| startup | startup.settle_us | at most 20 us | 9.8 / 11.0 | 8.8 / 11.1 | 12.2 / 14.3 | 10.6 / 11.6 | 7.7 / 10.6 |
+| vb_tie | idd.vb_err_mv | within 10 mV | 2.7 / 2.5 | 1.5 / 1.6 | 0.4 / 0.3 | -2.9 / -2.8 | 4.5 / 4.3 |
+| conformity_wide | sweep.err_wide_db | at most 1.0 dB (stretch) | 0.99 / 0.31 |  |  |  |  |
 | noise_low | noise.vn_nv | at most 7 nV/rtHz (stretch) | 6.21 / 6.38 | 7.05 / 7.26 | 6.82 / 7.00 | 5.20 / 5.33 | 5.67 / 5.83 |
 
-CI signs the IP off on the chain schematic, where every binding row but the model's is met at
-every corner. On the extracted chain every row holds at every corner except conformity at
-ss_cold_hirc, which reads 1.10 dB against 1.0 dB. There the noise lifts the reading at -70 dBm
-by 2.2 dB over the silent one, because the matched rectifier leaves a dead zone near its
-threshold at -40 C that the noise fills, so the extracted sign-off stays open in
-signoff/pending. The upper band edge of the extracted chain holds 15.25 MHz at ss_hot_hirc.
+CI signs the IP off on the extracted chain. Every binding row but the model's is met at every
+corner there, and `signoff run signoff/rssi.toml` ends SIGNOFF OPEN with only the model row and
+the project's row rect_matching (out of reach after three attempts) open. The conformity error
+is 0.18 to 0.30 dB on the extracted chain, with the readings at -70 and -65 dBm taken with
+seeded input noise. The rectifier's clamp (doc/architecture.rst, section 2) brought the
+extracted error at ss_cold_hirc from 1.10 to 0.29 dB, because each rectifier coming out of its
+dead zone no longer slews its mirror's gate over half a volt. The upper band edge of the
+extracted chain holds 15.2 MHz at ss_hot_hirc.
 
 The offset row, RSSI at -60 dBm with -50, 0 and +50 mV at the input over 30 fixed-seed samples
 at tt, is met on both netlists. The table gives the statistics of the deviation.
 
 | Netlist | Worst | Beyond 1 dB | Mean at -60 dBm | Sigma at -60 dBm | Mean at -20 dBm | Sigma at -20 dBm |
 |---|---|---|---|---|---|---|
-| schematic | 0.72 dB (sample 28) | none | +0.04 dB | 0.289 dB | +0.02 dB | 0.361 dB |
-| extracted | 0.79 dB (sample 17) | none | -0.10 dB | 0.292 dB | -0.09 dB | 0.361 dB |
+| schematic | 0.67 dB (sample 9) | none | +0.06 dB | 0.239 dB | +0.02 dB | 0.275 dB |
+| extracted | 0.53 dB (sample 4) | none | -0.08 dB | 0.243 dB | -0.12 dB | 0.341 dB |
 
 The drawn chain is 907.0 x 523.4 um (0.475 mm2). `signoff run signoff/rssi_chain.toml` ends
 SIGNOFF PASS: KLayout and Magic DRC are clean, LVS matches, the planted layout fault is caught,
 and the chain alone gives 83.7 to 91.3 dB at 10 MHz over the five corners (row chain_gain). On
-the extracted chain the reverse transfer from the limiter output to the LNA gates lies 95 to
-98 dB below the inverse of the chain gain, and the limiter output 8 to 10 us after a burst is
-below 0.0005 mV at every corner (ringdown).
+the extracted chain the reverse transfer from the limiter output to the LNA gates lies 80 to
+83 dB below the inverse of the chain gain, and the limiter output 8 to 10 us after a burst is
+at most 0.0021 mV at every corner (ringdown).
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
 
 The sweep plot was written by scripts/plot_sweep.py from the tt sweep of the extracted chain
-in `make results`. The layout plot was written by scripts/plot_layout.py from the GDS that
-`make layout` draws.
+in CI's `signoff run` of commit 6346145. The layout plot was written by scripts/plot_layout.py
+from the GDS that `make layout` draws.
 
 ![Drawn chain](doc/plots/rssi_chain_layout.png)
 
@@ -117,26 +120,29 @@ what it uses and then runs `make test`.
 
 ## 4 Testbench run time
 
-Each chain testbench runs one ngspice process with one thread. The times below are from
-`signoff sim` on this machine, with other runs sharing the eight cores, each with the kit's
-model load of a few seconds.
+Each chain testbench runs one ngspice process with one thread, and the transient testbenches
+solve with KLU. The times below are the wall times of single runs in CI on a clean clone of
+commit 52b9cbd (extracted chain) and of `signoff sim --schematic` on commits 8d79216 and
+6346145, with other runs sharing the eight cores, each with the kit's model load of a few
+seconds.
 
 | Testbench | What it runs | Schematic | Extracted |
 |---|---|---|---|
-| sweep | .noise, a 79 us staircase from -75 to -15 dBm, then 112 us at -75, -70 and -65 dBm with input noise | 11 min a corner | 15 to 28 min a corner |
-| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 8 s | 22 s |
-| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 5 s | 20 s |
-| offset | six 5 us transients a sample, with and without mismatch | 30 CPU min for 30 samples | 48 CPU min for 30 samples |
-| idd | 3 us transient at -40 dBm | 11 s | 20 s |
-| ringdown | 13 us transient with a 2 us burst | 40 s | 1 min |
-| startup | 30 us transient from a 1 us supply ramp | 1 min | 1.5 min |
-| loop | loop-gain .ac of the vb buffer | 2 s | 10 s |
-| rect_mc, rect_out_dc | rectifier alone, 30 samples and one corner | 1.6 min, 1 s | |
-| chain (rssi_chain.toml) | .ac of the drawn chain alone | 2 s | 20 s |
+| sweep | .noise, a 105 us staircase from -75 to -15 dBm, 44 us at -70 and -65 dBm with input noise, and at 1.8 V 68 us at -75 dBm with input noise | 15 to 33 min a corner | 14 min a corner, 23 min at tt |
+| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 2 s | 4 to 6 s |
+| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 2 s | 5 to 7 s |
+| offset | six 6 us transients a sample, with and without mismatch | 1 to 2.2 min a sample, 43 min for 30 samples | 1.1 to 1.7 min a sample, 40 min for 30 samples |
+| idd | 3 us transient at -40 dBm | 7 to 12 s | 10 to 13 s |
+| ringdown | 13 us transient with a 2 us burst | 32 to 35 s | 30 to 38 s |
+| startup | 30 us transient from a 1 us supply ramp | 1 to 1.8 min | 1.4 to 1.6 min |
+| loop | loop-gain .ac of the vb buffer | 3 to 5 s | 2 to 3 s |
+| rect_mc, rect_out_dc | rectifier alone, 30 samples and one corner | | 3 to 6 s a sample, 1 s |
+| chain (rssi_chain.toml) | .ac of the drawn chain alone | | about 15 s a corner |
 
-`make layout` takes 7 s, `make extract` about 25 s, and the drawn checks of
-signoff/rssi_chain.toml about a minute. `.ci/run` on a clean clone with an empty HOME took
-17 min 12 s on eight cores and 116 CPU minutes in all (user and system time of the whole run).
+The schematic runs shared the machine with a CI run, so they took longer than alone. `make
+layout` takes 7 s, `make extract` about 30 s, and the drawn checks of signoff/rssi_chain.toml
+about 2 minutes. `.ci/run` on a clean clone of commit 52b9cbd with an empty HOME took 27 min
+5 s on eight cores and 137 CPU minutes in all (user and system time of the whole run).
 
 ## 5 Contents
 
