@@ -404,3 +404,11 @@ from signoff sim runs of the chain schematic, as named.
    ss_cold_hirc  91.26, 91.27    1.222, 1.220    15.63, 15.56     97.3, 80.4
    ff_cold_lorc  84.52, 84.56    2.112, 2.111    19.04, 18.95     96.2, 83.2
    ============  ==============  ==============  ===============  =================
+
+6.8 Planted fault refused by the drawing
+   The planted band_low fault drew R1 and the tap resistors 2.85 um wide. After the
+   interleave of note 6.7 the wider strips put the t3n and t4n spines on one x, and the
+   layout script refused to draw, so the fault's build failed and CI counted it as not
+   caught. The fault now draws them 1.41 um wide, the width of the stage's RD, RS and RT,
+   which the drawing holds. The extracted ac testbench then gives 63.5 dB and a lower band
+   edge of 4.7 MHz at tt and 5.96 MHz at ff_cold_lorc, so band_low fails.
