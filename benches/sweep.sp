@@ -71,7 +71,7 @@ destroy all
 
 * ---- -75 dBm with input noise, at typical supply ------------------------------
 let supply = @vsup[dc]
-if abs(supply - 1.8) lt 1e-3
+if abs(supply - 1.8) lt 0.001
   alter @vampn[pwl] = [ 0 5.6234e-05 6.8e-05 5.6234e-05 ]
   tran 0.5n 68u 0 2n
   write sweep_wide.raw v(rssi) v(nunit)

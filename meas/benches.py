@@ -137,8 +137,9 @@ def sweep_supply(directory):
     return float(np.mean(plot["v(vdd)"]))
 
 
-def sweep_figures(directory):
-    levels = np.array(SWEEP_LEVELS, dtype=float)
+def floor_readings(directory):
+    """Silent readings and limiter amplitudes of the staircase, the noise density, the
+    noisy readings by level, and the staircase with those noisy readings in place."""
     silent, amplitudes = sweep_readings(directory)
     density, noisy_low = noisy_readings(directory)
     noisy = {level: reading for level, reading in zip(NOISY_LEVELS, noisy_low)}
@@ -148,6 +149,12 @@ def sweep_figures(directory):
     readings = silent.copy()
     for level, reading in noisy.items():
         readings[SWEEP_LEVELS.index(level)] = reading
+    return silent, amplitudes, density, noisy, readings
+
+
+def sweep_figures(directory):
+    levels = np.array(SWEEP_LEVELS, dtype=float)
+    silent, amplitudes, density, noisy, readings = floor_readings(directory)
 
     figures = {}
     for level, reading in zip(SWEEP_LEVELS, silent):

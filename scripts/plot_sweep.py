@@ -11,8 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import MeasureError, RawError, conformity  # noqa: E402
-from meas.benches import (NOISY_LEVELS, SWEEP_LEVELS, WIDE_LEVEL, noisy_readings,  # noqa: E402
-                          sweep_readings, wide_reading)
+from meas.benches import SWEEP_LEVELS, floor_readings  # noqa: E402
 
 
 def main(argv=None):
@@ -23,18 +22,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        readings, amplitudes = sweep_readings(args.run)
+        readings, amplitudes, _, noisy_by_level, lifted = floor_readings(args.run)
         levels = np.array(SWEEP_LEVELS, dtype=float)
         _, slope, _ = conformity(levels, readings, -70, -20)
-        lifted = readings.copy()
-        density, noisy = noisy_readings(args.run)
-        for level, reading in zip(NOISY_LEVELS, noisy):
-            lifted[SWEEP_LEVELS.index(level)] = reading
-        # the -75 dBm run with noise exists at typical supply alone
-        noisy_levels = list(NOISY_LEVELS)
-        if (Path(args.run) / "sweep_wide.raw").exists():
-            lifted[SWEEP_LEVELS.index(WIDE_LEVEL)] = wide_reading(args.run, density)
-            noisy_levels.append(WIDE_LEVEL)
     except (RawError, MeasureError) as error:
         print(f"plot_sweep: {error}", file=sys.stderr)
         return 1
@@ -63,7 +53,7 @@ def main(argv=None):
         top.set_title(args.title)
         bottom.axhspan(-1, 1, color="0.9")
         bottom.plot(levels, error_db, "o-", label="silent devices")
-        low, high = min(noisy_levels), max(noisy_levels)
+        low, high = min(noisy_by_level), max(noisy_by_level)
         bottom.plot(levels, noisy_db, "s--", label=f"{low} to {high} dBm with input noise")
         bottom.legend(fontsize=8)
         bottom.set_ylabel("error (dB)")

@@ -11,8 +11,8 @@ import pytest
 
 from meas import dbm_to_peak
 from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW,
-                          OFFSET_END, WIDE_LEVEL, WIDE_SETTLE, WIDE_WINDOW, noisy_window_end,
-                          sweep_window_end)
+                          OFFSET_END, SUPPLY_TOLERANCE, TYPICAL_SUPPLY, WIDE_LEVEL,
+                          WIDE_SETTLE, WIDE_WINDOW, noisy_window_end, sweep_window_end)
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
@@ -59,7 +59,7 @@ def _noisy_run(t, target, noise_density, scale_error):
 
 
 def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9, lift=None,
-                scale_error=1.0, drop=None, supply=1.8):
+                scale_error=1.0, drop=None, supply=TYPICAL_SUPPLY):
     """Raw files as the sweep deck writes them: the silent staircase with the readings
     law(level), the noisy one near the floor with law(level) + lift[level], and the
     noisy -75 dBm run at 1.8 V."""
@@ -95,7 +95,7 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
         write_raw(directory / "sweep_noisy.raw",
                   _noisy_run(t, target, noise_density, scale_error))
 
-    if supply != 1.8 or drop == "wide":
+    if supply != TYPICAL_SUPPLY or drop == "wide":
         return
     t = np.linspace(0, WIDE_SETTLE + WIDE_WINDOW, 136001)
     target = np.full_like(t, law(WIDE_LEVEL) + lift.get(WIDE_LEVEL, 0.0))
@@ -264,6 +264,7 @@ def test_sweep_deck_holds_the_schedule_of_the_post():
     assert (f"alter @vampn[pwl] = [ 0 {dbm_to_peak(WIDE_LEVEL):.5g} {wide:.3g} "
             f"{dbm_to_peak(WIDE_LEVEL):.5g} ]") in deck
     assert f"tran 0.5n {wide * 1e6:.0f}u" in deck
+    assert f"if abs(supply - {TYPICAL_SUPPLY}) lt {SUPPLY_TOLERANCE:g}" in deck
 
 
 def test_no_run_folder_fails(tmp_path):
