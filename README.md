@@ -142,7 +142,9 @@ seconds.
 The schematic runs shared the machine with a CI run, so they took longer than alone. `make
 layout` takes 7 s, `make extract` about 30 s, and the drawn checks of signoff/rssi_chain.toml
 about 2 minutes. `.ci/run` on a clean clone of commit 52b9cbd with an empty HOME took 27 min
-5 s on eight cores and 137 CPU minutes in all (user and system time of the whole run).
+5 s on eight cores and 137 CPU minutes in all (user and system time of the whole run), and on
+a clean clone of commit 5366ea1 with nothing beside it 28 min 41 s and 140 CPU minutes, with
+the same figures.
 
 ## 5 Contents
 
