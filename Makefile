@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup build sweep test blocks crossings dip layout extract results plots clean
+.PHONY: setup build sweep test blocks crossings dip noisy-draws layout extract results plots clean
 
 # ---- set-up -------------------------------------------------------------------
 setup: build/.setup
@@ -54,6 +54,14 @@ crossings: build
 # 300 mV supply dip at -60 dBm, recorded once
 dip: build
 	signoff sim $(CONFIG) dip --corner ss_cold_hirc,ff_cold_lorc -j 2 --out build/dip
+
+# scatter of the sweep's paired noisy readings over six draws, at tt
+noisy-draws: build extract
+	signoff sim $(CONFIG) noisy_draws --corner tt --out build/noisy_draws
+	@mkdir -p doc/results
+	$(PYTHON) scripts/figures_csv.py build/noisy_draws/spec/noisy_draws/tt/post.log \
+		--run "make noisy-draws (extracted chain, tt)" > build/noisy_draws.csv
+	mv build/noisy_draws.csv doc/results/noisy_draws.csv
 
 # ---- drawn chain ---------------------------------------------------------------
 # The chain is always redrawn, because it takes seconds and a patched copy must never

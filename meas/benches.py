@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import (MeasureError, SlopeError, band_edges, conformity, least_margin,
+from .figures import (MIN_SLOPE_V_PER_DB, MeasureError, SlopeError, band_edges, conformity, least_margin,
                       mean_over_periods, peak_abs, settle_time,
                       spread_db, tone_amplitude, worst)
 from .raw import read_raw
@@ -15,9 +15,9 @@ IF_HZ = 10e6
 SOURCE_OHMS = 50.0
 WINDOW_PERIODS = 10
 
-# sweep staircase: level k holds until 9 + 8k us and is read over its last 1 us
+# sweep staircase: level k holds until 15 + 8k us and is read over its last 1 us
 SWEEP_LEVELS = tuple(range(-75, -10, 5))
-SWEEP_FIRST_END = 9e-6
+SWEEP_FIRST_END = 15e-6
 SWEEP_STEP = 8e-6
 
 
@@ -59,24 +59,29 @@ def density_at_if(noise_plot):
 
 # ---- sweep --------------------------------------------------------------------
 
-# the noisy staircase: level, settling time and reading window
+# the noisy staircase: level, end of its hold and reading window
 NOISY_LEVELS = (-70, -65)
-NOISY_SETTLE = (8e-6, 4e-6)
-NOISY_WINDOW = (24e-6, 8e-6)
+NOISY_END = (23e-6, 33e-6)
+NOISY_WINDOW = (8e-6, 4e-6)
 NOISE_STEP = 2e-9
-NOISE_DELAY = 5e-6
+NOISE_DELAY = 12e-6
 NOISE_SIGMA_TOLERANCE = 0.03
 
 # the wide range's -75 dBm reading, run at typical supply alone
 WIDE_LEVEL = -75
-WIDE_SETTLE = 8e-6
-WIDE_WINDOW = 60e-6
+WIDE_END = 39e-6
+WIDE_WINDOW = 24e-6
 TYPICAL_SUPPLY = 1.8
 SUPPLY_TOLERANCE = 1e-3
 
+# each noisy run and its run with the negative noise
+NOISY_RUNS = ("sweep_noisy.raw", "sweep_noisy_neg.raw")
+WIDE_RUNS = ("sweep_wide.raw", "sweep_wide_neg.raw")
+SAME_DRAW_TOLERANCE = 1e-6
+
 
 def noisy_window_end(index):
-    return sum(NOISY_SETTLE[:index + 1]) + sum(NOISY_WINDOW[:index + 1])
+    return NOISY_END[index]
 
 
 def sweep_readings(directory, levels=SWEEP_LEVELS):
@@ -92,44 +97,65 @@ def sweep_readings(directory, levels=SWEEP_LEVELS):
     return np.array(readings), np.array(amplitudes)
 
 
-def source_sigma(time, values, step=NOISE_STEP):
-    """Sigma of a stepped random source, read midway through each of its steps once it
-    has started."""
+def source_draws(time, values, step=NOISE_STEP):
+    """Values of a stepped source once it has started, one a step, each taken from the
+    last time point before the step ends, so that no sample straddles an edge."""
     time = np.real(np.asarray(time))
-    instants = np.arange(NOISE_DELAY + step / 2, time[-1], step)
-    if instants.size < 100:
+    values = np.real(np.asarray(values))
+    count = int(math.floor((time[-1] - NOISE_DELAY) / step + 1e-6))
+    if count < 100:
         raise MeasureError("too few noise samples to size the source")
-    return float(np.std(np.interp(instants, time, np.real(np.asarray(values)))))
+    instants = NOISE_DELAY + step * (np.arange(count) + 0.999)
+    return values[np.searchsorted(time, instants, side="right") - 1]
 
 
-def _checked_noise(plot, density):
-    sigma = source_sigma(plot["time"], plot["v(nunit)"])
-    expected = density / math.sqrt(2.0 * NOISE_STEP)
-    if not abs(sigma / expected - 1.0) <= NOISE_SIGMA_TOLERANCE:
-        raise MeasureError(f"noise source sigma {sigma * 1e6:.3f} uV does not match the "
-                           f"10 MHz density ({expected * 1e6:.3f} uV expected)")
+def _applied_sigma(plot, name, sign, density):
+    """Sigma of the noise that a run applies: unit draws times the run's scale, which
+    must carry the 10 MHz density of the .noise run with the given sign."""
+    draws = source_draws(plot["time"], plot["v(nunit)"])
+    scale = np.real(np.asarray(plot["v(nsign)"]))
+    sigma = float(np.std(draws)) * float(np.mean(scale))
+    expected = sign * density / math.sqrt(2.0 * NOISE_STEP)
+    if np.ptp(scale) > 1e-9 * abs(expected):
+        raise MeasureError(f"{name} changes the scale of its noise during the run")
+    if not abs(abs(sigma / expected) - 1.0) <= NOISE_SIGMA_TOLERANCE:
+        raise MeasureError(f"{name}: noise source sigma {abs(sigma) * 1e6:.3f} uV does not "
+                           f"match the 10 MHz density ({abs(expected) * 1e6:.3f} uV expected)")
+    if sigma * expected < 0:
+        raise MeasureError(f"{name} applies its noise with the wrong sign")
+    return draws
+
+
+def pair_readings(directory, names, density, windows):
+    """Readings of a noisy run and of its run with the negative noise, averaged. The
+    two runs must play the same draws, with opposite signs. Returns the averaged
+    readings and half the difference of the two runs (the odd-order part)."""
+    plots = [_plot(directory, name) for name in names]
+    first, second = (_applied_sigma(plot, name, sign, density)
+                     for plot, name, sign in zip(plots, names, (1.0, -1.0)))
+    if first.size != second.size:
+        raise MeasureError(f"{names[0]} and {names[1]} differ in length")
+    if np.max(np.abs(first - second)) > SAME_DRAW_TOLERANCE * np.std(first):
+        raise MeasureError(f"{names[0]} and {names[1]} do not play the same noise")
+    runs = np.array([[mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, end,
+                                        int(round(window * IF_HZ))) for end, window in windows]
+                     for plot in plots])
+    return runs.mean(axis=0), (runs[0] - runs[1]) / 2
 
 
 def noisy_readings(directory):
-    """Readings of the noisy staircase, after checking that the source carried the
-    density of the same run's .noise at 10 MHz."""
+    """Paired readings of the noisy staircase, after checking that the source carried
+    the density of the same run's .noise at 10 MHz."""
     density = density_at_if(_plot(directory, "sweep_noise.raw"))
-    plot = _plot(directory, "sweep_noisy.raw")
-    _checked_noise(plot, density)
-    readings = []
-    for index, window in enumerate(NOISY_WINDOW):
-        periods = int(round(window * IF_HZ))
-        readings.append(mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ,
-                                          noisy_window_end(index), periods))
-    return density, np.array(readings)
+    readings, odd = pair_readings(directory, NOISY_RUNS, density,
+                                  list(zip(NOISY_END, NOISY_WINDOW)))
+    return density, readings, odd
 
 
 def wide_reading(directory, density):
-    """The -75 dBm reading with input noise, checked as the noisy staircase is."""
-    plot = _plot(directory, "sweep_wide.raw")
-    _checked_noise(plot, density)
-    return mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, WIDE_SETTLE + WIDE_WINDOW,
-                             int(round(WIDE_WINDOW * IF_HZ)))
+    """The paired -75 dBm reading with input noise, checked as the noisy staircase is."""
+    readings, odd = pair_readings(directory, WIDE_RUNS, density, [(WIDE_END, WIDE_WINDOW)])
+    return readings[0], odd[0]
 
 
 def sweep_supply(directory):
@@ -139,22 +165,24 @@ def sweep_supply(directory):
 
 def floor_readings(directory):
     """Silent readings and limiter amplitudes of the staircase, the noise density, the
-    noisy readings by level, and the staircase with those noisy readings in place."""
+    paired noisy readings by level and their odd-order parts, and the staircase with
+    the noisy readings in place."""
     silent, amplitudes = sweep_readings(directory)
-    density, noisy_low = noisy_readings(directory)
-    noisy = {level: reading for level, reading in zip(NOISY_LEVELS, noisy_low)}
+    density, noisy_low, odd_low = noisy_readings(directory)
+    noisy = dict(zip(NOISY_LEVELS, noisy_low))
+    odd = dict(zip(NOISY_LEVELS, odd_low))
     # the deck runs -75 dBm with noise at typical supply, where the wide range is stated
     if abs(sweep_supply(directory) - TYPICAL_SUPPLY) <= SUPPLY_TOLERANCE:
-        noisy[WIDE_LEVEL] = wide_reading(directory, density)
+        noisy[WIDE_LEVEL], odd[WIDE_LEVEL] = wide_reading(directory, density)
     readings = silent.copy()
     for level, reading in noisy.items():
         readings[SWEEP_LEVELS.index(level)] = reading
-    return silent, amplitudes, density, noisy, readings
+    return silent, amplitudes, density, noisy, odd, readings
 
 
 def sweep_figures(directory):
     levels = np.array(SWEEP_LEVELS, dtype=float)
-    silent, amplitudes, density, noisy, readings = floor_readings(directory)
+    silent, amplitudes, density, noisy, odd, readings = floor_readings(directory)
 
     figures = {}
     for level, reading in zip(SWEEP_LEVELS, silent):
@@ -174,6 +202,7 @@ def sweep_figures(directory):
     for level in sorted(noisy):
         lift = (noisy[level] - silent[SWEEP_LEVELS.index(level)]) / slope
         figures[f"lift_{_label(level)}_db"] = float(lift)
+        figures[f"odd_{_label(level)}_db"] = float(odd[level] / slope)
 
     index = SWEEP_LEVELS.index(-20)
     end = sweep_window_end(index)
@@ -443,6 +472,51 @@ def loop_figures(directory):
     return figures
 
 
+# ---- scatter of the paired noisy readings, outside CI ------------------------
+
+NOISY_DRAWS = 6
+
+
+def _window_readings(plot, windows):
+    return np.array([mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, end,
+                                       int(round(window * IF_HZ))) for end, window in windows])
+
+
+def noisy_draws_figures(directory):
+    """Lifts at -75, -70 and -65 dBm over several draws of the input noise, each read
+    as the sweep reads it (paired with its negative), against silent runs of the same
+    schedules. Prints the mean lift, the scatter of the paired readings and the
+    scatter that single runs would have had."""
+    density = density_at_if(_plot(directory, "draws_noise.raw"))
+    schedules = ((NOISY_LEVELS, list(zip(NOISY_END, NOISY_WINDOW)), "draws_silent.raw",
+                  "draws_{}.raw", "draws_neg_{}.raw"),
+                 ((WIDE_LEVEL,), [(WIDE_END, WIDE_WINDOW)], "draws_wide_silent.raw",
+                  "draws_wide_{}.raw", "draws_wide_neg_{}.raw"))
+    silent_runs = [_window_readings(_plot(directory, schedule[2]), schedule[1])
+                   for schedule in schedules]
+    slope = (silent_runs[0][1] - silent_runs[0][0]) / (NOISY_LEVELS[1] - NOISY_LEVELS[0])
+    if not slope >= MIN_SLOPE_V_PER_DB:
+        raise SlopeError(f"slope {slope * 1e3:.2f} mV/dB between -70 and -65 dBm")
+
+    figures = {}
+    for (levels, windows, _, positive, negative), silent in zip(schedules, silent_runs):
+        pairs, singles = [], []
+        for draw in range(1, NOISY_DRAWS + 1):
+            reading, odd = pair_readings(directory, (positive.format(draw), negative.format(draw)),
+                                         density, windows)
+            pairs.append((reading - silent) / slope)
+            singles += [(reading + odd - silent) / slope, (reading - odd - silent) / slope]
+        pairs, singles = np.array(pairs), np.array(singles)
+        for index, level in enumerate(levels):
+            label = _label(level)
+            figures[f"lift_{label}_db"] = float(np.mean(pairs[:, index]))
+            figures[f"pair_sigma_{label}_db"] = float(np.std(pairs[:, index], ddof=1))
+            figures[f"single_sigma_{label}_db"] = float(np.std(singles[:, index], ddof=1))
+            for draw, value in enumerate(pairs[:, index], 1):
+                figures[f"lift_{label}_draw{draw}_db"] = float(value)
+    return figures
+
+
 BENCHES = {
     "sweep": sweep_figures,
     "ac": ac_figures,
@@ -454,4 +528,5 @@ BENCHES = {
     "offset": offset_figures,
     "loop": loop_figures,
     "dip": dip_figures,
+    "noisy_draws": noisy_draws_figures,
 }

@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 from meas import dbm_to_peak
-from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_LEVELS, NOISY_SETTLE, NOISY_WINDOW,
-                          OFFSET_END, SUPPLY_TOLERANCE, TYPICAL_SUPPLY, WIDE_LEVEL,
-                          WIDE_SETTLE, WIDE_WINDOW, noisy_window_end, sweep_window_end)
+from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS, NOISY_RUNS,
+                          NOISY_WINDOW, OFFSET_END, SUPPLY_TOLERANCE, TYPICAL_SUPPLY,
+                          WIDE_END, WIDE_LEVEL, WIDE_RUNS, WIDE_WINDOW, noisy_window_end,
+                          sweep_window_end)
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
@@ -48,21 +49,34 @@ def _settled(t, target, tau=0.4e-6):
     return out
 
 
-def _noisy_run(t, target, noise_density, scale_error):
-    # one gaussian sample a noise step, held, as trrandom gives it
+def _noisy_run(t, target, noise_density, scale_error, sign=1.0, seed=5):
+    # unit gaussian draws, one a noise step and held, scaled by v(nsign) as the deck does
     sigma = scale_error * noise_density / math.sqrt(2 * NOISE_STEP)
     step = np.floor((t - NOISE_DELAY) / NOISE_STEP).astype(int)
-    draws = np.random.default_rng(5).normal(0.0, sigma, int(step.max()) + 1)
+    draws = np.random.default_rng(seed).normal(0.0, 1.0, int(step.max()) + 1)
+    draws /= np.std(draws)
     samples = np.where(step >= 0, draws[np.clip(step, 0, None)], 0.0)
     return {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
-            "v(nunit)": samples}
+            "v(nunit)": samples, "v(nsign)": np.full_like(t, sign * sigma)}
+
+
+def _write_pair(directory, names, t, target, odd, noise_density, scale_error, fault):
+    """A noisy run with target + odd and its negative run with target - odd."""
+    signs = (1.0, 1.0) if fault == "sign" else (1.0, -1.0)
+    seeds = (5, 6) if fault == "draws" else (5, 5)
+    for name, sign, seed, part in zip(names, (1.0, -1.0), seeds, (odd, -odd)):
+        run = _noisy_run(t, target + part, noise_density, scale_error, signs[names.index(name)],
+                         seed)
+        if fault == "short" and sign < 0:
+            run = {key: value[:-2000] for key, value in run.items()}
+        write_raw(directory / name, run)
 
 
 def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9, lift=None,
-                scale_error=1.0, drop=None, supply=TYPICAL_SUPPLY):
+                scale_error=1.0, drop=None, supply=TYPICAL_SUPPLY, odd=None, fault=None):
     """Raw files as the sweep deck writes them: the silent staircase with the readings
-    law(level), the noisy one near the floor with law(level) + lift[level], and the
-    noisy -75 dBm run at 1.8 V."""
+    law(level), the noisy pair near the floor reading law(level) + lift[level] plus and
+    minus odd[level], and the noisy -75 dBm pair at 1.8 V."""
     t = np.linspace(0, sweep_window_end(len(LEVELS) - 1), 158001)
     target = np.zeros_like(t)
     gain = np.zeros_like(t)
@@ -84,22 +98,30 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
     write_noise_spectrum(directory, "sweep_noise.raw", None, noise_density)
 
     lift = lift or {}
-    t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 88001)
+    odd = odd or {}
+    t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 66001)
     target = np.zeros_like(t)
+    part = np.zeros_like(t)
     start = 0.0
     for index, level in enumerate(NOISY_LEVELS):
         end = noisy_window_end(index)
-        target[(t >= start) & (t <= end)] = law(level) + lift.get(level, 0.0)
+        held = (t >= start) & (t <= end)
+        target[held] = law(level) + lift.get(level, 0.0)
+        part[held] = odd.get(level, 0.0)
         start = end
-    if drop != "noisy":
-        write_raw(directory / "sweep_noisy.raw",
-                  _noisy_run(t, target, noise_density, scale_error))
+    names = [name for name in NOISY_RUNS if name != drop]
+    if len(names) == 2:
+        _write_pair(directory, names, t, target, part, noise_density, scale_error, fault)
+    else:
+        for name in names:
+            write_raw(directory / name, _noisy_run(t, target, noise_density, scale_error))
 
     if supply != TYPICAL_SUPPLY or drop == "wide":
         return
-    t = np.linspace(0, WIDE_SETTLE + WIDE_WINDOW, 136001)
+    t = np.linspace(0, WIDE_END, 62001)
     target = np.full_like(t, law(WIDE_LEVEL) + lift.get(WIDE_LEVEL, 0.0))
-    write_raw(directory / "sweep_wide.raw", _noisy_run(t, target, noise_density, scale_error))
+    part = np.full_like(t, odd.get(WIDE_LEVEL, 0.0))
+    _write_pair(directory, list(WIDE_RUNS), t, target, part, noise_density, scale_error, None)
 
 
 def write_noise_spectrum(directory, noise_name, gain_name, density, gain=1e4):
@@ -137,17 +159,21 @@ def test_sweep_of_a_known_law(tmp_path):
     assert figures["settle_us"] == pytest.approx(0.4 * math.log(50), abs=0.15)
 
 
-@pytest.mark.parametrize("lift_db", [{-75: 3.0, -70: 1.0, -65: 0.2},
-                                     {-75: -0.4, -70: 0.5, -65: -0.1}])
-def test_sweep_takes_the_noisy_readings_near_the_floor(tmp_path, lift_db):
+@pytest.mark.parametrize("lift_db, odd_db", [({-75: 3.0, -70: 1.0, -65: 0.2},
+                                              {-75: 0.9, -70: -0.6, -65: 0.3}),
+                                             ({-75: -0.4, -70: 0.5, -65: -0.1},
+                                              {-75: -0.2, -70: 0.0, -65: 0.7})])
+def test_sweep_takes_the_noisy_readings_near_the_floor(tmp_path, lift_db, odd_db):
     law = lambda level: 0.01 * (level + 100)  # noqa: E731
-    write_sweep(tmp_path, law, lift={level: 0.01 * value for level, value in lift_db.items()})
+    write_sweep(tmp_path, law, lift={level: 0.01 * value for level, value in lift_db.items()},
+                odd={level: 0.01 * value for level, value in odd_db.items()})
     result, figures = run_post("sweep", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["err_silent_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["vn_if_nv"] == pytest.approx(6.0, rel=1e-3)
     for level, value in lift_db.items():
         assert figures[f"lift_m{-level}_db"] == pytest.approx(value, abs=0.01)
+        assert figures[f"odd_m{-level}_db"] == pytest.approx(odd_db[level], abs=0.01)
     levels = np.arange(-75, -10, 5, dtype=float)
     readings = law(levels) + np.array([0.01 * lift_db.get(level, 0.0) for level in levels])
     for low, high, name in ((-70, -20, "err_db"), (-75, -15, "err_wide_db")):
@@ -164,10 +190,19 @@ def test_sweep_with_a_wrong_noise_source_fails(tmp_path, scale_error):
     assert_refused(result, figures, "density")
 
 
-def test_sweep_without_its_noisy_run_fails(tmp_path):
-    write_sweep(tmp_path, lambda level: 0.01 * (level + 100), drop="noisy")
+@pytest.mark.parametrize("name", NOISY_RUNS)
+def test_sweep_without_one_of_its_noisy_runs_fails(tmp_path, name):
+    write_sweep(tmp_path, lambda level: 0.01 * (level + 100), drop=name)
     result, figures = run_post("sweep", tmp_path)
-    assert_refused(result, figures, "sweep_noisy.raw")
+    assert_refused(result, figures, name)
+
+
+@pytest.mark.parametrize("fault, word", [("sign", "wrong sign"), ("draws", "same noise"),
+                                         ("short", "length")])
+def test_sweep_with_noisy_runs_that_are_no_pair_fails(tmp_path, fault, word):
+    write_sweep(tmp_path, lambda level: 0.01 * (level + 100), fault=fault)
+    result, figures = run_post("sweep", tmp_path)
+    assert_refused(result, figures, word)
 
 
 def test_sweep_at_typical_supply_needs_its_wide_run(tmp_path):
@@ -251,19 +286,26 @@ def test_sweep_deck_holds_the_schedule_of_the_post():
     assert f"tran 0.5n {sweep_window_end(len(LEVELS) - 1) * 1e6:.0f}u" in deck
 
     times, peaks = _pwl(deck, "vampn  ampn ")
+    start = 0.0
     for index, level in enumerate(NOISY_LEVELS):
         end = noisy_window_end(index)
-        start = end - NOISY_WINDOW[index] - NOISY_SETTLE[index] + 0.2e-6
-        held = np.interp(np.linspace(start, end, 20), times, peaks)
+        assert end - NOISY_WINDOW[index] >= NOISE_DELAY + 3e-6 - 1e-12
+        held = np.interp(np.linspace(start + 0.2e-6, end, 20), times, peaks)
         assert held == pytest.approx(dbm_to_peak(level), rel=1e-3)
-    assert f"tran 0.5n {noisy_window_end(len(NOISY_LEVELS) - 1) * 1e6:.0f}u" in deck
-    assert (f"trrandom] = [ 2 2n {NOISE_DELAY * 1e6:.0f}u $noise_sigma 0 ]" in deck
-            and NOISE_STEP == 2e-9)
+        start = end
+    assert deck.count(f"tran 0.5n {NOISY_END[-1] * 1e6:.0f}u") == 2
+    assert f"(step gt 0)*({NOISE_DELAY * 1e6:.0f}e-6 + {NOISE_STEP * 1e9:.0f}e-9*(step - 1))" in deck
+    draws = int(deck[deck.index("let step = vector(") + 18:].split(")")[0])
+    assert NOISE_DELAY + NOISE_STEP * (draws - 1) >= max(NOISY_END[-1], WIDE_END)
+    for name in NOISY_RUNS + WIDE_RUNS:
+        assert f"write {name} v(rssi) v(nunit) v(nsign)" in deck
+    assert deck.count("alter vsign dc = $noise_sigma") == 2
+    assert deck.count("alter vsign dc = -$noise_sigma") == 2
 
-    wide = WIDE_SETTLE + WIDE_WINDOW
-    assert (f"alter @vampn[pwl] = [ 0 {dbm_to_peak(WIDE_LEVEL):.5g} {wide:.3g} "
+    assert WIDE_END - WIDE_WINDOW >= NOISE_DELAY + 3e-6 - 1e-12
+    assert (f"alter @vampn[pwl] = [ 0 {dbm_to_peak(WIDE_LEVEL):.5g} {WIDE_END:.3g} "
             f"{dbm_to_peak(WIDE_LEVEL):.5g} ]") in deck
-    assert f"tran 0.5n {wide * 1e6:.0f}u" in deck
+    assert deck.count(f"tran 0.5n {WIDE_END * 1e6:.0f}u") == 2
     assert f"if abs(supply - {TYPICAL_SUPPLY}) lt {SUPPLY_TOLERANCE:g}" in deck
 
 
@@ -615,3 +657,64 @@ def test_dip_without_its_raw_file_fails(tmp_path):
     result, figures = run_post("dip", tmp_path)
     assert result.returncode != 0
     assert not figures
+
+
+# ---- scatter of the paired noisy readings -------------------------------------
+
+DRAW_LIFTS = (0.10, 0.30, -0.05, 0.20, 0.15, 0.00)
+DRAW_ODDS = (0.40, -0.30, 0.25, -0.60, 0.10, 0.35)
+
+
+def write_draws(directory, slope=0.01, drop=None):
+    """Silent runs reading 0.3 V at -70 dBm, 0.3 V + 5 slope at -65 dBm and 0.25 V at
+    -75 dBm, and six pairs of each schedule lifted by DRAW_LIFTS (dB) at -70 dBm, half
+    as much at -65 dBm and twice as much at -75 dBm, each run of a pair off by plus or
+    minus DRAW_ODDS."""
+    write_noise_spectrum(directory, "draws_noise.raw", None, 6e-9)
+    noisy = np.linspace(0, NOISY_END[-1], 66001)
+    wide = np.linspace(0, WIDE_END, 78001)
+    schedules = ((noisy, np.where(noisy <= NOISY_END[0], 0.3, 0.3 + 5 * slope),
+                  np.where(noisy <= NOISY_END[0], 1.0, 0.5), "draws"),
+                 (wide, np.full_like(wide, 0.25), np.full_like(wide, 2.0), "draws_wide"))
+    for t, base, scale, prefix in schedules:
+        if f"{prefix}_silent.raw" != drop:
+            write_raw(directory / f"{prefix}_silent.raw",
+                      {"time": t, "v(rssi)": _settled(t, base)
+                       + 1e-3 * np.sin(2 * np.pi * 20e6 * t)})
+        for draw, (lift, odd) in enumerate(zip(DRAW_LIFTS, DRAW_ODDS), 1):
+            target = base + lift * scale * slope
+            for name, sign, part in ((f"{prefix}_{draw}.raw", 1.0, odd),
+                                     (f"{prefix}_neg_{draw}.raw", -1.0, -odd)):
+                if name != drop:
+                    write_raw(directory / name,
+                              _noisy_run(t, target + part * slope, 6e-9, 1.0, sign, seed=draw))
+
+
+def test_noisy_draws_of_known_lifts(tmp_path):
+    write_draws(tmp_path)
+    result, figures = run_post("noisy_draws", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lifts = np.array(DRAW_LIFTS)
+    singles = np.concatenate([lifts + DRAW_ODDS, lifts - DRAW_ODDS])
+    assert figures["lift_m70_db"] == pytest.approx(np.mean(lifts), abs=0.01)
+    assert figures["lift_m65_db"] == pytest.approx(np.mean(lifts) / 2, abs=0.01)
+    assert figures["pair_sigma_m70_db"] == pytest.approx(np.std(lifts, ddof=1), abs=0.01)
+    assert figures["single_sigma_m70_db"] == pytest.approx(np.std(singles, ddof=1), abs=0.01)
+    assert figures["lift_m70_draw4_db"] == pytest.approx(DRAW_LIFTS[3], abs=0.01)
+    assert figures["lift_m75_db"] == pytest.approx(2 * np.mean(lifts), abs=0.01)
+    assert figures["pair_sigma_m75_db"] == pytest.approx(2 * np.std(lifts, ddof=1), abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["draws_neg_5.raw", "draws_wide_2.raw", "draws_wide_silent.raw"])
+def test_noisy_draws_without_one_run_fails(tmp_path, name):
+    write_draws(tmp_path, drop=name)
+    result, figures = run_post("noisy_draws", tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr and not figures
+
+
+def test_noisy_draws_on_a_flat_rssi_fails(tmp_path):
+    write_draws(tmp_path, slope=0.001)
+    result, figures = run_post("noisy_draws", tmp_path)
+    assert result.returncode != 0
+    assert "slope" in result.stderr

@@ -120,3 +120,37 @@ def test_results_table_takes_the_worst_sample_and_skips_repeated_headers(tmp_pat
                     "row,where,value,unit,netlist\noffset,tt sample 2,-0.79,dB,schematic\n"
                     "offset,tt sample 3,0.45,dB,schematic\n")
     assert read_values(path)[("offset", "tt")] == -0.79
+
+
+# ---- figures as CSV ---------------------------------------------------------------
+
+FIGURES = ROOT / "scripts" / "figures_csv.py"
+
+
+def _figures_csv(path):
+    return subprocess.run([sys.executable, str(FIGURES), str(path), "--run", "a test run"],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_figures_of_a_post_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("lift_m70_db = 0.25\npair_sigma_m70_db = 0.0412\n")
+    result = _figures_csv(log)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "# written by scripts/figures_csv.py from a test run"
+    assert lines[1:] == ["figure,value", "lift_m70_db,0.25", "pair_sigma_m70_db,0.0412"]
+
+
+@pytest.mark.parametrize("text", ["", "lift_m70_db = 0.25\npost noisy_draws: failed\n",
+                                  "lift_m70_db = high\n"])
+def test_figures_of_a_garbled_post_log_fail(tmp_path, text):
+    log = tmp_path / "post.log"
+    log.write_text(text)
+    result = _figures_csv(log)
+    assert result.returncode != 0 and "figure," not in result.stdout
+
+
+def test_figures_of_a_missing_post_log_fail(tmp_path):
+    result = _figures_csv(tmp_path / "post.log")
+    assert result.returncode != 0
