@@ -28,12 +28,13 @@ SPINE_PITCH = 1.00          # met3 spines
 SPINE_WIDTH = 0.40
 HEAD = 2.16                 # res_high_po head: licon slot plus both margins
 RES_GAP = 0.60              # between resistor strips
-RES_STAGGER = 3.00          # head offset between interleaved resistors
 MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
 SIDE_GAP = 4.00             # plate to plate between the p and n sides
 OUTPUT_SPACE = 3.00         # extra space beside a signal spine
 WIDE_GAP = 2.50             # between high-impedance resistors of opposite sides
+JOIN_BASE = 0.50            # first series join above the top heads
+JOIN_PITCH = 1.20           # between nested series joins
 
 
 def snap(value):
@@ -173,67 +174,94 @@ def resistor_strip(drawing, x, y, w, l):
     return heads
 
 
-def resistor_group(drawing, x0, y0, w, length, pattern, nets, gap=RES_GAP):
-    """Interleaved resistors, each in equal series segments joined in met1.
+def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None):
+    """Resistors in two series halves placed about one centre, dummies at the ends.
 
-    pattern is a string such as "ABABAB"; nets[letter] is the list of nodes of that
-    resistor from its first to its last segment end (segments + 1 names). Each letter
-    is raised by RES_STAGGER over the one before, so that joins pass over bodies only.
+    pattern is a palindrome of letters such as "XCABDDBACX". Each letter that occurs
+    twice is one resistor, nets[letter] = [first end, middle, last end]: its first half
+    takes the left place and its second half the mirrored one, both ends reach their
+    tracks below the group, and the halves are joined above it. The joins nest, the
+    innermost lowest, so no two of them cross. A letter that occurs once is a single
+    segment from nets[letter][0] below to nets[letter][1] above. X is a dummy with its
+    heads strapped together in met1 and tied to the net dummy. gaps holds the space
+    after each place.
     """
     row = Row()
-    letters = sorted(set(pattern))
-    offset = {letter: k * RES_STAGGER for k, letter in enumerate(letters)}
-    seen = {letter: 0 for letter in letters}
-    last = {}
-    pitch = w + gap
+    if isinstance(gaps, (int, float)):
+        gaps = [gaps] * (len(pattern) - 1)
+    if len(gaps) != len(pattern) - 1:
+        raise ValueError(f"{pattern}: {len(gaps)} gaps for {len(pattern)} places")
+    xs, x = [], x0 + w / 2
+    for k in range(len(pattern)):
+        xs.append(x)
+        if k < len(gaps):
+            x += w + gaps[k]
+    places = {}
     for k, letter in enumerate(pattern):
-        x = x0 + w / 2 + k * pitch
-        bottom, top = resistor_strip(drawing, x, y0 + offset[letter], w, length)
-        segment = seen[letter]
+        places.setdefault(letter, []).append(k)
+
+    # nesting order of the joins
+    spans = {letter: ks for letter, ks in places.items() if letter != "X" and len(ks) == 2}
+    for letter, (a, b) in spans.items():
+        for other, (c, e) in spans.items():
+            if a < c < b < e:
+                raise ValueError(f"{pattern}: joins of {letter} and {other} would cross")
+    level = {letter: sum(1 for c, e in spans.values() if a < c and e < b)
+             for letter, (a, b) in spans.items()}
+
+    top = y0 + 2 * HEAD + length
+    highest = top
+    for letter, ks in places.items():
+        heads = [resistor_strip(drawing, xs[k], y0, w, length) for k in ks]
+        if letter == "X":
+            for k, (bottom, upper) in zip(ks, heads):
+                drawing.box("met1", xs[k] - 0.16, bottom - 0.645, xs[k] + 0.16, upper + 0.645)
+                row.down.append((xs[k], bottom - 0.645, dummy))
+            continue
         names = nets[letter]
-        # first segment starts at the bottom; ends alternate
-        start, end = (bottom, top) if segment % 2 == 0 else (top, bottom)
-        if segment == 0:
-            row.down.append((x, bottom - 0.645, names[0]))
-        else:
-            px, py = last[letter]
-            drawing.wire("met1", px, start, x, start, 0.32)
-        if segment == len(names) - 2:
-            if end == top:
-                row.up.append((x, top + 0.645, names[-1]))
-            else:
-                row.down.append((x, bottom - 0.645, names[-1]))
-        last[letter] = (x, end)
-        seen[letter] += 1
-    for letter in letters:
-        if seen[letter] != len(nets[letter]) - 1:
-            raise ValueError(f"resistor {letter}: {seen[letter]} segments for {nets[letter]}")
-    span = len(pattern) * pitch - gap
-    top = y0 + offset[letters[-1]] + 2 * HEAD + length
-    drawing.box("rpm", x0 - 0.46, y0 - 0.2, x0 + span + 0.46, top + 0.2)
-    row.x1, row.x2 = x0, x0 + span
-    row.y1, row.y2 = y0, top
-    row.body = (y0 + offset[letters[-1]] + HEAD, y0 + HEAD + length)
+        if len(ks) == 1:
+            bottom, upper = heads[0]
+            row.down.append((xs[ks[0]], bottom - 0.645, names[0]))
+            row.up.append((xs[ks[0]], upper + 0.645, names[1]))
+            continue
+        if len(ks) != 2 or len(names) != 3:
+            raise ValueError(f"{pattern}: resistor {letter} needs two places and three nets")
+        yj = top + JOIN_BASE + level[letter] * JOIN_PITCH
+        for k, (bottom, upper), net in zip(ks, heads, (names[0], names[2])):
+            drawing.wire("met1", xs[k], upper, xs[k], yj, 0.23)
+            row.down.append((xs[k], bottom - 0.645, net))
+        drawing.wire("met1", xs[ks[0]], yj, xs[ks[1]], yj, 0.23)
+        highest = max(highest, yj + 0.115)
+    drawing.box("rpm", x0 - 0.46, y0 - 0.2, xs[-1] + w / 2 + 0.46, top + 0.2)
+    row.x1, row.x2 = x0, xs[-1] + w / 2
+    row.y1, row.y2 = y0, highest
+    row.body = (y0 + HEAD, y0 + HEAD + length)
+    row.xs = xs
     return row
 
 
 def mim(drawing, x, y, size, units=1, gap=1.0, rows=1):
-    """Square cap_mim_m3_1 units in rows on one met3 plate, lower left corner at x, y."""
-    plate = rows * size + (rows - 1) * gap + 2 * MIM_MARGIN
-    length = units * size + (units - 1) * gap + 2 * MIM_MARGIN
+    """cap_mim_m3_1 units in rows on one met3 plate, lower left corner at x, y.
+
+    size is the side of a square unit or the (width, height) of a rectangular one.
+    """
+    sx, sy = size if isinstance(size, tuple) else (size, size)
+    plate = rows * sy + (rows - 1) * gap + 2 * MIM_MARGIN
+    length = units * sx + (units - 1) * gap + 2 * MIM_MARGIN
     drawing.box("met3", x, y, x + length, y + plate)
     drawing.box("met4", x + MIM_MARGIN, y + MIM_MARGIN, x + length - MIM_MARGIN, y + plate - MIM_MARGIN)
-    count = int((size - 0.6 - 0.2) / 0.4) + 1
-    start = (size - (0.2 + (count - 1) * 0.4)) / 2
+    nx, ny = (int((side - 0.6 - 0.2) / 0.4) + 1 for side in (sx, sy))
+    start_x, start_y = ((side - (0.2 + (count - 1) * 0.4)) / 2
+                        for side, count in ((sx, nx), (sy, ny)))
     for row in range(rows):
         for unit in range(units):
-            cx1 = x + MIM_MARGIN + unit * (size + gap)
-            cy1 = y + MIM_MARGIN + row * (size + gap)
-            drawing.box("capm", cx1, cy1, cx1 + size, cy1 + size)
-            for i in range(count):
-                for j in range(count):
-                    drawing.box("via3", cx1 + start + i * 0.4, cy1 + start + j * 0.4,
-                                cx1 + start + i * 0.4 + 0.2, cy1 + start + j * 0.4 + 0.2)
+            cx1 = x + MIM_MARGIN + unit * (sx + gap)
+            cy1 = y + MIM_MARGIN + row * (sy + gap)
+            drawing.box("capm", cx1, cy1, cx1 + sx, cy1 + sy)
+            for i in range(nx):
+                for j in range(ny):
+                    drawing.box("via3", cx1 + start_x + i * 0.4, cy1 + start_y + j * 0.4,
+                                cx1 + start_x + i * 0.4 + 0.2, cy1 + start_y + j * 0.4 + 0.2)
     return length
 
 
@@ -257,6 +285,7 @@ class Stack:
         self.block_start = None
         self.straps = []
         self.shared = {}          # net: host net whose spine x it takes over a free stretch
+        self.align = None         # right edge that later rows are moved against
 
     # ---- blocks --------------------------------------------------------------
     def begin(self, ring="p", net="vss"):
@@ -283,48 +312,53 @@ class Stack:
         cell = self.row_cell()
         self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
 
-    def resistors(self, groups):
-        """Resistor groups side by side: each (w, length, pattern, nets[, gap])."""
+    def resistors(self, groups, order=None):
+        """Resistor groups side by side, each (function, w, length, pattern, nets, ...)."""
         cell = self.row_cell()
         band = Row()
         band.x1 = band.y1 = 0.0
         x = 0.0
         rows = []
         for group in groups:
-            row = resistor_group(cell, x, 0.0, *group)
+            function, *arguments = group
+            row = function(cell, x, 0.0, *arguments)
             band.up += row.up
             band.down += row.down
             band.y2 = max(band.y2, row.y2)
             rows.append(row)
             x = row.x2 + 2.0
         band.x2 = x - 2.0
-        offset = self.add(cell, band)
+        offset = self.add(cell, band, order)
         for row in rows:
             row.y1 += offset
             row.y2 += offset
             row.body = (row.body[0] + offset, row.body[1] + offset)
         return rows
 
-    def add(self, cell, row):
+    def add(self, cell, row, order=None):
+        """Places a row above the cursor with its tracks; order puts those nets first below."""
+        first = list(order or [])
         down = list(dict.fromkeys(net for _, _, net in row.down))
+        down.sort(key=lambda net: first.index(net) if net in first else len(first))
         up = list(dict.fromkeys(net for _, _, net in row.up))
+        shift = max(0.0, self.align - row.x2) if self.align is not None else 0.0
         down_y = {net: self.cursor + TRACK_PITCH * (k + 0.5) for k, net in enumerate(down)}
         lowest = min([row.y1] + [y for _, y, _ in row.down])
         offset = self.cursor + TRACK_PITCH * len(down) + 0.6 - lowest
-        self.drawing.place(cell, 0.0, offset)
+        self.drawing.place(cell, shift, offset)
         highest = max([row.y2] + [y for _, y, _ in row.up]) + offset
         up_y = {net: highest + 0.6 + TRACK_PITCH * k for k, net in enumerate(up)}
         d = self.drawing
         for points, ys in ((row.down, down_y), (row.up, up_y)):
             xs = {net: [] for net in ys}
             for x, y, net in points:
-                d.wire("met1", x, y + offset, x, ys[net], 0.23)
-                d.via1(x, ys[net])
-                xs[net].append(x)
+                d.wire("met1", x + shift, y + offset, x + shift, ys[net], 0.23)
+                d.via1(x + shift, ys[net])
+                xs[net].append(x + shift)
             for net, y in ys.items():
                 self.tracks.append((net, y, xs[net]))
         self.cursor = max(up_y.values()) + TRACK_PITCH / 2 if up_y else highest + 1.0
-        self.right = max(self.right, row.x2)
+        self.right = max(self.right, row.x2 + shift)
         return offset
 
     # ---- spines and rings --------------------------------------------------------
@@ -552,7 +586,7 @@ class Column:
         # caps: (top_net, bottom_net) from the bottom up; gaps: between neighbours
         self.drawing = drawing
         self.plates = []
-        plate = size + 2 * MIM_MARGIN
+        plate = (size[1] if isinstance(size, tuple) else size) + 2 * MIM_MARGIN
         gaps = gaps or [MIM_GAP] * (len(caps) - 1)
         py = y
         for k, (top, bottom) in enumerate(caps):
@@ -639,8 +673,8 @@ class Bank:
 # Gain stage with its input coupling and the tap of its input node
 # =============================================================================
 GAIN = {
-    "c1": 24.5,                    # coupling and tap MIM side
-    "r1": (0.35, 175.0),           # R1 and tap resistors, one segment each
+    "c1": (33.15, 18.1),           # coupling and tap MIM, 1.2 pF, width x height
+    "r1": (0.35, 87.01),           # R1 and tap resistors, two halves each
     "pair": (9.0, 0.4, 2),         # w, l, fingers for each side of 18 um
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
@@ -649,13 +683,35 @@ GAIN = {
     "rt": (1.41, 15.01),           # two segments a side
 }
 
+# Taps C D and R1 A B share one centre. A and B face each other at the wide gaps, and
+# the spread fills the width of the MIM column above.
+R1_PATTERN = "XCABDDBACX"
+R1_GAPS = [3.0, 3.5, 6.0, 3.5, 3.5, 3.5, 6.0, 3.5, 3.0]
+PAIR_PATTERN = "XABBAX"
+PAIR_GAPS = [1.5, 1.5, 0.6, 1.5, 1.5]
+
 
 def alternate(first, second, count):
     return [first if k % 2 == 0 else second for k in range(count)]
 
 
+def column_over(stack, row, size, caps, gaps):
+    """MIM column over the resistor bodies of row, clear of its dummies and heads."""
+    plate = size[1] + 2 * MIM_MARGIN
+    height = len(caps) * plate + sum(gaps)
+    first, last = row.xs[1], row.xs[-1]
+    x = first - row.w / 2 - 0.6
+    y = (row.body[0] + row.body[1] - height) / 2
+    if y < row.body[0] + 0.5:
+        raise ValueError(f"{stack.name}: MIM column of {height:.1f} um is taller than the bodies")
+    column = Column(stack.drawing, x, y, size, caps, gaps=gaps)
+    if column.x2 > last - 0.16 - 0.5:
+        raise ValueError(f"{stack.name}: MIM column reaches the strap of the end dummy")
+    return column
+
+
 def draw_gain(layout, name, n):
-    """rssi_gain and the tap of its input: resistors under the MIM column, then the pair."""
+    """rssi_gain and the tap of its input: R1 and taps under the MIM column, then the rest."""
     vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
     outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
     sp, sn, up, un = (f"{name}_{k}" for k in ("sp", "sn", "tailp", "tailn"))
@@ -663,17 +719,24 @@ def draw_gain(layout, name, n):
     stack.nets = n
     stack.begin("p", vss)
 
-    # resistors: taps, R1, then RD, RT and RS, which stay below the MIM column
+    # R1 and taps, common centroid
     w, l = GAIN["r1"]
-    groups = [(w, l, "CABD", {"A": [vb, gp], "B": [vb, gn], "C": [vb, tp], "D": [vb, tn]},
-               WIDE_GAP)]
+    nets = {"A": [vb, f"{name}_r1p", gp], "B": [vb, f"{name}_r1n", gn],
+            "C": [vb, f"{name}_rtap_p", tp], "D": [vb, f"{name}_rtap_n", tn]}
+    (r1,) = stack.resistors([(centroid_group, w, l, R1_PATTERN, nets, R1_GAPS, vss)])
+    r1.w = w
+
+    # loads, tail resistors and RS
     w, l = GAIN["rd"]
-    groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
+    groups = [(centroid_group, w, l, PAIR_PATTERN,
+               {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}, PAIR_GAPS, vss)]
     w, l = GAIN["rt"]
-    groups.append((w, l, "ABAB", {"A": [vss, f"{name}_rtp", up], "B": [vss, f"{name}_rtn", un]}))
+    groups.append((centroid_group, w, l, PAIR_PATTERN,
+                   {"A": [vss, f"{name}_rtp", up], "B": [vss, f"{name}_rtn", un]}, RES_GAP, vss))
     w, l = GAIN["rs"]
-    groups.append((w, l, "AA", {"A": [sp, f"{name}_rs", sn]}))
-    rows = stack.resistors(groups)
+    groups.append((centroid_group, w, l, "AA", {"A": [sp, f"{name}_rs", sn]}, RES_GAP))
+    # quiet tracks between the two outputs and beside each
+    stack.resistors(groups, order=[outp, vdd, vss, outn, un, up, sp, sn])
 
     w, l, fingers, islands = GAIN["tail"]
     side_a = (alternate(up, sp, fingers + 1), [ib] * fingers)
@@ -693,17 +756,11 @@ def draw_gain(layout, name, n):
     stack.mos("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)])
     stack.end()
 
-    # MIM column over the long resistors, above the short ones
-    low = max(row.y2 for row in rows[1:]) + 2.0
-    high = rows[0].body[1] - 0.5
-    size = GAIN["c1"]
     # p and n units of each cap side by side, n p p n from the bottom up; the wider gap
     # between sides keeps the p-n coupling of the bottom plates near 1 fF
     inn, inp = n["inn"], n["inp"]
-    column = Column(stack.drawing, 0.0, low, size, [(inn, tn), (inp, tp), (inp, gp), (inn, gn)],
-                    gaps=[SIDE_GAP, MIM_GAP, SIDE_GAP])
-    if column.y2 > high:
-        raise ValueError(f"{name}: MIM column ends at {column.y2}, above the resistor bodies")
+    column = column_over(stack, r1, GAIN["c1"], [(inn, tn), (inp, tp), (inp, gp), (inn, gn)],
+                         [SIDE_GAP, MIM_GAP, SIDE_GAP])
     stack.column = column
     stack.min_channel = column.x2 + 2.0
     stack.tabs = [(column.tab(k), net) for k, net in enumerate((tn, tp, gp, gn))]
@@ -720,42 +777,56 @@ def finish_gain(stack):
 
 
 # =============================================================================
-# LNA with the tap of the chain input
+# LNA
 # =============================================================================
 LNA = {
     "cin": (35.3, 4),              # coupling MIM side and units a side
     "cf": (35.3, 4),               # vbin filter
-    "ct": 24.5,                    # tap MIM
-    "rt1": (0.35, 175.0),          # tap resistors
-    "r1": (0.35, 49.51),           # R1 and RF, two segments each
-    "rd": (2.85, 6.815),           # two segments a side
+    "r1": (0.35, 49.51),           # R1 and RF, two halves each
+    "rd": (2.85, 6.815),           # two halves a side
     "rt": (5.73, 3.6),
     "pair": (17.5, 0.5, 16),       # w, l, fingers a side
     "tail": (12.0, 1.2, 4, 10),    # w, l, fingers an island, islands
     "diode": (1.0, 8.0, 4),
 }
 
+# R1 A B and RF E share one centre; RF keeps the two sides apart
+LNA_R1_PATTERN = "XAEBBEAX"
+LNA_R1_GAPS = [2.5, 2.5, 2.5, 1.0, 2.5, 2.5, 2.5]
+
 
 def draw_lna(layout, name, n):
-    """rssi_lna and the tap of the chain input, with the coupling and filter MIM banks."""
+    """rssi_lna: R1 and RF beside the coupling and filter MIM banks, then the rest."""
     vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
-    outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
+    outp, outn, gp, gn = (n[k] for k in ("outp", "outn", "gp", "gn"))
     vbin, tail, tg = (f"{name}_{k}" for k in ("vbin", "tail", "tg"))
-    stack = Stack(layout, name, external=[gp, gn, tp, tn, outp, outn, vbin],
-                  full=[vdd, vss, ib, vb])
+    stack = Stack(layout, name, external=[gp, gn, outp, outn, vbin], full=[vdd, vss, ib, vb])
     stack.nets = n
     stack.begin("p", vss)
 
-    w, l = LNA["rt1"]
-    groups = [(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]}, WIDE_GAP)]
+    # R1 and RF, with the MIM banks beside them
     w, l = LNA["r1"]
-    groups.append((w, l, "AEBAEB", {"A": [vbin, f"{name}_r1p", gp], "B": [vbin, f"{name}_r1n", gn],
-                                   "E": [vb, f"{name}_rf", vbin]}, WIDE_GAP))
+    nets = {"A": [vbin, f"{name}_r1p", gp], "B": [vbin, f"{name}_r1n", gn],
+            "E": [vb, f"{name}_rf", vbin]}
+    (r1,) = stack.resistors([(centroid_group, w, l, LNA_R1_PATTERN, nets, LNA_R1_GAPS, vss)])
+    size, units = LNA["cin"]
+    bank = Bank(stack.drawing, r1.x2 + 3.0, r1.y1 + 2.5, size, (n["inp"], gp), (n["inn"], gn))
+    size, units = LNA["cf"]
+    filter_row = Column(stack.drawing, bank.x1, bank.y2 + Bank.GAP, size, [(vbin, vss)],
+                        units=units)
+    stack.cursor = max(stack.cursor, filter_row.y2 + 1.0)
+
+    # The rows above sit at the right, under the end of the banks, so that their
+    # tracks to the channel stay short.
+    stack.align = bank.x2
+
+    # loads and tail resistor
     w, l = LNA["rd"]
-    groups.append((w, l, "ABAB", {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}))
-    rows = stack.resistors(groups)
+    groups = [(centroid_group, w, l, PAIR_PATTERN,
+               {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}, PAIR_GAPS, vss)]
     w, l = LNA["rt"]
-    stack.resistors([(w, l, "A", {"A": [tg, vss]})])
+    groups.append((centroid_group, w, l, "A", {"A": [tg, vss]}, []))
+    stack.resistors(groups, order=[outp, vdd, vss, outn, tg])
 
     w, l, fingers = LNA["diode"]
     stack.mos("n", w, l, [(alternate(vss, ib, fingers + 1), [ib] * fingers)])
@@ -774,46 +845,40 @@ def draw_lna(layout, name, n):
     stack.mos("n", w, l, [dummy(vss), (sds, gates), dummy(vss)])
     stack.end()
 
-    # MIM: tap column beside the short resistors, banks above them
-    short_top = max(row.y2 for row in rows[1:]) + 2.0
-    x_tap = rows[2].x2 + 3.0
-    size = LNA["ct"]
-    taps = Column(stack.drawing, x_tap, rows[1].y1 + 6.0, size, [(n["inn"], tn), (n["inp"], tp)])
-    size, units = LNA["cin"]
-    bank = Bank(stack.drawing, 0.0, short_top, size, (n["inp"], gp), (n["inn"], gn))
-    size, units = LNA["cf"]
-    filter_row = Column(stack.drawing, 0.0, bank.y2 + Bank.GAP, size, [(vbin, vss)], units=units)
-    if filter_row.y2 > rows[0].body[1] - 0.5:
-        raise ValueError(f"{name}: MIM banks end at {filter_row.y2}, above the tap resistors")
-    if taps.y2 > short_top - MIM_GAP - 2.1:
-        raise ValueError(f"{name}: tap column runs into the banks")
-    stack.column = taps
     stack.bank = bank
     # The bank's p column faces the vb spine alone, so the channel keeps 5 um from it to
     # hold the p-n imbalance of the gates' coupling to vb low.
-    stack.min_channel = max(taps.x2, bank.x2 + 5.0, filter_row.x2 + 2.0)
-    stack.tabs = [(taps.tab(0), tn), (taps.tab(1), tp)] + bank.tabs + \
+    stack.min_channel = max(bank.x2 + 5.0, filter_row.x2 + 2.0)
+    stack.tabs = bank.tabs + \
         [(filter_row.tab(0, shift=-5), vss), (filter_row.top_tab(0, shift=5), vbin)]
     return stack
 
 
 # =============================================================================
-# Tap of the limiter output
+# Taps of the chain input and of the limiter output
 # =============================================================================
+TAP_C = 24.5                       # tap MIM side, 1.2 pF
+TAP_PATTERN = "XCDDCX"
+TAP_GAPS = [3.0, 10.5, 2.0, 10.5, 3.0]
+
+
 def draw_tap(layout, name, n):
     vss, vb, tp, tn = n["vss"], n["vb"], n["tp"], n["tn"]
     stack = Stack(layout, name, external=[tp, tn], full=[vss, vb])
     stack.nets = n
     stack.begin("p", vss)
     w, l = GAIN["r1"]
-    rows = stack.resistors([(w, l, "CD", {"C": [vb, tp], "D": [vb, tn]}, WIDE_GAP)])
+    nets = {"C": [vb, f"{name}_rp", tp], "D": [vb, f"{name}_rn", tn]}
+    (row,) = stack.resistors([(centroid_group, w, l, TAP_PATTERN, nets, TAP_GAPS, vss)])
+    row.w = w
     stack.end()
-    size = GAIN["c1"]
-    column = Column(stack.drawing, 0.0, rows[0].body[0] + 1.0, size,
-                    [(n["inn"], tn), (n["inp"], tp)])
+
+    # p below n, so that the chain input's two landings never cross
+    column = column_over(stack, row, (TAP_C, TAP_C), [(n["inp"], tp), (n["inn"], tn)],
+                         [MIM_GAP])
     stack.column = column
     stack.min_channel = column.x2 + 2.0
-    stack.tabs = [(column.tab(0), tn), (column.tab(1), tp)]
+    stack.tabs = [(column.tab(0), tp), (column.tab(1), tn)]
     return stack
 
 
@@ -822,7 +887,7 @@ def draw_tap(layout, name, n):
 # =============================================================================
 BUS_PITCH = 1.5
 SLICE_GAP = 4.0
-LINK_PITCH = 1.5
+LINK_PITCH = 3.0
 LINK_SPACE = 1.5
 
 
@@ -839,22 +904,27 @@ def draw_chain(layout):
     chain = Drawing(layout, "rssi_chain")
     common = {"vdd": "vdd", "vss": "vss", "vb": "vb"}
 
-    # stages, each with the tap of its input node
-    stages = []
+    # taps, LNA and gain stages, each gain stage with the tap of its input node
     nodes = [("inp", "inn"), ("s1p", "s1n")] + [(f"s{k}p", f"s{k}n") for k in range(2, 9)] + \
         [("limp", "limn")]
-    lna = draw_lna(layout, "lna", dict(common, ib="ib_lna", inp="inp", inn="inn", outp="s1p",
-                                       outn="s1n", gp="lna_gp", gn="lna_gn", tp="t1p", tn="t1n"))
-    stages.append(finish_gain(lna))
+    tap1 = finish_gain(draw_tap(layout, "tap1", dict(common, inp="inp", inn="inn",
+                                                     tp="t1p", tn="t1n")))
+    lna = finish_gain(draw_lna(layout, "lna", dict(common, ib="ib_lna", inp="inp", inn="inn",
+                                                   outp="s1p", outn="s1n", gp="lna_gp",
+                                                   gn="lna_gn")))
+    gains = []
     for k in range(1, 9):
         inp, inn = nodes[k]
         outp, outn = nodes[k + 1]
         stage = draw_gain(layout, f"g{k}", dict(common, ib=f"ib_g{k}", inp=inp, inn=inn,
                                                  outp=outp, outn=outn, gp=f"g{k}_gp",
                                                  gn=f"g{k}_gn", tp=f"t{k + 1}p", tn=f"t{k + 1}n"))
-        stages.append(finish_gain(stage))
-    tap = draw_tap(layout, "tap10", dict(common, inp="limp", inn="limn", tp="t10p", tn="t10n"))
-    stages.append(finish_gain(tap))
+        gains.append(finish_gain(stage))
+    tap10 = finish_gain(draw_tap(layout, "tap10", dict(common, inp="limp", inn="limn",
+                                                       tp="t10p", tn="t10n")))
+    stages = [tap1, lna] + gains + [tap10]
+    signal = [lna] + gains + [tap10]
+    tapped = [tap1] + gains + [tap10]
 
     rects = []
     for j in range(1, 11):
@@ -864,15 +934,17 @@ def draw_chain(layout):
 
     # placement: stages and rectifiers each packed along x
     stage_x, rect_x = packed(stages), packed(rects)
+    for x0, stage in zip(stage_x, stages):
+        stage.origin = (x0, 0.0)
     right_end = max(stage_x[-1] + stages[-1].width, rect_x[-1] + rects[-1].width) + 2.0
     stage_top = max(stage.height for stage in stages)
 
     # each tap reaches its rectifier on a met4 level of the gap below the rectifiers
     links = []
-    for j, (stage, rect) in enumerate(zip(stages, rects)):
+    for j, (stage, rect) in enumerate(zip(tapped, rects)):
         for net_stage, net_rect in ((stage.nets["tp"], rect_net(rect, "inp")),
                                     (stage.nets["tn"], rect_net(rect, "inn"))):
-            links.append((stage, net_stage, stage_x[j] + stage.spines[net_stage],
+            links.append((stage, net_stage, stage.origin[0] + stage.spines[net_stage],
                           rect, net_rect, rect_x[j] + rect.spines[net_rect]))
     levels, chosen = [], []
     for stage, net_stage, xs, rect, net_rect, xr in links:
@@ -886,9 +958,8 @@ def draw_chain(layout):
     rect_y = stage_top + 8.0 + LINK_PITCH * (max(2, len(levels)) - 2)
     link_levels = [rect_y - 2.0 - LINK_PITCH * level for level in chosen]
 
-    for x0, stage in zip(stage_x, stages):
-        chain.place(stage.drawing, x0, 0.0)
-        stage.origin = (x0, 0.0)
+    for stage in stages:
+        chain.place(stage.drawing, *stage.origin)
     for x0, rect in zip(rect_x, rects):
         chain.place(rect.drawing, x0, rect_y)
         rect.origin = (x0, rect_y)
@@ -951,8 +1022,8 @@ def draw_chain(layout):
         link(chain, x1, y, x2)
 
     # stage outputs to the next MIM column, the input from the left edge
-    for k, stage in enumerate(stages[:-1]):
-        target = stages[k + 1]
+    for k, stage in enumerate(signal[:-1]):
+        target = signal[k + 1]
         column = target.column
         # An input whose plates are split by the other side's lands on each run of them
         # from the spine of the stage before, because a strap between the runs would
@@ -977,11 +1048,11 @@ def draw_chain(layout):
             if net in ("limp", "limn"):
                 chain.label("met4", target.origin[0] + cx - 1.0, y, net)
     inputs = {"inp": [], "inn": []}
-    landings = [(lna.column.top_edge(0), "inn"), (lna.column.top_edge(1), "inp")] + \
-        [(point, net) for net, point in lna.bank.landings.items()]
-    for (cx, cy), net in landings:
+    landings = [(tap1, tap1.column.top_edge(0), "inp"), (tap1, tap1.column.top_edge(1), "inn")] + \
+        [(lna, point, net) for net, point in lna.bank.landings.items()]
+    for stack, (cx, cy), net in landings:
         xv = -4.0 if net == "inp" else -6.0
-        chain.box("met4", xv - 0.3, cy - 0.3, cx + 1.0, cy + 0.3)
+        chain.box("met4", xv - 0.3, cy - 0.3, stack.origin[0] + cx + 1.0, cy + 0.3)
         inputs[net].append(cy)
     for net, xv in (("inp", -4.0), ("inn", -6.0)):
         chain.box("met4", xv - 0.3, min(inputs[net]) - 0.3, xv + 0.3, max(inputs[net]) + 0.3)
