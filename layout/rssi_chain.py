@@ -174,7 +174,7 @@ def resistor_strip(drawing, x, y, w, l):
     return heads
 
 
-def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None):
+def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None, strap=True):
     """Resistors in two series halves placed about one centre, dummies at the ends.
 
     pattern is a palindrome of letters such as "XCABDDBACX". Each letter that occurs
@@ -182,9 +182,10 @@ def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None):
     takes the left place and its second half the mirrored one, both ends reach their
     tracks below the group, and the halves are joined above it. The joins nest, the
     innermost lowest, so no two of them cross. A letter that occurs once is a single
-    segment from nets[letter][0] below to nets[letter][1] above. X is a dummy with its
-    heads strapped together in met1 and tied to the net dummy. gaps holds the space
-    after each place.
+    segment from nets[letter][0] below to nets[letter][1] above. X is a dummy tied to
+    the net dummy, its heads strapped together in met1, or with strap False each head
+    led to its own track, which leaves the body free of metal for a MIM plate above.
+    gaps holds the space after each place.
     """
     row = Row()
     if isinstance(gaps, (int, float)):
@@ -215,7 +216,10 @@ def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None):
         heads = [resistor_strip(drawing, xs[k], y0, w, length) for k in ks]
         if letter == "X":
             for k, (bottom, upper) in zip(ks, heads):
-                drawing.box("met1", xs[k] - 0.16, bottom - 0.645, xs[k] + 0.16, upper + 0.645)
+                if strap:
+                    drawing.box("met1", xs[k] - 0.16, bottom - 0.645, xs[k] + 0.16, upper + 0.645)
+                else:
+                    row.up.append((xs[k], upper + 0.645, dummy))
                 row.down.append((xs[k], bottom - 0.645, dummy))
             continue
         names = nets[letter]
@@ -684,9 +688,9 @@ GAIN = {
 }
 
 # Taps C D and R1 A B share one centre. A and B face each other at the wide gaps, and
-# the spread fills the width of the MIM column above.
+# the spread fills the width of the MIM column above, which also covers the dummies.
 R1_PATTERN = "XCABDDBACX"
-R1_GAPS = [3.0, 3.5, 6.0, 3.5, 3.5, 3.5, 6.0, 3.5, 3.0]
+R1_GAPS = [2.5, 3.0, 5.0, 3.0, 3.0, 3.0, 5.0, 3.0, 2.5]
 PAIR_PATTERN = "XABBAX"
 PAIR_GAPS = [1.5, 1.5, 0.6, 1.5, 1.5]
 
@@ -696,18 +700,15 @@ def alternate(first, second, count):
 
 
 def column_over(stack, row, size, caps, gaps):
-    """MIM column over the resistor bodies of row, clear of its dummies and heads."""
+    """MIM column centred over the resistor bodies of row, clear of their heads."""
     plate = size[1] + 2 * MIM_MARGIN
     height = len(caps) * plate + sum(gaps)
-    first, last = row.xs[1], row.xs[-1]
-    x = first - row.w / 2 - 0.6
+    width = size[0] + 2 * MIM_MARGIN
+    x = (row.xs[0] + row.xs[-1] - width) / 2
     y = (row.body[0] + row.body[1] - height) / 2
     if y < row.body[0] + 0.5:
         raise ValueError(f"{stack.name}: MIM column of {height:.1f} um is taller than the bodies")
-    column = Column(stack.drawing, x, y, size, caps, gaps=gaps)
-    if column.x2 > last - 0.16 - 0.5:
-        raise ValueError(f"{stack.name}: MIM column reaches the strap of the end dummy")
-    return column
+    return Column(stack.drawing, max(x, 0.0), y, size, caps, gaps=gaps)
 
 
 def draw_gain(layout, name, n):
@@ -723,8 +724,7 @@ def draw_gain(layout, name, n):
     w, l = GAIN["r1"]
     nets = {"A": [vb, f"{name}_r1p", gp], "B": [vb, f"{name}_r1n", gn],
             "C": [vb, f"{name}_rtap_p", tp], "D": [vb, f"{name}_rtap_n", tn]}
-    (r1,) = stack.resistors([(centroid_group, w, l, R1_PATTERN, nets, R1_GAPS, vss)])
-    r1.w = w
+    (r1,) = stack.resistors([(centroid_group, w, l, R1_PATTERN, nets, R1_GAPS, vss, False)])
 
     # loads, tail resistors and RS
     w, l = GAIN["rd"]
@@ -859,7 +859,7 @@ def draw_lna(layout, name, n):
 # =============================================================================
 TAP_C = 24.5                       # tap MIM side, 1.2 pF
 TAP_PATTERN = "XCDDCX"
-TAP_GAPS = [3.0, 10.5, 2.0, 10.5, 3.0]
+TAP_GAPS = [2.5, 8.0, 2.0, 8.0, 2.5]
 
 
 def draw_tap(layout, name, n):
@@ -869,8 +869,7 @@ def draw_tap(layout, name, n):
     stack.begin("p", vss)
     w, l = GAIN["r1"]
     nets = {"C": [vb, f"{name}_rp", tp], "D": [vb, f"{name}_rn", tn]}
-    (row,) = stack.resistors([(centroid_group, w, l, TAP_PATTERN, nets, TAP_GAPS, vss)])
-    row.w = w
+    (row,) = stack.resistors([(centroid_group, w, l, TAP_PATTERN, nets, TAP_GAPS, vss, False)])
     stack.end()
 
     # p below n, so that the chain input's two landings never cross
@@ -886,7 +885,7 @@ def draw_tap(layout, name, n):
 # Chain
 # =============================================================================
 BUS_PITCH = 1.5
-SLICE_GAP = 4.0
+SLICE_GAP = 2.0
 LINK_PITCH = 3.0
 LINK_SPACE = 1.5
 
