@@ -175,17 +175,17 @@ def resistor_strip(drawing, x, y, w, l):
 
 
 def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None, strap=True):
-    """Resistors in two series halves placed about one centre, dummies at the ends.
+    """Resistors in series segments placed about one centre, dummies at the ends.
 
-    pattern is a palindrome of letters such as "XCABDDBACX". Each letter that occurs
-    twice is one resistor, nets[letter] = [first end, middle, last end]: its first half
-    takes the left place and its second half the mirrored one, both ends reach their
-    tracks below the group, and the halves are joined above it. The joins nest, the
-    innermost lowest, so no two of them cross. A letter that occurs once is a single
-    segment from nets[letter][0] below to nets[letter][1] above. X is a dummy tied to
-    the net dummy, its heads strapped together in met1, or with strap False each head
-    led to its own track, which leaves the body free of metal for a MIM plate above.
-    gaps holds the space after each place.
+    pattern is a string of letters such as "XCABDDBACX" or "XABBAABBAX". Each letter is
+    one resistor whose segments take its places from left to right, and nets[letter]
+    names its nodes from the first end through every joint to the last end. The first
+    end reaches its track below the group, and the last end below after an even count of
+    segments or above after an odd one. Consecutive segments are joined above and below
+    the group in turn, and the joins on each side nest, the innermost nearest, so no two
+    of them cross. X is a dummy tied to the net dummy, its heads strapped together in
+    met1, or with strap False each head led to its own track, which leaves the body free
+    of metal for a MIM plate above. gaps holds the space after each place.
     """
     row = Row()
     if isinstance(gaps, (int, float)):
@@ -201,21 +201,34 @@ def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None, 
     for k, letter in enumerate(pattern):
         places.setdefault(letter, []).append(k)
 
-    # nesting order of the joins
-    spans = {letter: ks for letter, ks in places.items() if letter != "X" and len(ks) == 2}
-    for letter, (a, b) in spans.items():
-        for other, (c, e) in spans.items():
-            if a < c < b < e:
-                raise ValueError(f"{pattern}: joins of {letter} and {other} would cross")
-    level = {letter: sum(1 for c, e in spans.values() if a < c and e < b)
-             for letter, (a, b) in spans.items()}
+    # joins, their nesting on each side, and the places whose ends lead down
+    joins, below = [], set(places.get("X", []))
+    for letter, ks in places.items():
+        if letter == "X":
+            continue
+        if len(nets[letter]) != len(ks) + 1:
+            raise ValueError(f"{pattern}: resistor {letter} needs {len(ks) + 1} nets")
+        joins += [(letter, ks[i], ks[i + 1], "top" if i % 2 == 0 else "bottom")
+                  for i in range(len(ks) - 1)]
+        below.add(ks[0])
+        if len(ks) % 2 == 0:
+            below.add(ks[-1])
+    level = {}
+    for letter, a, b, side in joins:
+        same = [(c, e) for _, c, e, other in joins if other == side and (c, e) != (a, b)]
+        if any(a < c < b < e or c < a < e < b for c, e in same):
+            raise ValueError(f"{pattern}: the joins of {letter} cross another")
+        if side == "bottom" and any(a < k < b for k in below):
+            raise ValueError(f"{pattern}: a join of {letter} crosses the lead of an end")
+        level[(a, b)] = sum(1 for c, e in same if a < c and e < b)
 
     top = y0 + 2 * HEAD + length
-    highest = top
+    highest, lowest = top, y0
+    heads = {k: resistor_strip(drawing, xs[k], y0, w, length) for k in range(len(pattern))}
     for letter, ks in places.items():
-        heads = [resistor_strip(drawing, xs[k], y0, w, length) for k in ks]
         if letter == "X":
-            for k, (bottom, upper) in zip(ks, heads):
+            for k in ks:
+                bottom, upper = heads[k]
                 if strap:
                     drawing.box("met1", xs[k] - 0.16, bottom - 0.645, xs[k] + 0.16, upper + 0.645)
                 else:
@@ -223,22 +236,25 @@ def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None, 
                 row.down.append((xs[k], bottom - 0.645, dummy))
             continue
         names = nets[letter]
-        if len(ks) == 1:
-            bottom, upper = heads[0]
-            row.down.append((xs[ks[0]], bottom - 0.645, names[0]))
-            row.up.append((xs[ks[0]], upper + 0.645, names[1]))
-            continue
-        if len(ks) != 2 or len(names) != 3:
-            raise ValueError(f"{pattern}: resistor {letter} needs two places and three nets")
-        yj = top + JOIN_BASE + level[letter] * JOIN_PITCH
-        for k, (bottom, upper), net in zip(ks, heads, (names[0], names[2])):
-            drawing.wire("met1", xs[k], upper, xs[k], yj, 0.23)
-            row.down.append((xs[k], bottom - 0.645, net))
-        drawing.wire("met1", xs[ks[0]], yj, xs[ks[1]], yj, 0.23)
-        highest = max(highest, yj + 0.115)
+        row.down.append((xs[ks[0]], heads[ks[0]][0] - 0.645, names[0]))
+        if len(ks) % 2 == 0:
+            row.down.append((xs[ks[-1]], heads[ks[-1]][0] - 0.645, names[-1]))
+        else:
+            row.up.append((xs[ks[-1]], heads[ks[-1]][1] + 0.645, names[-1]))
+    for letter, a, b, side in joins:
+        if side == "top":
+            yj = top + JOIN_BASE + level[(a, b)] * JOIN_PITCH
+            highest = max(highest, yj + 0.115)
+        else:
+            yj = y0 - JOIN_BASE - level[(a, b)] * JOIN_PITCH
+            lowest = min(lowest, yj - 0.115)
+        end = 1 if side == "top" else 0
+        for k in (a, b):
+            drawing.wire("met1", xs[k], heads[k][end], xs[k], yj, 0.23)
+        drawing.wire("met1", xs[a], yj, xs[b], yj, 0.23)
     drawing.box("rpm", x0 - 0.46, y0 - 0.2, xs[-1] + w / 2 + 0.46, top + 0.2)
     row.x1, row.x2 = x0, xs[-1] + w / 2
-    row.y1, row.y2 = y0, highest
+    row.y1, row.y2 = lowest, highest
     row.body = (y0 + HEAD, y0 + HEAD + length)
     row.xs = xs
     return row
@@ -315,6 +331,22 @@ class Stack:
         self.cursor += 0.7
         cell = self.row_cell()
         self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
+
+    def mos_beside(self, kind, w, l, islands, groups, order=None):
+        """A row of transistors with small resistor groups at its right, on one set of tracks."""
+        self.straps.append((self.cursor + 0.35, self.block_start[1]))
+        self.cursor += 0.7
+        cell = self.row_cell()
+        row = mos_row(cell, 0.0, 0.0, kind, w, l, islands)
+        x = row.x2 + 2.0
+        for function, *arguments in groups:
+            group = function(cell, x, 0.0, *arguments)
+            row.up += group.up
+            row.down += group.down
+            row.y1, row.y2 = min(row.y1, group.y1), max(row.y2, group.y2)
+            x = group.x2 + 2.0
+        row.x2 = x - 2.0
+        self.add(cell, row, order)
 
     def resistors(self, groups, order=None):
         """Resistor groups side by side, each (function, w, length, pattern, nets, ...)."""
@@ -683,7 +715,7 @@ GAIN = {
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
     "rs": (1.41, 3.73),            # two segments
-    "rd": (1.41, 33.05),           # two segments a side
+    "rd": (1.41, 15.91),           # four segments a side
     "rt": (1.41, 15.01),           # two segments a side
 }
 
@@ -693,6 +725,8 @@ R1_PATTERN = "XCABDDBACX"
 R1_GAPS = [2.5, 3.0, 5.0, 3.0, 3.0, 3.0, 5.0, 3.0, 2.5]
 PAIR_PATTERN = "XABBAX"
 PAIR_GAPS = [1.5, 1.5, 0.6, 1.5, 1.5]
+RD_PATTERN = "XABBAABBAX"
+RD_GAPS = [1.0, 1.0, 0.6, 1.0, 0.6, 1.0, 0.6, 1.0, 1.0]
 
 
 def alternate(first, second, count):
@@ -726,17 +760,17 @@ def draw_gain(layout, name, n):
             "C": [vb, f"{name}_rtap_p", tp], "D": [vb, f"{name}_rtap_n", tn]}
     (r1,) = stack.resistors([(centroid_group, w, l, R1_PATTERN, nets, R1_GAPS, vss, False)])
 
-    # loads, tail resistors and RS
+    # loads and tail resistors
     w, l = GAIN["rd"]
-    groups = [(centroid_group, w, l, PAIR_PATTERN,
-               {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}, PAIR_GAPS, vss)]
+    nodes = {side: [vdd] + [f"{name}_rd{side.lower()}{k}" for k in (1, 2, 3)] + [out]
+             for side, out in (("P", outp), ("N", outn))}
+    groups = [(centroid_group, w, l, RD_PATTERN, {"A": nodes["P"], "B": nodes["N"]}, RD_GAPS,
+               vss)]
     w, l = GAIN["rt"]
     groups.append((centroid_group, w, l, PAIR_PATTERN,
                    {"A": [vss, f"{name}_rtp", up], "B": [vss, f"{name}_rtn", un]}, RES_GAP, vss))
-    w, l = GAIN["rs"]
-    groups.append((centroid_group, w, l, "AA", {"A": [sp, f"{name}_rs", sn]}, RES_GAP))
     # quiet tracks between the two outputs and beside each
-    stack.resistors(groups, order=[outp, vdd, vss, outn, un, up, sp, sn])
+    stack.resistors(groups, order=[outp, vdd, vss, outn, un, up])
 
     w, l, fingers, islands = GAIN["tail"]
     side_a = (alternate(up, sp, fingers + 1), [ib] * fingers)
@@ -753,7 +787,10 @@ def draw_gain(layout, name, n):
     w, l, fingers = GAIN["pair"]
     side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
     side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
-    stack.mos("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)])
+    # RS beside the pair, whose sources it joins
+    rw, rl = GAIN["rs"]
+    stack.mos_beside("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)],
+                     [(centroid_group, rw, rl, "AA", {"A": [sp, f"{name}_rs", sn]}, RES_GAP)])
     stack.end()
 
     # p and n units of each cap side by side, n p p n from the bottom up; the wider gap
@@ -820,16 +857,15 @@ def draw_lna(layout, name, n):
     # tracks to the channel stay short.
     stack.align = bank.x2
 
-    # loads and tail resistor
+    # diode with the loads and the tail resistor beside it
     w, l = LNA["rd"]
     groups = [(centroid_group, w, l, PAIR_PATTERN,
                {"A": [vdd, f"{name}_rdp", outp], "B": [vdd, f"{name}_rdn", outn]}, PAIR_GAPS, vss)]
     w, l = LNA["rt"]
     groups.append((centroid_group, w, l, "A", {"A": [tg, vss]}, []))
-    stack.resistors(groups, order=[outp, vdd, vss, outn, tg])
-
     w, l, fingers = LNA["diode"]
-    stack.mos("n", w, l, [(alternate(vss, ib, fingers + 1), [ib] * fingers)])
+    stack.mos_beside("n", w, l, [(alternate(vss, ib, fingers + 1), [ib] * fingers)], groups,
+                     order=[outp, vdd, vss, outn, tg, ib])
     w, l, fingers, islands = LNA["tail"]
     unit = (alternate(tg, tail, fingers + 1), [ib] * fingers)
     stack.mos("n", w, l, [unit] * islands)
