@@ -415,19 +415,20 @@ from signoff sim runs of the chain schematic, as named.
 
 6.9 Common-centroid resistors (stages)
    Every resistor pair of the LNA and the gain stages, and the two taps of each stage, are now
-   drawn as two series halves about one centre, with a dummy at each end of the group. The
-   halves of a resistor are joined in met1 above the group, and the joins nest, the innermost
-   lowest, so no join crosses another and the strips need no stagger. The dummies beside R1 and
-   the taps lead each head to a vss track, which leaves their bodies free of metal under the MIM
-   column. The other dummies are strapped in met1 along their bodies. The table gives each group
-   from left to right, where X is a dummy, A and B are the p and n sides of R1, RD or RT, C and D
-   the p and n tap resistors, and E is RF.
+   drawn as series segments about one centre, with a dummy at each end of the group. RD of the
+   gain stages has four segments a side and every other resistor two. Consecutive segments are
+   joined in met1 above and below the group in turn, and the joins on each side nest, the
+   innermost nearest, so no join crosses another and the strips need no stagger. The dummies
+   beside R1 and the taps lead each head to a vss track, which leaves their bodies free of metal
+   under the MIM column. The other dummies are strapped in met1 along their bodies. The table
+   gives each group from left to right, where X is a dummy, A and B are the p and n sides of R1,
+   RD or RT, C and D the p and n tap resistors, and E is RF.
 
    ======================  ======================  =====================  ==================
    Group                   Order                   Halves (um)            Gaps (um)
    ======================  ======================  =====================  ==================
    Gain R1 and taps        X C A B D D B A C X     0.35 x 87.01           2.5, 3, 5, 3, 3
-   Gain RD                 X A B B A X             1.41 x 33.05           1.5, 1.5, 0.6
+   Gain RD                 X A B B A A B B A X     1.41 x 15.91           1, 1, 0.6, 1, 0.6
    Gain RT                 X A B B A X             1.41 x 15.01           0.6
    Gain RS                 A A                     1.41 x 3.73            0.6
    LNA R1 and RF           X A E B B E A X         0.35 x 49.51           2.5, 2.5, 2.5, 1
@@ -438,14 +439,18 @@ from signoff sim runs of the chain schematic, as named.
 
    The gaps are given from the left end to the middle, and the right half mirrors them. A tap or
    R1 resistor is two halves of 87.01 um, 0.98 um shorter in sum than one of 175 um, as the LNA's
-   R1 already was. In a gain stage, p faces n only at A B and B A, two lengths of 87 um at 5 um
-   where one length of 175 um faced at 2.5 um before. The LNA's A and B never face each other,
-   because RF stands between them, and the taps' C and D are 8 um apart. The coupling between the
-   gate nodes of a stage fell from 8.7 to 7.0 fF (g4, Magic's extraction). The same drawing with
-   the halves of each resistor side by side (X C C A A B B D D X, one A-B boundary of 87 um) gave
-   15.466 MHz at ss_hot_hirc, 17.034 at tt and 15.857 at ss_cold_hirc, against 15.479, 17.042
-   and 15.868 MHz with the centroid order (ac testbench, extracted), so the arrangement itself
-   costs nothing in the upper band edge.
+   R1 already was, and each RD side is four segments of 15.91 um, whose value is that of the two
+   33.05 um segments before within 0.07% at tt. RS sits beside the input pair and the LNA's RD
+   and RT beside its diode. In a gain stage, R1 faces n with p only at A B and B A, two lengths of
+   87 um at 5 um where one length of 175 um faced at 2.5 um before, and RD faces over four
+   lengths of 15.9 um at 1 um where three lengths of 33 um faced at 0.6 um. The LNA's A and B
+   never face each other, because RF stands between them, and the taps' C and D are 8 um apart.
+   The coupling between the gate nodes of a stage fell from 8.7 to 7.2 fF (g4, Magic's
+   extraction). In the drawing of attempt 2 (doc/attempts/area-2.rst), the halves of each R1 and
+   tap resistor side by side (X C C A A B B D D X, one A-B boundary of 87 um) gave 15.466 MHz at
+   ss_hot_hirc, 17.034 at tt and 15.857 at ss_cold_hirc, against 15.479, 17.042 and 15.868 MHz
+   with the centroid order (ac testbench, extracted), so the arrangement itself costs nothing in
+   the upper band edge.
 
 6.10 MIM over the R1 halves (stages)
    A column of four 24.5 um units is 109 um tall, more than the 87 um body of an R1 half, and a
@@ -467,10 +472,10 @@ from signoff sim runs of the chain schematic, as named.
    A quiet track (vdd, vss or a tail node) now runs
    between the two output tracks and beside each, and the LNA's loads and transistors sit at the
    right under the end of its banks (15.29 MHz). With the groups narrowed to the MIM column
-   (attempt 2) the chain gives 15.48 MHz. The wiring on s1p and s1n is now 46 and 42 fF less than
-   before. The reverse margin rose to about 94 dB, because the bank no longer stands beside the
-   ring and the imbalance of the LNA's gate nodes to vss fell from 18 to 10 fF (103 fF on gp,
-   93 fF on gn). The table compares the chain before note 6.9 with the chain now
+   (attempt 2) the chain gave 15.48 MHz, and with RD in four segments (attempt 3) it gives 15.53
+   MHz. The wiring on s1p and s1n is now 46 and 42 fF less than before. The reverse margin rose
+   to about 94 dB, because the bank no longer stands beside the ring and the imbalance of the
+   LNA's gate nodes to vss fell from 18 to 10 fF (103 fF on gp, 93 fF on gn). The table compares the chain before note 6.9 with the chain now
    (``signoff sim signoff/rssi.toml ac --corner tt,ss_hot_lorc,ss_hot_hirc,ss_cold_hirc,ff_cold_lorc -j 3``,
    extracted, after ``make extract``).
 
@@ -478,28 +483,30 @@ from signoff sim runs of the chain schematic, as named.
    Corner        Gain (dB)       f_low (MHz)     f_high (MHz)     Reverse margin
                  before, now     before, now     before, now      (dB) before, now
    ============  ==============  ==============  ===============  =================
-   tt            88.32, 88.58    1.530, 1.552    16.70, 17.04     80.6, 94.3
-   ss_hot_lorc   83.69, 83.93    2.118, 2.145    18.58, 19.03     82.0, 95.4
-   ss_hot_hirc   89.88, 90.18    1.131, 1.150    15.20, 15.48     80.5, 94.8
-   ss_cold_hirc  91.27, 91.56    1.220, 1.239    15.56, 15.87     80.4, 93.9
-   ff_cold_lorc  84.56, 84.79    2.111, 2.136    18.95, 19.39     83.2, 96.0
+   tt            88.32, 88.48    1.530, 1.553    16.70, 17.09     80.6, 93.2
+   ss_hot_lorc   83.69, 83.82    2.118, 2.145    18.58, 19.09     82.0, 94.5
+   ss_hot_hirc   89.88, 90.03    1.131, 1.152    15.20, 15.53     80.5, 94.2
+   ss_cold_hirc  91.27, 91.49    1.220, 1.240    15.56, 15.91     80.4, 92.7
+   ff_cold_lorc  84.56, 84.77    2.111, 2.135    18.95, 19.44     83.2, 94.0
    ============  ==============  ==============  ===============  =================
 
 6.12 Area of the drawn chain (stages)
-   The chain is 889.0 x 475.7 um (0.423 mm2), against 0.475 mm2 before note 6.9 and the plan's
-   0.05 mm2. The ten rectifiers (86.4 x 263.5 um each with their wells and spine ends) set its
-   width and take 0.228 mm2, and the gain stages (68 x 196 um) set the height of the stage row.
-   The blocks' own outlines add up to 96% of the chain, so little is left between them. The plan's figure is out of reach even
-   for the devices alone. The table gives the areas that the devices themselves cover in the
-   drawn chain (KLayout, merged layers).
+   The chain is 889.0 x 460.4 um (0.409 mm2), against 0.475 mm2 before note 6.9 and the plan's
+   0.05 mm2. The row of ten rectifiers (86.4 x 263.5 um each with their wells and spine ends)
+   sets its width and takes 0.228 mm2, and the LNA (196 x 180 um) and the gain stages (69 x 179
+   um) set the height of the stage row. The blocks' own outlines add up to 96% of the chain, so
+   little is left between them. Each rectifier beside its tap in one row would make the chain
+   about 1,740 um wide and 280 um tall (0.49 mm2), so the rectifiers keep their own row. The
+   plan's figure is out of reach even for the devices alone. The table gives the areas that the
+   devices themselves cover in the drawn chain (KLayout, merged layers).
 
    ==================================  ============
    Layer                               Area (mm2)
    ==================================  ============
    Diffusion of MOS devices, dummies   0.0367
-   res_high_po bodies                  0.0073
+   res_high_po bodies                  0.0071
    MIM (capm)                          0.0366
-   Sum                                 0.0806
+   Sum                                 0.0804
    ==================================  ============
 
    The MIM alone is 73% of 0.05 mm2, and the rectifiers hold 0.034 mm2 of the diffusion. Any

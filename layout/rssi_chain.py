@@ -32,7 +32,6 @@ MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
 SIDE_GAP = 4.00             # plate to plate between the p and n sides
 OUTPUT_SPACE = 3.00         # extra space beside a signal spine
-WIDE_GAP = 2.50             # between high-impedance resistors of opposite sides
 JOIN_BASE = 0.50            # first series join above the top heads
 JOIN_PITCH = 1.20           # between nested series joins
 

@@ -57,6 +57,11 @@ def main():
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=alpha, label=name))
+    # block names at the lower left of each placed block
+    for instance in cell.each_inst():
+        outline = instance.dbbox()
+        axes.annotate(layout.cell(instance.cell_index).name, (outline.left, outline.bottom),
+                      xytext=(3, 3), textcoords="offset points", fontsize=7)
     axes.set_xlim(box.left, box.right)
     axes.set_ylim(box.bottom, box.top)
     axes.set_aspect("equal")
