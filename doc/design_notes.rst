@@ -425,7 +425,7 @@ from signoff sim runs of the chain schematic, as named.
    RD or RT, C and D the p and n tap resistors, and E is RF.
 
    ======================  ======================  =====================  ==================
-   Group                   Order                   Halves (um)            Gaps (um)
+   Group                   Order                   Segments (um)          Gaps (um)
    ======================  ======================  =====================  ==================
    Gain R1 and taps        X C A B D D B A C X     0.35 x 87.01           2.5, 3, 5, 3, 3
    Gain RD                 X A B B A A B B A X     1.41 x 15.91           1, 1, 0.6, 1, 0.6
@@ -441,9 +441,10 @@ from signoff sim runs of the chain schematic, as named.
    R1 resistor is two halves of 87.01 um, 0.98 um shorter in sum than one of 175 um, as the LNA's
    R1 already was, and each RD side is four segments of 15.91 um, whose value is that of the two
    33.05 um segments before within 0.07% at tt. RS sits beside the input pair and the LNA's RD
-   and RT beside its diode. In a gain stage, R1 faces n with p only at A B and B A, two lengths of
-   87 um at 5 um where one length of 175 um faced at 2.5 um before, and RD faces over four
-   lengths of 15.9 um at 1 um where three lengths of 33 um faced at 0.6 um. The LNA's A and B
+   and RT beside its diode. In a gain stage, the p and n sides of R1 face each other only at A B
+   and B A, two lengths of 87 um at 5 um where one length of 175 um faced at 2.5 um before, and
+   those of RD at four lengths of 15.9 um at 1 um where three lengths of 33 um faced at 0.6 um.
+   The LNA's A and B
    never face each other, because RF stands between them, and the taps' C and D are 8 um apart.
    The coupling between the gate nodes of a stage fell from 8.7 to 7.2 fF (g4, Magic's
    extraction). In the drawing of attempt 2 (doc/attempts/area-2.rst), the halves of each R1 and
@@ -465,17 +466,18 @@ from signoff sim runs of the chain schematic, as named.
    the LNA into a block of its own, gave 15.01 MHz at ss_hot_hirc (ac testbench, extracted). The
    wider LNA moved every gain stage to the right of its rectifier, so the met4 links from the
    taps ran up to 65 um longer, and the p and n links of each tap lay on adjacent levels 1 um
-   apart; t5p gained 9.4 fF and t5n 6.2 fF. In the LNA, the tracks of its loads ran about 150 um
+   apart, so t5p gained 9.4 fF and t5n 6.2 fF. In the LNA, the tracks of its loads ran about 150 um
    to the channel, and the outn track beside the tg track put 12.8 fF from s1n to the tail
    degeneration node, while the two output tracks side by side put 31 fF between s1p and s1n.
    The link levels are now 3 um apart, and the RD halves of opposite sides 1.5 um (15.18 MHz).
-   A quiet track (vdd, vss or a tail node) now runs
-   between the two output tracks and beside each, and the LNA's loads and transistors sit at the
-   right under the end of its banks (15.29 MHz). With the groups narrowed to the MIM column
-   (attempt 2) the chain gave 15.48 MHz, and with RD in four segments (attempt 3) it gives 15.53
-   MHz. The wiring on s1p and s1n is now 46 and 42 fF less than before. The reverse margin rose
-   to about 94 dB, because the bank no longer stands beside the ring and the imbalance of the
-   LNA's gate nodes to vss fell from 18 to 10 fF (103 fF on gp, 93 fF on gn). The table compares the chain before note 6.9 with the chain now
+   A quiet track (vdd, vss or a tail node) now runs between the two output tracks and beside
+   each, and the LNA's loads and transistors sit at the right under the end of its banks (15.29
+   MHz). With the groups narrowed to the MIM column (attempt 2) the chain gave 15.48 MHz, and
+   with RD in four segments (attempt 3) it gives 15.53 MHz. The wiring on s1p and s1n is now 46
+   and 42 fF less than before. The reverse margin rose to about 94 dB, because the bank no
+   longer stands beside the ring and the imbalance of the LNA's gate nodes to vss fell from 18
+   to 10 fF (103 fF on gp, 93 fF on gn). The table compares the chain before note 6.9 with the
+   chain now
    (``signoff sim signoff/rssi.toml ac --corner tt,ss_hot_lorc,ss_hot_hirc,ss_cold_hirc,ff_cold_lorc -j 3``,
    extracted, after ``make extract``).
 
