@@ -51,3 +51,9 @@ sheet resistance, and eight stages add that up. The upper band edge rose by 0.05
 ss_hot_hirc.
 This is the drawing that is signed off. The plan's 0.05 mm2 stays out of reach (design note
 6.12).
+
+On the same extraction, ``signoff sim signoff/rssi.toml sweep --corner tt`` gives a conformity
+error of 0.21 dB (0.26 dB over the wide range), a slope of 11.57 mV/dB and a limiter variation of
+0.002 dB in 29 minutes, and ``signoff sim signoff/rssi.toml ringdown --corner ss_cold_hirc``
+gives 0.0018 mV at the limiter output after the burst. The chain alone gives 83.8 to 91.5 dB at
+10 MHz over the five corners (row chain_gain of ``signoff run signoff/rssi_chain.toml``).
