@@ -7,19 +7,18 @@
 vsup   vdd 0 {vdd}
 
 * ---- staircase of levels, -75 to -15 dBm in 5 dB steps ----------------------
-* Each level holds 8 us (the first 15 us, past the start-up) and is read over
-* its last 1 us. The
+* Each level holds 8 us (the first 9 us) and is read over its last 1 us. The
 * schedule is repeated in meas/benches.py and checked against this table.
 vamp   amp 0 pwl(
-+     0.0u 5.6234e-05    15.0u 5.6234e-05    15.1u 1.0000e-04
-+    23.0u 1.0000e-04    23.1u 1.7783e-04    31.0u 1.7783e-04
-+    31.1u 3.1623e-04    39.0u 3.1623e-04    39.1u 5.6234e-04
-+    47.0u 5.6234e-04    47.1u 1.0000e-03    55.0u 1.0000e-03
-+    55.1u 1.7783e-03    63.0u 1.7783e-03    63.1u 3.1623e-03
-+    71.0u 3.1623e-03    71.1u 5.6234e-03    79.0u 5.6234e-03
-+    79.1u 1.0000e-02    87.0u 1.0000e-02    87.1u 1.7783e-02
-+    95.0u 1.7783e-02    95.1u 3.1623e-02   103.0u 3.1623e-02
-+   103.1u 5.6234e-02   111.0u 5.6234e-02 )
++     0.0u 5.6234e-05     9.0u 5.6234e-05     9.1u 1.0000e-04
++    17.0u 1.0000e-04    17.1u 1.7783e-04    25.0u 1.7783e-04
++    25.1u 3.1623e-04    33.0u 3.1623e-04    33.1u 5.6234e-04
++    41.0u 5.6234e-04    41.1u 1.0000e-03    49.0u 1.0000e-03
++    49.1u 1.7783e-03    57.0u 1.7783e-03    57.1u 3.1623e-03
++    65.0u 3.1623e-03    65.1u 5.6234e-03    73.0u 5.6234e-03
++    73.1u 1.0000e-02    81.0u 1.0000e-02    81.1u 1.7783e-02
++    89.0u 1.7783e-02    89.1u 3.1623e-02    97.0u 3.1623e-02
++    97.1u 5.6234e-02   105.0u 5.6234e-02 )
 
 * ---- near the floor again, with input noise -----------------------------------
 * Each noisy run is made twice, with the noise and then with its negative, and
@@ -82,7 +81,7 @@ option klu
 
 * a 2 ns step limit reads within 0.01 mV of a 1 ns one
 save v(rssi) v(limp) v(limn) v(nunit) v(nsign) v(vdd)
-tran 0.5n 111u 0 2n
+tran 0.5n 105u 0 2n
 write sweep.raw v(rssi) v(limp) v(limn) v(vdd)
 destroy all
 

@@ -277,6 +277,32 @@ from signoff sim runs of the chain schematic, as named.
    the next one, alone on the machine, took 137 CPU minutes and 27 minutes on eight cores
    with the same figures. The time of a run therefore depends on what else runs beside it.
 
+5.8 Paired noisy readings
+   One draw's scatter is mostly of first order in the noise: the in-phase noise near 10 MHz
+   moves the envelope in proportion. Each noisy run of the sweep is therefore made twice, with
+   the same draws and opposite signs, and the two readings are averaged, so every term of odd
+   order cancels and the pair keeps only the even-order part, which holds the lift. ngspice's
+   trrandom cannot repeat a sequence here, because a deck may not set its own seed, so the
+   unit draws (sgauss, seeded by the run's seed, 2 ns apart) are written to a file once and
+   both runs play it through an XSPICE filesource with stepped output, scaled to the .noise
+   density by vsign. The file holds zeros until the silent staircase is done. The filesource
+   sets no breakpoints, so a noisy run takes about 500 points per us, the step limit's count,
+   against about 2,200 with trrandom. XSPICE lowers trtol to 1 for the whole circuit, and
+   xtrtol keeps it at 7.
+
+   `make noisy-draws` (extracted chain, tt, six draws) gives a sigma of the paired reading of
+   PAIR70 dB at -70 dBm over 8 us, PAIR65 dB at -65 dBm over 4 us and PAIR75 dB at -75 dBm over
+   24 us, where single runs scatter by SINGLE70, SINGLE65 and SINGLE75 dB (doc/results/noisy_draws.csv).
+   Against silent runs of the same schedules the noise lowers the reading, by LIFT70, LIFT65 and
+   LIFT75 dB. The lift that the sweep prints is taken against the silent staircase, whose
+   -70 dBm level still rises about 0.07 dB in its last microsecond and reads 0.19 dB below the
+   settled value at tt, so lift_m70_db sits that much higher. err_db takes the noisy readings
+   themselves and is not affected.
+
+   The -65 dBm lift of 0.27 to 0.42 dB that the single 8 us reading gave at every corner is not
+   seen with pairs, and its cause was not found. Every corner draws the same sequence, because
+   the seed is fixed, so one draw's error appears at all of them alike.
+
 6 Layout
 ========
 

@@ -15,9 +15,9 @@ IF_HZ = 10e6
 SOURCE_OHMS = 50.0
 WINDOW_PERIODS = 10
 
-# sweep staircase: level k holds until 15 + 8k us and is read over its last 1 us
+# sweep staircase: level k holds until 9 + 8k us and is read over its last 1 us
 SWEEP_LEVELS = tuple(range(-75, -10, 5))
-SWEEP_FIRST_END = 15e-6
+SWEEP_FIRST_END = 9e-6
 SWEEP_STEP = 8e-6
 
 
