@@ -160,6 +160,37 @@ from signoff sim runs of the chain schematic, as named.
    The clamp leaves 0.3 to 7 nA at zero input at the five corners (rect_out_dc), and
    rect_mc gives 1.5 to 4.3 nA over its 30 samples.
 
+3.9 Leakage and compliance at ff_hot_lorc (rectifier)
+   At the crossing corner ff_hot_lorc (ff, 1.62 V, 85 C, low passives) rect_out_dc gives 80 nA at
+   zero input and a compliance of 234 mV. The table gives the operating point at zero input
+   against tt (rect_out_dc testbench, schematic, isum at 0.6 V).
+
+   ===================================  =========  ============
+   Quantity                             tt         ff_hot_lorc
+   ===================================  =========  ============
+   node small below vdd                 218 mV     178 mV
+   Vsd of the two threshold units       145, 73    108, 70 mV
+   threshold current (0.497 uA sat.)    0.460 uA   0.391 uA
+   pedestal of the two small devices    0.407 uA   0.409 uA
+   clamp current                        53.8 nA    10.1 nA
+   diode current                        0.93 nA    28.5 nA
+   output current                       2.65 nA    80.2 nA
+   ===================================  =========  ============
+
+   At 85 C the lvt diode carries nanoamperes with little more than 0.1 V on it, so node small
+   sits close to vdd, and the threshold columns, at 0.26 V of overdrive, give only 79% of their
+   current with 0.18 V across them. That is below the pedestal, and the diode supplies the rest.
+   The diode itself bounds any mend. Its four 6/12 um units carry 2.2 nA at 50 mV and 3.5 nA at
+   70 mV, so a 10 nA output needs node small within 70 mV of vdd, where even a source in weak
+   inversion gives at most 90% of its current. The three attempts (doc/attempts, crossing-1
+   to crossing-3) reached 30, 21 and 12 nA, the last with a threshold of 0.5 I0 and no clamp,
+   and each lost the IR matching (0.77 to 0.90% against 0.65%). The cell is unchanged.
+
+   The compliance at ff_hot_lorc is set by the output mirror. A 6/12 um unit at 185 nA loses 2%
+   of its current below 211 mV at ff_hot_lorc (194 mV at tt, 176 mV at ss_cold_hirc), and the
+   cascode in triode adds about 23 mV. Units of W/L near 1 bring it inside 200 mV (attempt 3,
+   199 mV) but lower the diode voltage, which raises the leakage above.
+
 4 Bias
 ======
 
