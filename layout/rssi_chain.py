@@ -443,9 +443,9 @@ RECT = {
     "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l of each series unit
     "pair": (1.5, 3.0),
     "mirror_p": (1.0, 16.0),     # replica and threshold
-    "output": (6.0, 12.0),       # output mirror diode and outputs
-    "cascode": (24.0, 1.0, 1),   # w, l, fingers
-    "clamp_replica": (9.0, 1.0, 4),  # w, l, fingers
+    "output": (3.0, 12.0),       # half of a 6/12 output mirror unit, one in each row
+    "cascode": (6.0, 1.0, 4),    # w, l, fingers
+    "clamp_replica": (6.0, 1.0, 6),  # w, l, fingers
 }
 
 # Bias columns, two a row on a shared source, one row each. Each half holds half
@@ -454,10 +454,17 @@ RECT = {
 RECT_N_COLUMNS = "RA RB PB RA RR AR BP BR AR"
 RECT_P_COLUMNS = "FT FT FT FT FF TF TF TF TF"
 
-# Output mirror units, three a row between dummies. The clamp's replica diode
-# takes the place of the right dummy of the first row.
-RECT_OUTPUT_ROWS = ("OOO", "DDO", "OOO", "ODD", "OOO")
-RECT_REPLICA_ROW = 0
+# Output mirror: four diode units (D) among eleven outputs (O), both centred on the
+# middle unit, a dummy (X) at each end and the clamp's replica unit (R) beyond.
+# Each unit is split into two 3 um halves, one in each of two identical rows.
+RECT_OUTPUT = "XOODOODOOODOODOOXR"
+RECT_OUTPUT_ROWS = 2
+RECT_GATE_TAPS = (2, 14)        # gaps after these units carry the gate down
+
+POLY_END = 0.13                 # poly beyond the diffusion
+TAB = 0.30                      # poly strap from a gate band to its contact
+TAB_SPACE = 0.10                # strap to diffusion
+REPLICA_GAP = 1.40              # right dummy to the replica unit
 
 
 def series_columns(pair, source, columns):
@@ -466,14 +473,111 @@ def series_columns(pair, source, columns):
     return [drain_a, mid_a, source, mid_b, drain_b]
 
 
-def mirror_row(pattern, vdd, nets):
-    """Units on one diffusion with shared sources; a drain strip serves two units."""
-    first = nets[pattern[0]]
-    if len(pattern) == 3 and pattern[0] == pattern[1]:
-        return [vdd, first, vdd, nets[pattern[2]]]
-    if len(pattern) == 3 and pattern[1] == pattern[2]:
-        return [first, vdd, nets[pattern[1]], vdd]
-    raise ValueError(f"output row {pattern}: two adjacent units must share a drain")
+def contact_row(drawing, x1, x2, y):
+    """licon, li, mcon and met1 across a diffusion strip from x1 to x2, centred on y."""
+    count = max(1, int((x2 - x1 - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+    span = 0.17 + (count - 1) * 0.34
+    start = x1 + (x2 - x1 - span) / 2
+    for k in range(count):
+        drawing.box("licon", start + k * 0.34, y - 0.085, start + k * 0.34 + 0.17, y + 0.085)
+    left, right = start - 0.08, start + span + 0.08
+    drawing.box("li", left, y - 0.085, right, y + 0.085)
+    mcount = max(1, int((right - left - 0.17) / 0.38 + 1e-9) + 1)
+    mspan = 0.17 + (mcount - 1) * 0.38
+    mstart = left + (right - left - mspan) / 2
+    for k in range(mcount):
+        drawing.box("mcon", mstart + k * 0.38, y - 0.085, mstart + k * 0.38 + 0.17, y + 0.085)
+    drawing.box("met1", mstart - 0.06, y - 0.145, mstart + mspan + 0.06, y + 0.145)
+    return y - 0.145, y + 0.145
+
+
+def poly_contact(drawing, x, y):
+    """Gate contact on a poly pad centred on x, y, with its npc."""
+    drawing.box("poly", x - 0.15, y - 0.165, x + 0.15, y + 0.165)
+    drawing.square("licon", x, y, 0.17)
+    drawing.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    drawing.square("mcon", x, y, 0.17)
+    drawing.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+    drawing.box("npc", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def long_row(drawing, x0, y0, w, l, units, nets):
+    """Units of a long L side by side, gates horizontal, drains below and sources above.
+
+    units is a string of letters; nets[letter] is (drain, gate, source). Neighbours
+    with one gate share a poly band, which reaches its contact through a strap in the
+    gap after each unit listed in RECT_GATE_TAPS. A dummy's strap rises on its outer
+    side and the last unit's falls on its right.
+    """
+    row = Row()
+    pitch = w + ISLAND_GAP
+    xs = []
+    x = x0
+    for k, letter in enumerate(units):
+        if letter == "R":
+            x += REPLICA_GAP - ISLAND_GAP
+        xs.append(x)
+        x += pitch
+    top = y0 + 2 * SD + l
+    gate_y1, gate_y2 = y0 + SD, y0 + SD + l
+    below, above = y0 - 0.45, top + 0.45
+
+    # islands with their drain and source contacts
+    for letter, x in zip(units, xs):
+        drain, _, source = nets[letter]
+        drawing.box("diff", x, y0, x + w, top)
+        bottom, _ = contact_row(drawing, x, x + w, y0 + SD / 2)
+        _, upper = contact_row(drawing, x, x + w, top - SD / 2)
+        row.down.append((x + w / 2, bottom, drain))
+        row.up.append((x + w / 2, upper, source))
+
+    # poly bands, one for each run of units on one gate
+    runs = []
+    for k, letter in enumerate(units):
+        gate = nets[letter][1]
+        if runs and runs[-1][0] == gate and letter not in "XR" and units[k - 1] not in "XR":
+            runs[-1][2] = k
+        else:
+            runs.append([gate, k, k])
+    for gate, first, last in runs:
+        drawing.box("poly", xs[first] - POLY_END, gate_y1, xs[last] + w + POLY_END, gate_y2)
+
+    def strap(x, up, net):
+        y = above if up else below
+        end = gate_y2 if up else gate_y1
+        drawing.box("poly", x - TAB / 2, min(y, end), x + TAB / 2, max(y, end))
+        poly_contact(drawing, x, y)
+        (row.up if up else row.down).append((x, y + (0.145 if up else -0.145), net))
+
+    for k, letter in enumerate(units):
+        gate = nets[letter][1]
+        if letter == "X":
+            side = xs[k] - TAB_SPACE - TAB / 2 if k == 0 else xs[k] + w + TAB_SPACE + TAB / 2
+            drawing.box("poly", min(side, xs[k]) - TAB / 2, gate_y1,
+                        max(side, xs[k] + w) + TAB / 2, gate_y2)
+            strap(side, True, gate)
+        elif letter == "R":
+            side = xs[k] + w + TAB_SPACE + TAB / 2
+            drawing.box("poly", xs[k] + w, gate_y1, side + TAB / 2, gate_y2)
+            strap(side, False, gate)
+        elif k + 1 in RECT_GATE_TAPS:
+            strap(xs[k] + w + ISLAND_GAP / 2, False, gate)
+
+    row.x1 = min(x for x, _, _ in row.up + row.down) - 0.3
+    row.x2 = xs[-1] + w + TAB_SPACE + TAB + 0.3
+    drawing.box("psdm", xs[0] - 0.125, y0 - 0.125, xs[-1] + w + 0.125, top + 0.125)
+    drawing.box("lvtn", xs[0] - 0.18 - POLY_END, gate_y1 - 0.18,
+                xs[-1] + w + POLY_END + 0.18, gate_y2 + 0.18)
+    row.y1, row.y2 = below - 0.2, above + 0.2
+    return row
+
+
+def long_mos(stack, w, l, units, nets):
+    """A long_row on the stack, with the tap strip that every row has below it."""
+    stack.straps.append((stack.cursor + 0.35, stack.block_start[1]))
+    stack.cursor += 0.7
+    cell = stack.row_cell()
+    stack.add(cell, long_row(cell, 0.0, 0.0, w, l, units, nets))
 
 
 def draw_rect(layout, name, n=None):
@@ -524,10 +628,10 @@ def draw_rect(layout, name, n=None):
     stack.mos("plvt", w, l, [dummy(vdd), (alternate(direp, clb, fingers + 1), [clb] * fingers),
                              dummy(vdd)])
     w, l = RECT["output"]
-    for k, pattern in enumerate(RECT_OUTPUT_ROWS):
-        end = ([vdd, direp], [direp]) if k == RECT_REPLICA_ROW else dummy(vdd)
-        stack.mos("plvt", w, l, [dummy(vdd), (mirror_row(pattern, vdd, {"D": small, "O": outcas}),
-                                              [small] * 3), end])
+    units = {"D": (small, small, vdd), "O": (outcas, small, vdd), "X": (vdd, vdd, vdd),
+             "R": (direp, direp, vdd)}
+    for _ in range(RECT_OUTPUT_ROWS):
+        long_mos(stack, w, l, RECT_OUTPUT, units)
     stack.end()
 
     # the clamp's nets run where the bias mids have ended
