@@ -580,6 +580,115 @@ def long_mos(stack, w, l, units, nets):
     stack.add(cell, long_row(cell, 0.0, 0.0, w, l, units, nets))
 
 
+COLUMN_GAP = 0.70               # between bias columns; a mid strap runs in each gap
+TAP_WIDTH = 0.41                # tap column among the bias columns
+TAP_CLEAR = 0.95                # tap column to the next run's gate strap
+
+
+def column_row(drawing, x0, y0, w, l, columns, shared):
+    """Columns of two series units of a long L, gates horizontal.
+
+    columns holds (top, mid, bottom, gate) for each column from the left, or None
+    where a tap column stands. A mid net listed in shared rises on a met1 strap in
+    the gap to the right of its column, so that every column of that net reaches one
+    track above. Neighbours on one gate share both poly bands, which are joined and
+    contacted on the left of each run.
+    """
+    row = Row()
+    xs, taps, x = [], [], x0
+    for k, column in enumerate(columns):
+        if column is None:
+            x += POLY_END + 0.30 - COLUMN_GAP
+            taps.append(x)
+            xs.append(x)
+            x += TAP_WIDTH + TAP_CLEAR
+            continue
+        if k and columns[k - 1] is not None and column[3] != columns[k - 1][3]:
+            x += 2 * POLY_END + TAB_SPACE + TAB + 0.31 - COLUMN_GAP
+        xs.append(x)
+        x += w + COLUMN_GAP
+    top = y0 + 3 * SD + 2 * l
+    bands = ((y0 + SD, y0 + SD + l), (y0 + 2 * SD + l, y0 + 2 * SD + 2 * l))
+    mid_y = y0 + 1.5 * SD + l
+    below = y0 - 0.45
+
+    # islands, contacts and mid straps
+    for column, x in zip(columns, xs):
+        if column is None:
+            continue
+        upper, mid, lower, _ = column
+        drawing.box("diff", x, y0, x + w, top)
+        bottom, _ = contact_row(drawing, x, x + w, y0 + SD / 2)
+        _, high = contact_row(drawing, x, x + w, top - SD / 2)
+        row.down.append((x + w / 2, bottom, lower))
+        row.up.append((x + w / 2, high, upper))
+        if mid in shared:
+            contact_row(drawing, x, x + w, mid_y)
+            gap = x + w + COLUMN_GAP / 2
+            drawing.box("met1", x + w / 2, mid_y - 0.145, gap + 0.115, mid_y + 0.145)
+            drawing.box("met1", gap - 0.115, mid_y - 0.145, gap + 0.115, high)
+            row.up.append((gap, high, mid))
+
+    # poly bands for each run on one gate, joined on the left and contacted below
+    runs = []
+    for k, column in enumerate(columns):
+        if column is None:
+            continue
+        if runs and runs[-1][2] == k - 1 and runs[-1][0] == column[3]:
+            runs[-1][2] = k
+        else:
+            runs.append([column[3], k, k])
+    for gate, first, last in runs:
+        for y1, y2 in bands:
+            drawing.box("poly", xs[first] - POLY_END, y1, xs[last] + w + POLY_END, y2)
+        side = xs[first] - TAB_SPACE - TAB / 2
+        drawing.box("poly", side - TAB / 2, below, xs[first] - POLY_END, bands[1][1])
+        poly_contact(drawing, side, below)
+        row.down.append((side, below - 0.145, gate))
+    row.runs = [(xs[first], xs[last] + w) for _, first, last in runs]
+    row.taps = taps
+
+    right = max(x + (TAP_WIDTH if c is None else w + COLUMN_GAP) for c, x in zip(columns, xs))
+    row.x1, row.x2 = xs[0] - TAB_SPACE - TAB - 0.3, right + 0.3
+    row.y1, row.y2 = below - 0.2, top
+    return row
+
+
+def column_mos(stack, kind, w, l, columns, shared):
+    """A column_row on the stack, its tap strip below and its tap columns joined to it."""
+    strap = stack.cursor + 0.35
+    stack.straps.append((strap, stack.block_start[1]))
+    stack.cursor += 0.7
+    cell = stack.row_cell()
+    row = column_row(cell, 0.0, 0.0, w, l, columns, shared)
+    implant = "nsdm" if kind == "n" else "psdm"
+    top = 3 * SD + 2 * l
+    spans = []
+    for x1, x2 in row.runs:
+        cell.box(implant, x1 - 0.125, -0.125, x2 + 0.125, top + 0.125)
+        x1, x2 = x1 - POLY_END - 0.18, x2 + POLY_END + 0.18
+        if spans and x1 - spans[-1][1] < 0.38:
+            spans[-1][1] = x2
+        else:
+            spans.append([x1, x2])
+    if kind == "plvt":
+        for x1, x2 in spans:
+            cell.box("lvtn", x1, SD - 0.18, x2, top - SD + 0.18)
+    offset = stack.add(cell, row)
+
+    # Every column is taller than twice the latch-up distance to the strap, so tap
+    # columns stand among the bias columns and rise from the strap to their tops.
+    d = stack.drawing
+    tap_implant = "psdm" if kind == "n" else "nsdm"
+    for x in row.taps:
+        y1, y2 = strap - 0.25, offset + top
+        d.box("tap", x, y1, x + TAP_WIDTH, y2)
+        d.box(tap_implant, x - 0.125, y1, x + TAP_WIDTH + 0.125, y2 + 0.125)
+        d.box("li", x + 0.12, y1, x + TAP_WIDTH - 0.12, y2 - 0.08)
+        for k in range(int((y2 - y1 - 1.1) / 0.5)):
+            d.square("licon", x + TAP_WIDTH / 2, y1 + 0.85 + k * 0.5, 0.17)
+
+
 def draw_rect(layout, name, n=None):
     """rssi_rect: pair and n mirror in a p ring, p mirrors in the vdd well, cascode alone."""
     nets = {k: k for k in ("vdd", "vss", "inp", "inn", "isum", "ib")}
@@ -605,25 +714,26 @@ def draw_rect(layout, name, n=None):
                           ([vdd, taila], [inn]),
                           dummy(vss)])
 
-    # n bias columns: reference, tails and replica interleaved
+    # n bias columns: reference, tails and replica interleaved, then the clamp bias,
+    # whose four units in series fold over two columns joined at the bottom
     w, l = RECT["mirror_n"]
-    columns = {"R": (ib, local["refmid"]), "A": (taila, local["tamid"]),
-               "B": (tailb, local["tbmid"]), "P": (rep, local["repmid"])}
-    for pair in RECT_N_COLUMNS.split():
-        stack.mos("n", w, l, [(series_columns(pair, vss, columns), [ib] * 4)])
-
-    # clamp bias, four units stacked in one column of the row's width
     clb, direp = local["clb"], local["direp"]
-    stack.mos("n", w, l, [([clb, local["cbm1"], local["cbm2"], local["cbm3"], vss], [ib] * 4)])
+    kinds = {"R": (ib, local["refmid"]), "A": (taila, local["tamid"]),
+             "B": (tailb, local["tbmid"]), "P": (rep, local["repmid"])}
+    columns = [(kinds[k][0], kinds[k][1], vss, ib) for k in RECT_N_COLUMNS.replace(" ", "")]
+    columns.insert(len(columns) // 2, None)
+    columns += [(clb, local["cbm1"], local["cbm2"], ib), (vss, local["cbm3"], local["cbm2"], ib), None]
+    column_mos(stack, "n", w, l, columns, [kinds[k][1] for k in kinds])
     stack.end()
 
     # p columns and the output mirror in the vdd well, clamp devices beside them
     stack.begin("n", vdd)
     w, l = RECT["mirror_p"]
-    stack.mos("plvt", w, l, [([small, local["clmid"], vss], [clb] * 2)])
-    columns = {"F": (rep, local["prefmid"]), "T": (small, local["pthrmid"])}
-    for pair in RECT_P_COLUMNS.split():
-        stack.mos("plvt", w, l, [(series_columns(pair, vdd, columns), [rep] * 4)])
+    kinds = {"F": (rep, local["prefmid"]), "T": (small, local["pthrmid"])}
+    columns = [(kinds[k][0], kinds[k][1], vdd, rep) for k in RECT_P_COLUMNS.replace(" ", "")]
+    columns.insert(len(columns) // 2, None)
+    columns = [(small, local["clmid"], vss, clb)] + columns + [None]
+    column_mos(stack, "plvt", w, l, columns, [kinds[k][1] for k in kinds])
     w, l, fingers = RECT["clamp_replica"]
     stack.mos("plvt", w, l, [dummy(vdd), (alternate(direp, clb, fingers + 1), [clb] * fingers),
                              dummy(vdd)])
@@ -633,9 +743,6 @@ def draw_rect(layout, name, n=None):
     for _ in range(RECT_OUTPUT_ROWS):
         long_mos(stack, w, l, RECT_OUTPUT, units)
     stack.end()
-
-    # the clamp's nets run where the bias mids have ended
-    stack.shared = {clb: local["refmid"], direp: local["pthrmid"]}
 
     # cascode in its own well, tied to its source
     stack.begin("n", outcas)
