@@ -654,13 +654,22 @@ def column_row(drawing, x0, y0, w, l, columns, shared):
     return row
 
 
-def column_mos(stack, kind, w, l, columns, shared):
-    """A column_row on the stack, its tap strip below and its tap columns joined to it."""
+def column_mos(stack, kind, w, l, columns, shared, beside=None):
+    """A column_row on the stack, its tap strip below and its tap columns joined to it.
+
+    beside is (w, l, islands) of a mos_row drawn to the right of the columns.
+    """
     strap = stack.cursor + 0.35
     stack.straps.append((strap, stack.block_start[1]))
     stack.cursor += 0.7
     cell = stack.row_cell()
     row = column_row(cell, 0.0, 0.0, w, l, columns, shared)
+    if beside:
+        extra = mos_row(cell, row.x2 + 1.0, 0.0, kind, *beside)
+        row.up += extra.up
+        row.down += extra.down
+        row.x2 = extra.x2
+        row.y1 = min(row.y1, extra.y1)
     implant = "nsdm" if kind == "n" else "psdm"
     top = 3 * SD + 2 * l
     spans = []
@@ -733,10 +742,11 @@ def draw_rect(layout, name, n=None):
     columns = [(kinds[k][0], kinds[k][1], vdd, rep) for k in RECT_P_COLUMNS.replace(" ", "")]
     columns.insert(len(columns) // 2, None)
     columns = [(small, local["clmid"], vss, clb)] + columns + [None]
-    column_mos(stack, "plvt", w, l, columns, [kinds[k][1] for k in kinds])
     w, l, fingers = RECT["clamp_replica"]
-    stack.mos("plvt", w, l, [dummy(vdd), (alternate(direp, clb, fingers + 1), [clb] * fingers),
-                             dummy(vdd)])
+    replica = (w, l, [dummy(vdd), (alternate(direp, clb, fingers + 1), [clb] * fingers),
+                      dummy(vdd)])
+    w, l = RECT["mirror_p"]
+    column_mos(stack, "plvt", w, l, columns, [kinds[k][1] for k in kinds], beside=replica)
     w, l = RECT["output"]
     units = {"D": (small, small, vdd), "O": (outcas, small, vdd), "X": (vdd, vdd, vdd),
              "R": (direp, direp, vdd)}
