@@ -443,3 +443,39 @@ from signoff sim runs of the chain schematic, as named.
    caught. The fault now draws them 1.41 um wide, the width of the stage's RD, RS and RT,
    which the drawing holds. The extracted ac testbench then gives 63.5 dB and a lower band
    edge of 4.7 MHz at tt and 5.96 MHz at ff_cold_lorc, so band_low fails.
+
+6.9 Rectifier redrawn in columns (rectifier)
+   The rectifier is now 79.9 x 152.2 um against 83.9 x 250.6 um, and the chain 867.0 x
+   425.0 um (0.369 mm2) against 907.0 x 523.4 um (doc/attempts, rect-area-1 to rect-area-3).
+   Every long unit is drawn with its gate across the row, so that a unit takes only its channel
+   width along the row. The table gives the blocks from the bottom up.
+
+   ======================  ===========================================================
+   Block                   Contents from the left
+   ======================  ===========================================================
+   n bias (p ring)         pair row; then RARBPBRAR, tap, RARBPBRAR, clamp bias, tap
+   p bias (vdd well)       clamp pair, FTFTFTFTF, tap, FTFTFTFTF, tap, clamp replica
+   output mirror           two rows of XOODOODOOODOODOOXR
+   cascode (own well)      four 6/1 um fingers
+   ======================  ===========================================================
+
+   Each bias letter is one column of two 1/16 um units in series, drain at the top, mid node in
+   the middle and source at the bottom, with the letters of note 6.4. The columns keep the order
+   of the rows they replace, so every group has its centroid at the middle of its array, and
+   all columns on one gate share two poly bands. A mid node that other columns share rises on a
+   met1 strap in the gap beside its column to one track above the array, so the mid nodes need
+   no spines and the cell is 4 um narrower. The clamp bias folds its four units over two columns
+   joined at the bottom. In the output mirror every 6/12 um unit is split into two 3/12 um
+   halves, one in each row, and the four diode units (D) sit among the eleven outputs (O) with
+   both centroids on the middle unit, between two dummies (X). The clamp's replica unit (R)
+   lies beyond the right dummy.
+
+   The first column drawing failed Magic's latch-up rules LU.2 and LU.3, because a column is
+   33 um tall and its only tap was the strip at its foot. A tap column now stands in the middle
+   and at the end of each array, which brings every diffusion within 15 um of a tap.
+
+   The ports keep their x on the cell (vss 66.9 um, inn 67.9 um, inp 68.9 um, vdd 70.9 um and
+   ib 73.9 um from the left edge of the rows) except isum, which moves from 82.9 to 78.9 um.
+   The narrower cells pack at 85.9 um against the stages' 74.1 um, so the met4 links from the
+   taps are about 11 um longer on average, and the upper band edge at ss_hot_hirc falls from
+   15.197 to 15.123 MHz (ac testbench, extracted).
