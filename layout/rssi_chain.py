@@ -448,9 +448,9 @@ RECT = {
     "clamp_replica": (6.0, 1.0, 6),  # w, l, fingers
 }
 
-# Bias columns, two a row on a shared source, one row each. Each half holds half
-# of every group and the lower half mirrors the upper, so every group has its
-# centroid at the middle of the block.
+# Bias columns from the left, each two series units. The right half mirrors the
+# left, so every group has its centroid at the middle of its array, where a tap
+# column stands.
 RECT_N_COLUMNS = "RA RB PB RA RR AR BP BR AR"
 RECT_P_COLUMNS = "FT FT FT FT FF TF TF TF TF"
 
@@ -465,12 +465,11 @@ POLY_END = 0.13                 # poly beyond the diffusion
 TAB = 0.30                      # poly strap from a gate band to its contact
 TAB_SPACE = 0.10                # strap to diffusion
 REPLICA_GAP = 1.40              # right dummy to the replica unit
-
-
-def series_columns(pair, source, columns):
-    """One island of two stacked columns, mirrored about their shared source."""
-    (drain_a, mid_a), (drain_b, mid_b) = (columns[letter] for letter in pair)
-    return [drain_a, mid_a, source, mid_b, drain_b]
+COLUMN_GAP = 0.70               # between bias columns; a mid strap runs in each gap
+TAP_WIDTH = 0.41                # tap column among the bias columns
+TAP_CLEAR = 0.95                # tap column to the next run's gate strap
+TAP_SPACE = 0.30                # poly band to a tap column
+POLY_SPACE = 0.31               # poly band to the next run's gate strap
 
 
 def contact_row(drawing, x1, x2, y):
@@ -513,7 +512,7 @@ def long_row(drawing, x0, y0, w, l, units, nets):
     pitch = w + ISLAND_GAP
     xs = []
     x = x0
-    for k, letter in enumerate(units):
+    for letter in units:
         if letter == "R":
             x += REPLICA_GAP - ISLAND_GAP
         xs.append(x)
@@ -580,11 +579,6 @@ def long_mos(stack, w, l, units, nets):
     stack.add(cell, long_row(cell, 0.0, 0.0, w, l, units, nets))
 
 
-COLUMN_GAP = 0.70               # between bias columns; a mid strap runs in each gap
-TAP_WIDTH = 0.41                # tap column among the bias columns
-TAP_CLEAR = 0.95                # tap column to the next run's gate strap
-
-
 def column_row(drawing, x0, y0, w, l, columns, shared):
     """Columns of two series units of a long L, gates horizontal.
 
@@ -598,13 +592,13 @@ def column_row(drawing, x0, y0, w, l, columns, shared):
     xs, taps, x = [], [], x0
     for k, column in enumerate(columns):
         if column is None:
-            x += POLY_END + 0.30 - COLUMN_GAP
+            x += POLY_END + TAP_SPACE - COLUMN_GAP
             taps.append(x)
             xs.append(x)
             x += TAP_WIDTH + TAP_CLEAR
             continue
         if k and columns[k - 1] is not None and column[3] != columns[k - 1][3]:
-            x += 2 * POLY_END + TAB_SPACE + TAB + 0.31 - COLUMN_GAP
+            x += 2 * POLY_END + POLY_SPACE + TAB + TAB_SPACE - COLUMN_GAP
         xs.append(x)
         x += w + COLUMN_GAP
     top = y0 + 3 * SD + 2 * l
