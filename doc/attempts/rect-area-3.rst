@@ -32,8 +32,11 @@ rectifier cell                79.9 x 161.6 um       79.9 x 152.2 um
 chain                         867.0 x 434.4 um      867.0 x 425.0 um
 signoff run                   SIGNOFF PASS          SIGNOFF PASS
 f_high at ss_hot_hirc         15.123 MHz            15.123 MHz
+sweep at tt, err_db           0.299 dB              0.299 dB
+sweep at tt, err_silent_db    0.105 dB              0.105 dB
 ============================  ====================  ====================
 
-The ac and noise figures are those of attempt 2 to the last digit. The cell is 42% smaller than
+The ac and noise figures are those of attempt 2 to the last digit, and the sweep differs in the
+fourth digit (slope 11.63 mV/dB, lim_var_db 0.0015 dB, 22 minutes a run). The cell is 42% smaller than
 before attempt 1 and was kept. The NMOS array still leaves 31 um of its row free, but the pair
 row is 52 um wide and cannot stand beside it within the 66 um of the output mirror rows.
