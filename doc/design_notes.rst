@@ -467,8 +467,8 @@ from signoff sim runs of the chain schematic, as named.
    no spines and the cell is 4 um narrower. The clamp bias folds its four units over two columns
    joined at the bottom. In the output mirror every 6/12 um unit is split into two 3/12 um
    halves, one in each row, and the four diode units (D) sit among the eleven outputs (O) with
-   both centroids on the middle unit, between two dummies (X). The clamp's replica unit (R)
-   lies beyond the right dummy.
+   both centroids on the middle unit, between two dummies (X). The clamp's replica unit (R in
+   these rows) lies beyond the right dummy.
 
    The first column drawing failed Magic's latch-up rules LU.2 and LU.3, because a column is
    33 um tall and its only tap was the strip at its foot. A tap column now stands in the middle
