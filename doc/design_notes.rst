@@ -160,6 +160,37 @@ from signoff sim runs of the chain schematic, as named.
    The clamp leaves 0.3 to 7 nA at zero input at the five corners (rect_out_dc), and
    rect_mc gives 1.5 to 4.3 nA over its 30 samples.
 
+3.9 Leakage and compliance at ff_hot_lorc
+   At the crossing corner ff_hot_lorc (ff, 1.62 V, 85 C, low passives) rect_out_dc gives 80 nA at
+   zero input and a compliance of 234 mV. The table gives the operating point at zero input
+   against tt (rect_out_dc testbench, schematic, isum at 0.6 V).
+
+   ===================================  =========  ============
+   Quantity                             tt         ff_hot_lorc
+   ===================================  =========  ============
+   node small below vdd                 218 mV     178 mV
+   Vsd of the two threshold units       145, 73    108, 70 mV
+   threshold current (0.497 uA sat.)    0.460 uA   0.391 uA
+   pedestal of the two small devices    0.407 uA   0.409 uA
+   clamp current                        53.8 nA    10.1 nA
+   diode current                        0.93 nA    28.5 nA
+   output current                       2.65 nA    80.2 nA
+   ===================================  =========  ============
+
+   At 85 C the lvt diode carries nanoamperes with little more than 0.1 V on it, so node small
+   sits close to vdd, and the threshold columns, at 0.26 V of overdrive, give only 79% of their
+   current with 0.18 V across them. That is below the pedestal, and the diode supplies the rest.
+   The diode itself bounds any mend. Its four 6/12 um units carry 2.2 nA at 50 mV and 3.5 nA at
+   70 mV, so a 10 nA output needs node small within 70 mV of vdd, where even a source in weak
+   inversion gives at most 90% of its current. The three attempts (doc/attempts, crossing-1
+   to crossing-3) reached 30, 21 and 12 nA, the last with a threshold of 0.5 I0 and no clamp,
+   and each lost the IR matching (0.77 to 0.90% against 0.65%). The cell is unchanged.
+
+   The compliance at ff_hot_lorc is set by the output mirror. A 6/12 um unit at 185 nA loses 2%
+   of its current below 211 mV at ff_hot_lorc (194 mV at tt, 176 mV at ss_cold_hirc), and the
+   cascode in triode adds about 23 mV. Units of W/L near 1 bring it inside 200 mV (attempt 3,
+   199 mV) but lower the diode voltage, which raises the leakage above.
+
 4 Bias
 ======
 
@@ -439,7 +470,7 @@ from signoff sim runs of the chain schematic, as named.
    which the drawing holds. The extracted ac testbench then gives 63.5 dB and a lower band
    edge of 4.7 MHz at tt and 5.96 MHz at ff_cold_lorc, so band_low fails.
 
-6.9 Common-centroid resistors (stages)
+6.9 Common-centroid resistors
    Every resistor pair of the LNA and the gain stages, and the two taps of each stage, are now
    drawn as series segments about one centre, with a dummy at each end of the group. RD of the
    gain stages has four segments a side and every other resistor two. Consecutive segments are
@@ -450,8 +481,7 @@ from signoff sim runs of the chain schematic, as named.
    gives each group from left to right, where X is a dummy, A and B are the p and n sides of R1,
    RD or RT, C and D the p and n tap resistors, and E is RF.
 
-   ======================  ======================  =====================  ==================
-   Group                   Order                   Segments (um)          Gaps (um)
+   ======================  ======================  =====================  ===========   Group                   Order                   Segments (um)          Gaps (um)
    ======================  ======================  =====================  ==================
    Gain R1 and taps        X C A B D D B A C X     0.35 x 87.01           2.5, 3, 5, 3, 3
    Gain RD                 X A B B A A B B A X     1.41 x 15.91           1, 1, 0.6, 1, 0.6
@@ -479,7 +509,7 @@ from signoff sim runs of the chain schematic, as named.
    with the centroid order (ac testbench, extracted), so the arrangement itself costs nothing in
    the upper band edge.
 
-6.10 MIM over the R1 halves (stages)
+6.10 MIM over the R1 halves
    A column of four 24.5 um units is 109 um tall, more than the 87 um body of an R1 half, and a
    MIM plate must not cover the heads and joins. C1 and the tap caps of the gain stages are
    therefore 33.15 x 18.1 um units, whose column of 83.5 um fits over the bodies with 1.75 um to
@@ -487,7 +517,7 @@ from signoff sim runs of the chain schematic, as named.
    capacitance equals that of the 24.5 um square within 0.02%. The caps of the taps of the chain
    input and of the limiter output stay 24.5 um squares, because two of them fit over the halves.
 
-6.11 Upper band edge after the smaller floorplan (stages)
+6.11 Upper band edge after the smaller floorplan
    The first drawing with the groups of note 6.9, and with the tap of the chain input split from
    the LNA into a block of its own, gave 15.01 MHz at ss_hot_hirc (ac testbench, extracted). The
    wider LNA moved every gain stage to the right of its rectifier, so the met4 links from the
@@ -518,7 +548,7 @@ from signoff sim runs of the chain schematic, as named.
    ff_cold_lorc  84.56, 84.77    2.111, 2.135    18.95, 19.44     83.2, 94.0
    ============  ==============  ==============  ===============  =================
 
-6.12 Area of the drawn chain (stages)
+6.12 Area of the drawn chain
    The chain is 889.0 x 460.4 um (0.409 mm2), against 0.475 mm2 before note 6.9 and the plan's
    0.05 mm2. The row of ten rectifiers (86.4 x 263.5 um each with their wells and spine ends)
    sets its width and takes 0.228 mm2, and the LNA (196 x 180 um) and the gain stages (69 x 179
@@ -540,3 +570,39 @@ from signoff sim runs of the chain schematic, as named.
    The MIM alone is 73% of 0.05 mm2, and the rectifiers hold 0.034 mm2 of the diffusion. Any
    further gain must come from the rectifier's outline, which is 0.023 mm2 a cell for 0.0034
    mm2 of diffusion.
+=======
+6.13 Rectifier redrawn in columns
+   The rectifier is now 79.9 x 152.2 um against 83.9 x 250.6 um, and the chain 867.0 x
+   425.0 um (0.369 mm2) against 907.0 x 523.4 um (doc/attempts, rect-area-1 to rect-area-3).
+   Every long unit is drawn with its gate across the row, so that a unit takes only its channel
+   width along the row. The table gives the blocks from the bottom up.
+
+   ======================  ===========================================================
+   Block                   Contents from the left
+   ======================  ===========================================================
+   n bias (p ring)         pair row; then RARBPBRAR, tap, RARBPBRAR, clamp bias, tap
+   p bias (vdd well)       clamp pair, FTFTFTFTF, tap, FTFTFTFTF, tap, clamp replica
+   output mirror           two rows of XOODOODOOODOODOOXR
+   cascode (own well)      four 6/1 um fingers
+   ======================  ===========================================================
+
+   Each bias letter is one column of two 1/16 um units in series, drain at the top, mid node in
+   the middle and source at the bottom, with the letters of note 6.4. The columns keep the order
+   of the rows they replace, so every group has its centroid at the middle of its array, and
+   all columns on one gate share two poly bands. A mid node that other columns share rises on a
+   met1 strap in the gap beside its column to one track above the array, so the mid nodes need
+   no spines and the cell is 4 um narrower. The clamp bias folds its four units over two columns
+   joined at the bottom. In the output mirror every 6/12 um unit is split into two 3/12 um
+   halves, one in each row, and the four diode units (D) sit among the eleven outputs (O) with
+   both centroids on the middle unit, between two dummies (X). The clamp's replica unit (R in
+   these rows) lies beyond the right dummy.
+
+   The first column drawing failed Magic's latch-up rules LU.2 and LU.3, because a column is
+   33 um tall and its only tap was the strip at its foot. A tap column now stands in the middle
+   and at the end of each array, which brings every diffusion within 15 um of a tap.
+
+   The ports keep their x on the cell (vss 66.9 um, inn 67.9 um, inp 68.9 um, vdd 70.9 um and
+   ib 73.9 um from the left edge of the rows) except isum, which moves from 82.9 to 78.9 um.
+   The narrower cells pack at 85.9 um against the stages' 74.1 um, so the met4 links from the
+   taps are about 11 um longer on average, and the upper band edge at ss_hot_hirc falls from
+   15.197 to 15.123 MHz (ac testbench, extracted).
