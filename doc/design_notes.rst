@@ -321,14 +321,17 @@ from signoff sim runs of the chain schematic, as named.
    against about 2,200 with trrandom. XSPICE lowers trtol to 1 for the whole circuit, and
    xtrtol keeps it at 7.
 
-   `make noisy-draws` (extracted chain, tt, six draws) gives a sigma of the paired reading of
-   PAIR70 dB at -70 dBm over 8 us, PAIR65 dB at -65 dBm over 4 us and PAIR75 dB at -75 dBm over
-   24 us, where single runs scatter by SINGLE70, SINGLE65 and SINGLE75 dB (doc/results/noisy_draws.csv).
-   Against silent runs of the same schedules the noise lowers the reading, by LIFT70, LIFT65 and
-   LIFT75 dB. The lift that the sweep prints is taken against the silent staircase, whose
-   -70 dBm level still rises about 0.07 dB in its last microsecond and reads 0.19 dB below the
-   settled value at tt, so lift_m70_db sits that much higher. err_db takes the noisy readings
-   themselves and is not affected.
+   Six draws at tt (`signoff sim signoff/rssi.toml noisy_draws --corner tt`, the testbench of
+   `make noisy-draws`, on the extracted chain of commit 749fe71, doc/results/noisy_draws.csv)
+   give a sigma of the paired reading of 0.027 dB at -70 dBm over 8 us, 0.025 dB at -65 dBm
+   over 4 us and 0.050 dB at -75 dBm over 24 us, where single runs scatter by 0.21, 0.11 and
+   0.21 dB. Against silent runs of the same schedules the noise lowers the reading by 0.089,
+   0.095 and 0.015 dB. The lift that the sweep prints is taken against the silent staircase,
+   whose -70 dBm level still rises about 0.07 dB in its last microsecond and reads 0.19 dB below
+   its settled value at tt, so lift_m70_db sits that much higher. err_db takes the noisy
+   readings themselves and is not affected. A first level of 15 us instead of 9 us was tried
+   and dropped, because the -75 dBm level was already settled and the -70 dBm level, which
+   follows a 5 dB step, read the same.
 
    The -65 dBm lift of 0.27 to 0.42 dB that the single 8 us reading gave at every corner is not
    seen with pairs, and its cause was not found. Every corner draws the same sequence, because
