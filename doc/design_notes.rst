@@ -608,4 +608,6 @@ from signoff sim runs of the chain schematic, as named.
    ib 73.9 um from the left edge of the rows) except isum, which moves from 82.9 to 78.9 um.
    The narrower cells pack at 85.9 um against the stages' 74.1 um, so the met4 links from the
    taps are about 11 um longer on average, and the upper band edge at ss_hot_hirc falls from
-   15.197 to 15.123 MHz (ac testbench, extracted).
+   15.197 to 15.123 MHz (ac testbench, extracted). With the smaller stages of notes 6.9 to 6.12 in the same
+   tree the chain is 872.7 x 362.1 um (0.316 mm2), and the ac testbench on its extraction gives
+   an upper band edge of 15.39 MHz at ss_hot_hirc and a reverse margin of 92.7 to 94.5 dB.
