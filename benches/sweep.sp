@@ -80,9 +80,17 @@ destroy all
 option klu
 
 * a 2 ns step limit reads within 0.01 mV of a 1 ns one
-save v(rssi) v(limp) v(limn) v(nunit) v(nsign) v(vdd)
+save v(rssi) v(limp) v(limn) v(nunit) v(nsign) v(emf) v(vdd)
 tran 0.5n 105u 0 2n
 write sweep.raw v(rssi) v(limp) v(limn) v(vdd)
+destroy all
+
+* ---- the noisy runs' schedule, silent, for the lift ------------------------
+* The staircase's low levels still settle when they are read, so the lift is
+* taken against this run.
+alter vsel dc = 1
+tran 0.5n 33u 0 2n
+write sweep_quiet.raw v(rssi)
 destroy all
 
 * ---- unit draws of the noise source, zero until 12 us -----------------------
@@ -95,29 +103,33 @@ wrdata sweep_draws.txt draw
 destroy all
 
 * ---- -70 and -65 dBm again, with the noise and its negative -----------------
-alter vsel dc = 1
 alter vsign dc = $noise_sigma
 tran 0.5n 33u 0 2n
-write sweep_noisy.raw v(rssi) v(nunit) v(nsign)
+write sweep_noisy.raw v(rssi) v(nunit) v(nsign) v(emf)
 destroy all
 
 alter vsign dc = -$noise_sigma
 tran 0.5n 33u 0 2n
-write sweep_noisy_neg.raw v(rssi) v(nunit) v(nsign)
+write sweep_noisy_neg.raw v(rssi) v(nunit) v(nsign) v(emf)
 destroy all
 
 * ---- -75 dBm with the noise and its negative, at typical supply --------------
 let supply = @vsup[dc]
 if abs(supply - 1.8) lt 0.001
   alter @vampn[pwl] = [ 0 5.6234e-05 3.9e-05 5.6234e-05 ]
+  alter vsign dc = 0
+  tran 0.5n 39u 0 2n
+  write sweep_wide_quiet.raw v(rssi)
+  destroy all
+
   alter vsign dc = $noise_sigma
   tran 0.5n 39u 0 2n
-  write sweep_wide.raw v(rssi) v(nunit) v(nsign)
+  write sweep_wide.raw v(rssi) v(nunit) v(nsign) v(emf)
   destroy all
 
   alter vsign dc = -$noise_sigma
   tran 0.5n 39u 0 2n
-  write sweep_wide_neg.raw v(rssi) v(nunit) v(nsign)
+  write sweep_wide_neg.raw v(rssi) v(nunit) v(nsign) v(emf)
 end
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import (MIN_SLOPE_V_PER_DB, MeasureError, SlopeError, band_edges, conformity, least_margin,
+from .figures import (MIN_SLOPE_V_PER_DB, MeasureError, SlopeError, band_edges, dbm_to_peak, conformity, least_margin,
                       mean_over_periods, peak_abs, settle_time,
                       spread_db, tone_amplitude, worst)
 from .raw import read_raw
@@ -74,10 +74,18 @@ WIDE_WINDOW = 24e-6
 TYPICAL_SUPPLY = 1.8
 SUPPLY_TOLERANCE = 1e-3
 
-# each noisy run and its run with the negative noise
+# each noisy run and its run with the negative noise, and the silent run of the
+# same schedule that the lift is taken against
 NOISY_RUNS = ("sweep_noisy.raw", "sweep_noisy_neg.raw")
 WIDE_RUNS = ("sweep_wide.raw", "sweep_wide_neg.raw")
+NOISY_QUIET = "sweep_quiet.raw"
+WIDE_QUIET = "sweep_wide_quiet.raw"
 SAME_DRAW_TOLERANCE = 1e-6
+
+# the tone's peak EMF at the corners of each schedule's pwl, and its raised-cosine start
+NOISY_TONE = ((0.0, -70), (23.0e-6, -70), (23.1e-6, -65), (33.0e-6, -65))
+WIDE_TONE = ((0.0, -75), (WIDE_END, -75))
+TONE_RAMP = 0.5e-6
 
 
 def noisy_window_end(index):
@@ -126,13 +134,37 @@ def _applied_sigma(plot, name, sign, density):
     return draws
 
 
-def pair_readings(directory, names, density, windows):
+def tone_emf(time, tone):
+    """The source's EMF without noise: the tone of a pwl schedule of (time, dBm) with
+    its raised-cosine start."""
+    time = np.real(np.asarray(time))
+    corners = np.array([point for point, _ in tone])
+    peaks = np.array([dbm_to_peak(level) for _, level in tone])
+    ramp = np.where(time < TONE_RAMP, 0.5 * (1 - np.cos(np.pi * time / TONE_RAMP)), 1.0)
+    return np.interp(time, corners, peaks) * ramp * np.sin(2 * np.pi * IF_HZ * time)
+
+
+def _checked_injection(plot, name, tone):
+    """The EMF must be the tone plus the scaled draws, so that the noise of the
+    checked source is the noise that reaches the chain."""
+    scale = np.real(np.asarray(plot["v(nsign)"]))
+    noise = scale * np.real(np.asarray(plot["v(nunit)"]))
+    error = np.real(np.asarray(plot["v(emf)"])) - tone_emf(plot["time"], tone) - noise
+    if np.max(np.abs(error)) > 1e-3 * np.max(np.abs(scale)):
+        raise MeasureError(f"{name}: the EMF is not the tone plus the noise source")
+
+
+def pair_readings(directory, names, density, windows, tone=None):
     """Readings of a noisy run and of its run with the negative noise, averaged. The
-    two runs must play the same draws, with opposite signs. Returns the averaged
-    readings and half the difference of the two runs (the odd-order part)."""
+    two runs must play the same draws, with opposite signs, into the EMF when a tone
+    schedule is given. Returns the averaged readings and half the difference of the
+    two runs (the odd-order part)."""
     plots = [_plot(directory, name) for name in names]
     first, second = (_applied_sigma(plot, name, sign, density)
                      for plot, name, sign in zip(plots, names, (1.0, -1.0)))
+    if tone is not None:
+        for plot, name in zip(plots, names):
+            _checked_injection(plot, name, tone)
     if first.size != second.size:
         raise MeasureError(f"{names[0]} and {names[1]} differ in length")
     if np.max(np.abs(first - second)) > SAME_DRAW_TOLERANCE * np.std(first):
@@ -143,19 +175,28 @@ def pair_readings(directory, names, density, windows):
     return runs.mean(axis=0), (runs[0] - runs[1]) / 2
 
 
+def _quiet_readings(directory, name, windows):
+    plot = _plot(directory, name)
+    return np.array([mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, end,
+                                       int(round(window * IF_HZ))) for end, window in windows])
+
+
 def noisy_readings(directory):
     """Paired readings of the noisy staircase, after checking that the source carried
-    the density of the same run's .noise at 10 MHz."""
+    the density of the same run's .noise at 10 MHz, their odd-order parts, and the
+    readings of the silent run of the same schedule."""
     density = density_at_if(_plot(directory, "sweep_noise.raw"))
-    readings, odd = pair_readings(directory, NOISY_RUNS, density,
-                                  list(zip(NOISY_END, NOISY_WINDOW)))
-    return density, readings, odd
+    windows = list(zip(NOISY_END, NOISY_WINDOW))
+    readings, odd = pair_readings(directory, NOISY_RUNS, density, windows, NOISY_TONE)
+    return density, readings, odd, _quiet_readings(directory, NOISY_QUIET, windows)
 
 
 def wide_reading(directory, density):
-    """The paired -75 dBm reading with input noise, checked as the noisy staircase is."""
-    readings, odd = pair_readings(directory, WIDE_RUNS, density, [(WIDE_END, WIDE_WINDOW)])
-    return readings[0], odd[0]
+    """The paired -75 dBm reading with input noise, checked as the noisy staircase is,
+    its odd-order part and the silent reading of the same schedule."""
+    windows = [(WIDE_END, WIDE_WINDOW)]
+    readings, odd = pair_readings(directory, WIDE_RUNS, density, windows, WIDE_TONE)
+    return readings[0], odd[0], _quiet_readings(directory, WIDE_QUIET, windows)[0]
 
 
 def sweep_supply(directory):
@@ -165,24 +206,25 @@ def sweep_supply(directory):
 
 def floor_readings(directory):
     """Silent readings and limiter amplitudes of the staircase, the noise density, the
-    paired noisy readings by level and their odd-order parts, and the staircase with
-    the noisy readings in place."""
+    paired noisy readings by level, their odd-order parts, the silent readings of the
+    noisy schedules, and the staircase with the noisy readings in place."""
     silent, amplitudes = sweep_readings(directory)
-    density, noisy_low, odd_low = noisy_readings(directory)
+    density, noisy_low, odd_low, quiet_low = noisy_readings(directory)
     noisy = dict(zip(NOISY_LEVELS, noisy_low))
     odd = dict(zip(NOISY_LEVELS, odd_low))
+    quiet = dict(zip(NOISY_LEVELS, quiet_low))
     # the deck runs -75 dBm with noise at typical supply, where the wide range is stated
     if abs(sweep_supply(directory) - TYPICAL_SUPPLY) <= SUPPLY_TOLERANCE:
-        noisy[WIDE_LEVEL], odd[WIDE_LEVEL] = wide_reading(directory, density)
+        noisy[WIDE_LEVEL], odd[WIDE_LEVEL], quiet[WIDE_LEVEL] = wide_reading(directory, density)
     readings = silent.copy()
     for level, reading in noisy.items():
         readings[SWEEP_LEVELS.index(level)] = reading
-    return silent, amplitudes, density, noisy, odd, readings
+    return silent, amplitudes, density, noisy, odd, quiet, readings
 
 
 def sweep_figures(directory):
     levels = np.array(SWEEP_LEVELS, dtype=float)
-    silent, amplitudes, density, noisy, odd, readings = floor_readings(directory)
+    silent, amplitudes, density, noisy, odd, quiet, readings = floor_readings(directory)
 
     figures = {}
     for level, reading in zip(SWEEP_LEVELS, silent):
@@ -199,10 +241,14 @@ def sweep_figures(directory):
     figures["err_db"] = conformity(levels, readings, -70, -20)[0]
     if WIDE_LEVEL in noisy:
         figures["err_wide_db"] = conformity(levels, readings, -75, -15)[0]
+    # lifts against the silent run of the same schedule, because the staircase's low
+    # levels are still settling when they are read
     for level in sorted(noisy):
-        lift = (noisy[level] - silent[SWEEP_LEVELS.index(level)]) / slope
-        figures[f"lift_{_label(level)}_db"] = float(lift)
-        figures[f"odd_{_label(level)}_db"] = float(odd[level] / slope)
+        label = _label(level)
+        figures[f"lift_{label}_db"] = float((noisy[level] - quiet[level]) / slope)
+        figures[f"odd_{label}_db"] = float(odd[level] / slope)
+        figures[f"lag_{label}_db"] = float((quiet[level] - silent[SWEEP_LEVELS.index(level)])
+                                           / slope)
 
     index = SWEEP_LEVELS.index(-20)
     end = sweep_window_end(index)

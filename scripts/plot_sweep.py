@@ -22,7 +22,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        readings, amplitudes, _, noisy_by_level, _, lifted = floor_readings(args.run)
+        readings, amplitudes, _, noisy_by_level, _, _, lifted = floor_readings(args.run)
         levels = np.array(SWEEP_LEVELS, dtype=float)
         _, slope, _ = conformity(levels, readings, -70, -20)
     except (RawError, MeasureError) as error:

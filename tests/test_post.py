@@ -10,10 +10,10 @@ import numpy as np
 import pytest
 
 from meas import dbm_to_peak
-from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS, NOISY_RUNS,
-                          NOISY_WINDOW, OFFSET_END, SUPPLY_TOLERANCE, TYPICAL_SUPPLY,
-                          WIDE_END, WIDE_LEVEL, WIDE_RUNS, WIDE_WINDOW, noisy_window_end,
-                          sweep_window_end)
+from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS, NOISY_QUIET,
+                          NOISY_RUNS, NOISY_TONE, NOISY_WINDOW, OFFSET_END, SUPPLY_TOLERANCE,
+                          TYPICAL_SUPPLY, WIDE_END, WIDE_LEVEL, WIDE_QUIET, WIDE_RUNS,
+                          WIDE_TONE, WIDE_WINDOW, noisy_window_end, sweep_window_end, tone_emf)
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
@@ -49,34 +49,45 @@ def _settled(t, target, tau=0.4e-6):
     return out
 
 
-def _noisy_run(t, target, noise_density, scale_error, sign=1.0, seed=5):
+def _noisy_run(t, target, noise_density, scale_error, sign=1.0, seed=5, tone=None,
+               injected=True):
     # unit gaussian draws, one a noise step and held, scaled by v(nsign) as the deck does
     sigma = scale_error * noise_density / math.sqrt(2 * NOISE_STEP)
     step = np.floor((t - NOISE_DELAY) / NOISE_STEP).astype(int)
     draws = np.random.default_rng(seed).normal(0.0, 1.0, int(step.max()) + 1)
     draws /= np.std(draws)
     samples = np.where(step >= 0, draws[np.clip(step, 0, None)], 0.0)
-    return {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
-            "v(nunit)": samples, "v(nsign)": np.full_like(t, sign * sigma)}
+    run = {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
+           "v(nunit)": samples, "v(nsign)": np.full_like(t, sign * sigma)}
+    if tone is not None:
+        run["v(emf)"] = tone_emf(t, tone) + (sign * sigma * samples if injected else 0.0)
+    return run
 
 
-def _write_pair(directory, names, t, target, odd, noise_density, scale_error, fault):
+def _write_pair(directory, names, t, target, odd, noise_density, scale_error, fault, tone):
     """A noisy run with target + odd and its negative run with target - odd."""
     signs = (1.0, 1.0) if fault == "sign" else (1.0, -1.0)
     seeds = (5, 6) if fault == "draws" else (5, 5)
     for name, sign, seed, part in zip(names, (1.0, -1.0), seeds, (odd, -odd)):
         run = _noisy_run(t, target + part, noise_density, scale_error, signs[names.index(name)],
-                         seed)
+                         seed, tone, injected=fault != "injection")
         if fault == "short" and sign < 0:
             run = {key: value[:-2000] for key, value in run.items()}
         write_raw(directory / name, run)
 
 
+def _write_quiet(directory, name, t, target):
+    write_raw(directory / name,
+              {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)})
+
+
 def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9, lift=None,
-                scale_error=1.0, drop=None, supply=TYPICAL_SUPPLY, odd=None, fault=None):
+                scale_error=1.0, drop=None, supply=TYPICAL_SUPPLY, odd=None, fault=None,
+                lag=None):
     """Raw files as the sweep deck writes them: the silent staircase with the readings
-    law(level), the noisy pair near the floor reading law(level) + lift[level] plus and
-    minus odd[level], and the noisy -75 dBm pair at 1.8 V."""
+    law(level), the silent run of the noisy schedule reading law(level) + lag[level],
+    the noisy pair reading that plus lift[level], plus and minus odd[level], and the
+    same three at -75 dBm at 1.8 V."""
     t = np.linspace(0, sweep_window_end(len(LEVELS) - 1), 158001)
     target = np.zeros_like(t)
     gain = np.zeros_like(t)
@@ -97,31 +108,38 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
     write_raw(directory / "sweep.raw", columns)
     write_noise_spectrum(directory, "sweep_noise.raw", None, noise_density)
 
-    lift = lift or {}
-    odd = odd or {}
+    lift, odd, lag = lift or {}, odd or {}, lag or {}
     t = np.linspace(0, noisy_window_end(len(NOISY_LEVELS) - 1), 66001)
+    quiet = np.zeros_like(t)
     target = np.zeros_like(t)
     part = np.zeros_like(t)
     start = 0.0
     for index, level in enumerate(NOISY_LEVELS):
         end = noisy_window_end(index)
         held = (t >= start) & (t <= end)
-        target[held] = law(level) + lift.get(level, 0.0)
+        quiet[held] = law(level) + lag.get(level, 0.0)
+        target[held] = quiet[held] + lift.get(level, 0.0)
         part[held] = odd.get(level, 0.0)
         start = end
+    if drop != NOISY_QUIET:
+        _write_quiet(directory, NOISY_QUIET, t, quiet)
     names = [name for name in NOISY_RUNS if name != drop]
     if len(names) == 2:
-        _write_pair(directory, names, t, target, part, noise_density, scale_error, fault)
+        _write_pair(directory, names, t, target, part, noise_density, scale_error, fault,
+                    NOISY_TONE)
     else:
         for name in names:
-            write_raw(directory / name, _noisy_run(t, target, noise_density, scale_error))
+            write_raw(directory / name,
+                      _noisy_run(t, target, noise_density, scale_error, tone=NOISY_TONE))
 
     if supply != TYPICAL_SUPPLY or drop == "wide":
         return
-    t = np.linspace(0, WIDE_END, 62001)
-    target = np.full_like(t, law(WIDE_LEVEL) + lift.get(WIDE_LEVEL, 0.0))
+    t = np.linspace(0, WIDE_END, 78001)
+    quiet = np.full_like(t, law(WIDE_LEVEL) + lag.get(WIDE_LEVEL, 0.0))
+    _write_quiet(directory, WIDE_QUIET, t, quiet)
     part = np.full_like(t, odd.get(WIDE_LEVEL, 0.0))
-    _write_pair(directory, list(WIDE_RUNS), t, target, part, noise_density, scale_error, None)
+    _write_pair(directory, list(WIDE_RUNS), t, quiet + lift.get(WIDE_LEVEL, 0.0), part,
+                noise_density, scale_error, None, WIDE_TONE)
 
 
 def write_noise_spectrum(directory, noise_name, gain_name, density, gain=1e4):
@@ -159,14 +177,14 @@ def test_sweep_of_a_known_law(tmp_path):
     assert figures["settle_us"] == pytest.approx(0.4 * math.log(50), abs=0.15)
 
 
-@pytest.mark.parametrize("lift_db, odd_db", [({-75: 3.0, -70: 1.0, -65: 0.2},
-                                              {-75: 0.9, -70: -0.6, -65: 0.3}),
-                                             ({-75: -0.4, -70: 0.5, -65: -0.1},
-                                              {-75: -0.2, -70: 0.0, -65: 0.7})])
-def test_sweep_takes_the_noisy_readings_near_the_floor(tmp_path, lift_db, odd_db):
+@pytest.mark.parametrize("lift_db, odd_db, lag_db", [
+    ({-75: 3.0, -70: 1.0, -65: 0.2}, {-75: 0.9, -70: -0.6, -65: 0.3}, {-75: 0.0, -70: 0.2, -65: 0.0}),
+    ({-75: -0.4, -70: 0.5, -65: -0.1}, {-75: -0.2, -70: 0.0, -65: 0.7}, {-75: -0.3, -70: 0.0, -65: 0.1})])
+def test_sweep_takes_the_noisy_readings_near_the_floor(tmp_path, lift_db, odd_db, lag_db):
     law = lambda level: 0.01 * (level + 100)  # noqa: E731
     write_sweep(tmp_path, law, lift={level: 0.01 * value for level, value in lift_db.items()},
-                odd={level: 0.01 * value for level, value in odd_db.items()})
+                odd={level: 0.01 * value for level, value in odd_db.items()},
+                lag={level: 0.01 * value for level, value in lag_db.items()})
     result, figures = run_post("sweep", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["err_silent_db"] == pytest.approx(0.0, abs=0.01)
@@ -174,8 +192,10 @@ def test_sweep_takes_the_noisy_readings_near_the_floor(tmp_path, lift_db, odd_db
     for level, value in lift_db.items():
         assert figures[f"lift_m{-level}_db"] == pytest.approx(value, abs=0.01)
         assert figures[f"odd_m{-level}_db"] == pytest.approx(odd_db[level], abs=0.01)
+        assert figures[f"lag_m{-level}_db"] == pytest.approx(lag_db[level], abs=0.01)
     levels = np.arange(-75, -10, 5, dtype=float)
-    readings = law(levels) + np.array([0.01 * lift_db.get(level, 0.0) for level in levels])
+    readings = law(levels) + np.array([0.01 * (lift_db.get(level, 0.0) + lag_db.get(level, 0.0))
+                                       for level in levels])
     for low, high, name in ((-70, -20, "err_db"), (-75, -15, "err_wide_db")):
         chosen = (levels >= low) & (levels <= high)
         fit = np.polyfit(levels[chosen], readings[chosen], 1)
@@ -190,7 +210,7 @@ def test_sweep_with_a_wrong_noise_source_fails(tmp_path, scale_error):
     assert_refused(result, figures, "density")
 
 
-@pytest.mark.parametrize("name", NOISY_RUNS)
+@pytest.mark.parametrize("name", NOISY_RUNS + (NOISY_QUIET,))
 def test_sweep_without_one_of_its_noisy_runs_fails(tmp_path, name):
     write_sweep(tmp_path, lambda level: 0.01 * (level + 100), drop=name)
     result, figures = run_post("sweep", tmp_path)
@@ -198,7 +218,7 @@ def test_sweep_without_one_of_its_noisy_runs_fails(tmp_path, name):
 
 
 @pytest.mark.parametrize("fault, word", [("sign", "wrong sign"), ("draws", "same noise"),
-                                         ("short", "length")])
+                                         ("short", "length"), ("injection", "EMF")])
 def test_sweep_with_noisy_runs_that_are_no_pair_fails(tmp_path, fault, word):
     write_sweep(tmp_path, lambda level: 0.01 * (level + 100), fault=fault)
     result, figures = run_post("sweep", tmp_path)
@@ -293,19 +313,24 @@ def test_sweep_deck_holds_the_schedule_of_the_post():
         held = np.interp(np.linspace(start + 0.2e-6, end, 20), times, peaks)
         assert held == pytest.approx(dbm_to_peak(level), rel=1e-3)
         start = end
-    assert deck.count(f"tran 0.5n {NOISY_END[-1] * 1e6:.0f}u") == 2
+    assert times == pytest.approx([point for point, _ in NOISY_TONE], abs=1e-12)
+    assert peaks == pytest.approx([dbm_to_peak(level) for _, level in NOISY_TONE], rel=1e-4)
+    # the silent run of the schedule and the pair
+    assert deck.count(f"tran 0.5n {NOISY_END[-1] * 1e6:.0f}u") == 3
+    assert f"write {NOISY_QUIET} v(rssi)" in deck and f"write {WIDE_QUIET} v(rssi)" in deck
     assert f"(step gt 0)*({NOISE_DELAY * 1e6:.0f}e-6 + {NOISE_STEP * 1e9:.0f}e-9*(step - 1))" in deck
     draws = int(deck[deck.index("let step = vector(") + 18:].split(")")[0])
     assert NOISE_DELAY + NOISE_STEP * (draws - 1) >= max(NOISY_END[-1], WIDE_END)
     for name in NOISY_RUNS + WIDE_RUNS:
-        assert f"write {name} v(rssi) v(nunit) v(nsign)" in deck
+        assert f"write {name} v(rssi) v(nunit) v(nsign) v(emf)" in deck
     assert deck.count("alter vsign dc = $noise_sigma") == 2
     assert deck.count("alter vsign dc = -$noise_sigma") == 2
 
     assert WIDE_END - WIDE_WINDOW >= NOISE_DELAY + 3e-6 - 1e-12
     assert (f"alter @vampn[pwl] = [ 0 {dbm_to_peak(WIDE_LEVEL):.5g} {WIDE_END:.3g} "
             f"{dbm_to_peak(WIDE_LEVEL):.5g} ]") in deck
-    assert deck.count(f"tran 0.5n {WIDE_END * 1e6:.0f}u") == 2
+    assert WIDE_TONE == ((0.0, WIDE_LEVEL), (WIDE_END, WIDE_LEVEL))
+    assert deck.count(f"tran 0.5n {WIDE_END * 1e6:.0f}u") == 3
     assert f"if abs(supply - {TYPICAL_SUPPLY}) lt {SUPPLY_TOLERANCE:g}" in deck
 
 
