@@ -326,10 +326,11 @@ from signoff sim runs of the chain schematic, as named.
    give a sigma of the paired reading of 0.027 dB at -70 dBm over 8 us, 0.025 dB at -65 dBm
    over 4 us and 0.050 dB at -75 dBm over 24 us, where single runs scatter by 0.21, 0.11 and
    0.21 dB. Against silent runs of the same schedules the noise lowers the reading by 0.089,
-   0.095 and 0.015 dB. The lift that the sweep prints is taken against the silent staircase,
-   whose -70 dBm level still rises about 0.07 dB in its last microsecond and reads 0.19 dB below
-   its settled value at tt, so lift_m70_db sits that much higher. err_db takes the noisy
-   readings themselves and is not affected. A first level of 15 us instead of 9 us was tried
+   0.095 and 0.015 dB. The staircase's -70 dBm level still rises about 0.07 dB in its last
+   microsecond and reads 0.19 dB below its settled value at tt, so a lift taken against it sat
+   that much too high. The sweep now runs the noisy schedule once on silent devices and takes
+   each lift against that run, and lag_m70_db and its kin print how far the staircase reading
+   lies below it. err_db takes the noisy readings themselves and was not affected. A first level of 15 us instead of 9 us was tried
    and dropped, because the -75 dBm level was already settled and the -70 dBm level, which
    follows a 5 dB step, read the same.
 
