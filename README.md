@@ -61,11 +61,12 @@ in the planted fault. Corners are tt (1.8 V, 27 C), ss_hot_lorc and ss_hot_hirc 
 CI signs the IP off on the extracted chain. Every binding row but the model's is met at every
 corner there, and `signoff run signoff/rssi.toml` ends SIGNOFF OPEN with only the model row and
 the project's row rect_matching (out of reach after three attempts) open. The conformity error
-is 0.18 to 0.30 dB on the extracted chain, with the readings at -70 and -65 dBm taken with
-seeded input noise. The rectifier's clamp (doc/architecture.rst, section 2) brought the
-extracted error at ss_cold_hirc from 1.10 to 0.29 dB, because each rectifier coming out of its
-dead zone no longer slews its mirror's gate over half a volt. The upper band edge of the
-extracted chain holds 15.2 MHz at ss_hot_hirc.
+is CONF_EXT dB on the extracted chain. The readings at -70 and -65 dBm (and -75 dBm for the wide
+range) are taken with seeded input noise at the density of the chain's own .noise run, each as
+the mean of two runs with the same draws of opposite sign, which scatters by 0.025 to 0.050 dB
+over six draws at tt against about 0.2 dB for one run (`make noisy-draws`,
+doc/results/noisy_draws.csv). The noise lowers those readings by about 0.1 dB. The upper band
+edge of the extracted chain holds FHIGH_MIN MHz at ss_hot_hirc.
 
 The offset row, RSSI at -60 dBm with -50, 0 and +50 mV at the input over 30 fixed-seed samples
 at tt, is met on both netlists. The table gives the statistics of the deviation.
@@ -75,12 +76,15 @@ at tt, is met on both netlists. The table gives the statistics of the deviation.
 | schematic | 0.67 dB (sample 9) | none | +0.06 dB | 0.239 dB | +0.02 dB | 0.275 dB |
 | extracted | 0.53 dB (sample 4) | none | -0.08 dB | 0.243 dB | -0.12 dB | 0.341 dB |
 
-The drawn chain is 907.0 x 523.4 um (0.475 mm2). `signoff run signoff/rssi_chain.toml` ends
-SIGNOFF PASS: KLayout and Magic DRC are clean, LVS matches, the planted layout fault is caught,
-and the chain alone gives 83.7 to 91.3 dB at 10 MHz over the five corners (row chain_gain). On
-the extracted chain the reverse transfer from the limiter output to the LNA gates lies 80 to
-83 dB below the inverse of the chain gain, and the limiter output 8 to 10 us after a burst is
-at most 0.0021 mV at every corner (ringdown).
+The drawn chain is 872.7 x 362.1 um (0.316 mm2), against the plan's 0.05 mm2, which its MIM
+and MOS diffusion alone exceed (listed in signoff/pending with six recorded attempts). Every
+resistor pair is drawn in common-centroid halves and the rectifier's output mirror in one
+interdigitated row. `signoff run signoff/rssi_chain.toml` ends SIGNOFF PASS: KLayout and Magic
+DRC are clean, LVS matches, the planted layout fault is caught, and the chain alone gives
+CHAIN_GAIN dB at 10 MHz over the five corners (row chain_gain). On the extracted chain the
+reverse transfer from the limiter output to the LNA gates lies 92.7 to 94.5 dB below the
+inverse of the chain gain (ac testbench, commit 5a19f3a), and the limiter output 8 to 10 us
+after a burst is at most RING_MAX mV at every corner (ringdown).
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
 
@@ -115,7 +119,8 @@ runs a testbench on the chain schematic instead, and `make results` runs every c
 on both and prints the table above. `make blocks`
 runs the block testbenches under benches/blocks/ through `signoff sim` at tt (or CORNER), `make
 crossings` runs each block's shortest testbench at the crossing corners of
-signoff/crossings.toml, and `make dip` runs the supply dip. CI runs `.ci/run`, which installs
+signoff/crossings.toml, `make dip` runs the supply dip, and `make noisy-draws` runs the sweep's
+noisy readings over six draws at tt and writes doc/results/noisy_draws.csv. CI runs `.ci/run`, which installs
 what it uses and then runs `make test`.
 
 ## 4 Testbench run time
@@ -158,7 +163,7 @@ the same figures.
 | tests/ | pytest suite, its written cases (tests/cases/) and the planted faults (tests/faults/) |
 | layout/ | layout/rssi_chain.py, the klayout.db script that draws rssi_chain |
 | scripts/ | sweep and layout plots, the merging of the extracted netlist, the results table |
-| doc/ | architecture, design review, design notes, plots |
+| doc/ | architecture, design review, design notes, attempts at missed limits, plots, results of the runs outside CI |
 
 The references that frame the design are "An Offset-Free 10 MHz Limiting Amplifier Designed for
 a 5.8 GHz ETC Receiver" (Jiang et al., sections 2 and 3) and "A 14-mW PLL-less Receiver in
