@@ -334,6 +334,9 @@ from signoff sim runs of the chain schematic, as named.
    and dropped, because the -75 dBm level was already settled and the -70 dBm level, which
    follows a 5 dB step, read the same.
 
+   With the paired runs the sweep takes 54 CPU minutes over the five corners in CI against 79
+   before, and `.ci/run` on a clean clone took 19 min 14 s and 108 CPU minutes.
+
    The -65 dBm lift of 0.27 to 0.42 dB that the single 8 us reading gave at every corner is not
    seen with pairs, and its cause was not found. Every corner draws the same sequence, because
    the seed is fixed, so one draw's error appears at all of them alike.

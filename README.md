@@ -33,63 +33,64 @@ as schematic / extracted. The schematic figure comes from the chain schematic (c
 with bias, chain and load, junction areas and estimated wire loads), the extracted one from the
 drawn rssi_chain extracted by Magic with its parallel units merged (`make extract`) and the bias
 and load still schematic. The extracted figures are those of `signoff run signoff/rssi.toml` in
-CI on a clean clone of commit 52b9cbd, and the schematic ones come from `signoff sim signoff/rssi.toml BENCH
---corner CORNER --schematic` (the offset with `--samples 30`), as `make results` runs them, on
-commits 8d79216 and 6346145, which differ from the signed-off tree only in where KLU is set and
-in the planted fault. Corners are tt (1.8 V, 27 C), ss_hot_lorc and ss_hot_hirc (ss, 1.62 V,
-85 C, low and high passives), ss_cold_hirc (ss, 1.62 V, -40 C, high) and ff_cold_lorc (ff,
-1.98 V, -40 C, low). A row held at tt alone shows tt alone.
+CI on a clean clone of commit 0d98669, and the schematic ones come from `signoff sim
+signoff/rssi.toml BENCH --corner CORNER --schematic` (the offset with `--samples 30`), as `make
+results` runs them, on commit 6153186, whose cells are those of 0d98669 and whose sweep lacks
+only the silent run that the lifts are now taken against. Corners are tt (1.8 V, 27 C),
+ss_hot_lorc and ss_hot_hirc (ss, 1.62 V, 85 C, low and high passives), ss_cold_hirc (ss,
+1.62 V, -40 C, high) and ff_cold_lorc (ff, 1.98 V, -40 C, low). A row held at tt alone shows tt
+alone.
 
 | Row | Figure | Limit | tt | ss_hot_lorc | ss_hot_hirc | ss_cold_hirc | ff_cold_lorc |
 |---|---|---|---|---|---|---|---|
-| conformity | sweep.err_db | at most 1.0 dB | 0.30 / 0.27 | 0.42 / 0.18 | 0.27 / 0.29 | 0.15 / 0.29 | 0.29 / 0.30 |
-| function_tt | sweep.err_db | at most 1.0 dB | 0.30 / 0.27 |  |  |  |  |
-| gain | ac.gain_db | at least 80 dB | 91.2 / 88.3 | 86.5 / 83.7 | 93.1 / 89.9 | 94.3 / 91.3 | 87.3 / 84.6 |
-| band_low | ac.f_low_mhz | at most 5 MHz | 1.90 / 1.53 | 2.56 / 2.12 | 1.46 / 1.13 | 1.55 / 1.22 | 2.53 / 2.11 |
-| band_high | ac.f_high_mhz | at least 15 MHz | 26.7 / 16.7 | 31.9 / 18.6 | 23.4 / 15.2 | 23.8 / 15.6 | 31.5 / 19.0 |
-| noise | noise.vn_nv | at most 9 nV/rtHz | 6.21 / 6.38 | 7.05 / 7.26 | 6.82 / 7.00 | 5.20 / 5.33 | 5.67 / 5.83 |
-| limiter | sweep.lim_var_db | at most 1.0 dB | 0.003 / 0.001 | 0.007 / 0.002 | 0.001 / 0.003 | 0.003 / 0.001 | 0.008 / 0.001 |
-| offset | offset.dev_db | at most 1.0 dB, 30 samples | 0.67 / 0.53 |  |  |  |  |
+| conformity | sweep.err_db | at most 1.0 dB | 0.23 / 0.11 | 0.38 / 0.11 | 0.21 / 0.08 | 0.05 / 0.16 | 0.29 / 0.17 |
+| function_tt | sweep.err_db | at most 1.0 dB | 0.23 / 0.11 |  |  |  |  |
+| gain | ac.gain_db | at least 80 dB | 91.2 / 88.4 | 86.5 / 83.8 | 93.0 / 89.9 | 94.4 / 91.4 | 87.4 / 84.7 |
+| band_low | ac.f_low_mhz | at most 5 MHz | 1.91 / 1.54 | 2.57 / 2.13 | 1.46 / 1.14 | 1.55 / 1.23 | 2.54 / 2.12 |
+| band_high | ac.f_high_mhz | at least 15 MHz | 27.0 / 16.9 | 32.1 / 18.9 | 23.7 / 15.4 | 24.0 / 15.7 | 31.7 / 19.2 |
+| noise | noise.vn_nv | at most 9 nV/rtHz | 6.21 / 6.37 | 7.05 / 7.24 | 6.82 / 6.98 | 5.20 / 5.32 | 5.66 / 5.81 |
+| limiter | sweep.lim_var_db | at most 1.0 dB | 0.003 / 0.003 | 0.006 / 0.004 | 0.003 / 0.003 | 0.003 / 0.001 | 0.008 / 0.002 |
+| offset | offset.dev_db | at most 1.0 dB, 30 samples | 0.58 / 0.46 |  |  |  |  |
 | supply | idd.idd_ua | at most 800 uA | 731 / 730 |  |  |  |  |
-| stability | ringdown.ring_mv | at most 10 mV | 2.7e-02 / 1.2e-03 | 4.9e-03 / 2.0e-03 | 1.5e-02 / 9.1e-04 | 2.2e-02 / 2.0e-04 | 1.2e-02 / 1.7e-03 |
+| stability | ringdown.ring_mv | at most 10 mV | 2.6e-02 / 1.6e-03 | 1.7e-03 / 2.9e-03 | 1.8e-02 / 1.6e-03 | 2.1e-02 / 1.6e-03 | 9.2e-03 / 1.5e-03 |
 | bias_loop | loop.pm_deg | at least 60 deg | 103.1 / 103.0 | 100.8 / 100.6 | 103.2 / 103.1 | 104.8 / 104.7 | 103.1 / 102.9 |
-| startup | startup.settle_us | at most 20 us | 9.8 / 11.0 | 8.8 / 11.1 | 12.2 / 14.3 | 10.6 / 11.6 | 7.7 / 10.6 |
-| vb_tie | idd.vb_err_mv | within 10 mV | 2.7 / 2.5 | 1.5 / 1.6 | 0.4 / 0.3 | -2.9 / -2.8 | 4.5 / 4.3 |
-| conformity_wide | sweep.err_wide_db | at most 1.0 dB (stretch) | 0.99 / 0.31 |  |  |  |  |
-| noise_low | noise.vn_nv | at most 7 nV/rtHz (stretch) | 6.21 / 6.38 | 7.05 / 7.26 | 6.82 / 7.00 | 5.20 / 5.33 | 5.67 / 5.83 |
+| startup | startup.settle_us | at most 20 us | 9.7 / 10.8 | 8.8 / 9.5 | 12.2 / 12.8 | 10.6 / 11.5 | 7.7 / 8.7 |
+| vb_tie | idd.vb_err_mv | within 10 mV | 2.7 / 2.4 | 1.5 / 1.5 | 0.4 / 0.1 | -2.9 / -2.9 | 4.5 / 4.3 |
+| conformity_wide | sweep.err_wide_db | at most 1.0 dB (stretch) | 0.97 / 0.32 |  |  |  |  |
+| noise_low | noise.vn_nv | at most 7 nV/rtHz (stretch) | 6.21 / 6.37 | 7.05 / 7.24 | 6.82 / 6.98 | 5.20 / 5.32 | 5.66 / 5.81 |
 
 CI signs the IP off on the extracted chain. Every binding row but the model's is met at every
 corner there, and `signoff run signoff/rssi.toml` ends SIGNOFF OPEN with only the model row and
 the project's row rect_matching (out of reach after three attempts) open. The conformity error
-is CONF_EXT dB on the extracted chain. The readings at -70 and -65 dBm (and -75 dBm for the wide
+is 0.08 to 0.17 dB on the extracted chain. The readings at -70 and -65 dBm (and -75 dBm for the wide
 range) are taken with seeded input noise at the density of the chain's own .noise run, each as
 the mean of two runs with the same draws of opposite sign, which scatters by 0.025 to 0.050 dB
 over six draws at tt against about 0.2 dB for one run (`make noisy-draws`,
 doc/results/noisy_draws.csv). The noise lowers those readings by about 0.1 dB. The upper band
-edge of the extracted chain holds FHIGH_MIN MHz at ss_hot_hirc.
+edge of the extracted chain holds 15.4 MHz at ss_hot_hirc.
 
 The offset row, RSSI at -60 dBm with -50, 0 and +50 mV at the input over 30 fixed-seed samples
 at tt, is met on both netlists. The table gives the statistics of the deviation.
 
 | Netlist | Worst | Beyond 1 dB | Mean at -60 dBm | Sigma at -60 dBm | Mean at -20 dBm | Sigma at -20 dBm |
 |---|---|---|---|---|---|---|
-| schematic | 0.67 dB (sample 9) | none | +0.06 dB | 0.239 dB | +0.02 dB | 0.275 dB |
-| extracted | 0.53 dB (sample 4) | none | -0.08 dB | 0.243 dB | -0.12 dB | 0.341 dB |
+| schematic | 0.58 dB (sample 20) | none | -0.03 dB | 0.245 dB | -0.07 dB | 0.238 dB |
+| extracted | 0.46 dB (sample 25) | none | -0.06 dB | 0.218 dB | -0.00 dB | 0.351 dB |
 
 The drawn chain is 872.7 x 362.1 um (0.316 mm2), against the plan's 0.05 mm2, which its MIM
 and MOS diffusion alone exceed (listed in signoff/pending with six recorded attempts). Every
 resistor pair is drawn in common-centroid halves and the rectifier's output mirror in one
 interdigitated row. `signoff run signoff/rssi_chain.toml` ends SIGNOFF PASS: KLayout and Magic
 DRC are clean, LVS matches, the planted layout fault is caught, and the chain alone gives
-CHAIN_GAIN dB at 10 MHz over the five corners (row chain_gain). On the extracted chain the
+83.8 to 91.4 dB at 10 MHz over the five corners (row chain_gain). On the extracted chain the
 reverse transfer from the limiter output to the LNA gates lies 92.7 to 94.5 dB below the
 inverse of the chain gain (ac testbench, commit 5a19f3a), and the limiter output 8 to 10 us
-after a burst is at most RING_MAX mV at every corner (ringdown).
+after a burst is at most 0.0029 mV at every corner (ringdown).
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
 
 The sweep plot was written by scripts/plot_sweep.py from the tt sweep of the extracted chain
-in CI's `signoff run` of commit 6346145. The layout plot was written by scripts/plot_layout.py
+in CI's `signoff run` of commit 0d98669. The layout plot was written by scripts/plot_layout.py
 from the GDS that `make layout` draws.
 
 ![Drawn chain](doc/plots/rssi_chain_layout.png)
@@ -127,29 +128,28 @@ what it uses and then runs `make test`.
 
 Each chain testbench runs one ngspice process with one thread, and the transient testbenches
 solve with KLU. The times below are the wall times of single runs in CI on a clean clone of
-commit 52b9cbd (extracted chain) and of `signoff sim --schematic` on commits 8d79216 and
-6346145, with other runs sharing the eight cores, each with the kit's model load of a few
-seconds.
+commit 0d98669 (extracted chain) and of `signoff sim --schematic` on commit 6153186, with
+other runs sharing the eight cores, each with the kit's model load of a few seconds.
 
 | Testbench | What it runs | Schematic | Extracted |
 |---|---|---|---|
-| sweep | .noise, a 105 us staircase from -75 to -15 dBm, 44 us at -70 and -65 dBm with input noise, and at 1.8 V 68 us at -75 dBm with input noise | 15 to 33 min a corner | 14 min a corner, 23 min at tt |
-| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 2 s | 4 to 6 s |
-| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 2 s | 5 to 7 s |
-| offset | six 6 us transients a sample, with and without mismatch | 1 to 2.2 min a sample, 43 min for 30 samples | 1.1 to 1.7 min a sample, 40 min for 30 samples |
-| idd | 3 us transient at -40 dBm | 7 to 12 s | 10 to 13 s |
-| ringdown | 13 us transient with a 2 us burst | 32 to 35 s | 30 to 38 s |
-| startup | 30 us transient from a 1 us supply ramp | 1 to 1.8 min | 1.4 to 1.6 min |
-| loop | loop-gain .ac of the vb buffer | 3 to 5 s | 2 to 3 s |
+| sweep | .noise, a 105 us staircase from -75 to -15 dBm, a silent 33 us run and a pair of noisy 33 us runs at -70 and -65 dBm, and at 1.8 V the same three of 39 us at -75 dBm | 6 to 9 min a corner | 9 to 11 min a corner, 16 min at tt |
+| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 4 s | 2 to 6 s |
+| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 3 to 5 s | 3 to 6 s |
+| offset | six 6 us transients a sample, with and without mismatch | 0.8 to 1.3 min a sample, 32 min for 30 samples | 0.7 to 1.2 min a sample, 30 min for 30 samples |
+| idd | 3 us transient at -40 dBm | 7 to 11 s | 12 to 18 s |
+| ringdown | 13 us transient with a 2 us burst | 20 to 30 s | 24 to 42 s |
+| startup | 30 us transient from a 1 us supply ramp | 1.3 to 1.8 min | 1.7 to 2.0 min |
+| loop | loop-gain .ac of the vb buffer | 2 to 3 s | 2 to 6 s |
 | rect_mc, rect_out_dc | rectifier alone, 30 samples and one corner | | 3 to 6 s a sample, 1 s |
 | chain (rssi_chain.toml) | .ac of the drawn chain alone | | about 15 s a corner |
 
-The schematic runs shared the machine with a CI run, so they took longer than alone. `make
-layout` takes 7 s, `make extract` about 30 s, and the drawn checks of signoff/rssi_chain.toml
-about 2 minutes. `.ci/run` on a clean clone of commit 52b9cbd with an empty HOME took 27 min
-5 s on eight cores and 137 CPU minutes in all (user and system time of the whole run), and on
-a clean clone of commit 5366ea1 with nothing beside it 28 min 41 s and 140 CPU minutes, with
-the same figures.
+`make layout` takes 7 s, `make extract` about 30 s, and the drawn checks of
+signoff/rssi_chain.toml about 2 minutes. `.ci/run` on a clean clone of commit 0d98669 with an
+empty HOME and nothing beside it took 19 min 14 s on eight cores and 108 CPU minutes in all
+(user and system time of the whole run). The noisy runs play their draws from a file, which
+sets no breakpoints, so the sweep takes 54 CPU minutes over the five corners against 79 with
+the trrandom source before. `make noisy-draws` takes about 35 minutes on one core.
 
 ## 5 Contents
 
