@@ -66,7 +66,8 @@ is 0.08 to 0.17 dB on the extracted chain. The readings at -70 and -65 dBm (and 
 range) are taken with seeded input noise at the density of the chain's own .noise run, each as
 the mean of two runs with the same draws of opposite sign, which scatters by 0.025 to 0.050 dB
 over six draws at tt against about 0.2 dB for one run (`make noisy-draws`,
-doc/results/noisy_draws.csv). The noise lowers those readings by about 0.1 dB. The upper band
+doc/results/noisy_draws.csv). Against silent runs of the same schedules the noise moves those
+readings by -0.12 to +0.05 dB. The upper band
 edge of the extracted chain holds 15.4 MHz at ss_hot_hirc.
 
 The offset row, RSSI at -60 dBm with -50, 0 and +50 mV at the input over 30 fixed-seed samples
@@ -84,7 +85,7 @@ interdigitated row. `signoff run signoff/rssi_chain.toml` ends SIGNOFF PASS: KLa
 DRC are clean, LVS matches, the planted layout fault is caught, and the chain alone gives
 83.8 to 91.4 dB at 10 MHz over the five corners (row chain_gain). On the extracted chain the
 reverse transfer from the limiter output to the LNA gates lies 92.7 to 94.5 dB below the
-inverse of the chain gain (ac testbench, commit 5a19f3a), and the limiter output 8 to 10 us
+inverse of the chain gain (ac testbench in the same CI run), and the limiter output 8 to 10 us
 after a burst is at most 0.0029 mV at every corner (ringdown).
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
