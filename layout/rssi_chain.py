@@ -200,7 +200,7 @@ def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None, 
     for k, letter in enumerate(pattern):
         places.setdefault(letter, []).append(k)
 
-    # joins, their nesting on each side, and the places whose ends lead down
+    # joins, their nesting on each side, and the strips whose ends connect downward
     joins, below = [], set(places.get("X", []))
     for letter, ks in places.items():
         if letter == "X":
@@ -218,7 +218,7 @@ def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None, 
         if any(a < c < b < e or c < a < e < b for c, e in same):
             raise ValueError(f"{pattern}: the joins of {letter} cross another")
         if side == "bottom" and any(a < k < b for k in below):
-            raise ValueError(f"{pattern}: a join of {letter} crosses the lead of an end")
+            raise ValueError(f"{pattern}: a join of {letter} crosses the link of an end strip")
         level[(a, b)] = sum(1 for c, e in same if a < c and e < b)
 
     top = y0 + 2 * HEAD + length

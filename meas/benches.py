@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import (MIN_SLOPE_V_PER_DB, MeasureError, SlopeError, band_edges, dbm_to_peak, conformity, least_margin,
-                      mean_over_periods, peak_abs, settle_time,
+from .figures import (MIN_SLOPE_V_PER_DB, MeasureError, SlopeError, band_edges, conformity,
+                      dbm_to_peak, least_margin, mean_over_periods, peak_abs, settle_time,
                       spread_db, tone_amplitude, worst)
 from .raw import read_raw
 
@@ -117,9 +117,15 @@ def source_draws(time, values, step=NOISE_STEP):
     return values[np.searchsorted(time, instants, side="right") - 1]
 
 
-def _applied_sigma(plot, name, sign, density):
-    """Sigma of the noise that a run applies: unit draws times the run's scale, which
-    must carry the 10 MHz density of the .noise run with the given sign."""
+def _window_readings(plot, windows):
+    """Mean of v(rssi) over each (end, length) window, in whole periods."""
+    return np.array([mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, end,
+                                       int(round(window * IF_HZ))) for end, window in windows])
+
+
+def _checked_draws(plot, name, sign, density):
+    """The unit draws of a run, after checking that they times the run's scale carry
+    the 10 MHz density of the .noise run with the given sign."""
     draws = source_draws(plot["time"], plot["v(nunit)"])
     scale = np.real(np.asarray(plot["v(nsign)"]))
     sigma = float(np.std(draws)) * float(np.mean(scale))
@@ -160,7 +166,7 @@ def pair_readings(directory, names, density, windows, tone=None):
     schedule is given. Returns the averaged readings and half the difference of the
     two runs (the odd-order part)."""
     plots = [_plot(directory, name) for name in names]
-    first, second = (_applied_sigma(plot, name, sign, density)
+    first, second = (_checked_draws(plot, name, sign, density)
                      for plot, name, sign in zip(plots, names, (1.0, -1.0)))
     if tone is not None:
         for plot, name in zip(plots, names):
@@ -169,16 +175,8 @@ def pair_readings(directory, names, density, windows, tone=None):
         raise MeasureError(f"{names[0]} and {names[1]} differ in length")
     if np.max(np.abs(first - second)) > SAME_DRAW_TOLERANCE * np.std(first):
         raise MeasureError(f"{names[0]} and {names[1]} do not play the same noise")
-    runs = np.array([[mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, end,
-                                        int(round(window * IF_HZ))) for end, window in windows]
-                     for plot in plots])
+    runs = np.array([_window_readings(plot, windows) for plot in plots])
     return runs.mean(axis=0), (runs[0] - runs[1]) / 2
-
-
-def _quiet_readings(directory, name, windows):
-    plot = _plot(directory, name)
-    return np.array([mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, end,
-                                       int(round(window * IF_HZ))) for end, window in windows])
 
 
 def noisy_readings(directory):
@@ -188,7 +186,7 @@ def noisy_readings(directory):
     density = density_at_if(_plot(directory, "sweep_noise.raw"))
     windows = list(zip(NOISY_END, NOISY_WINDOW))
     readings, odd = pair_readings(directory, NOISY_RUNS, density, windows, NOISY_TONE)
-    return density, readings, odd, _quiet_readings(directory, NOISY_QUIET, windows)
+    return density, readings, odd, _window_readings(_plot(directory, NOISY_QUIET), windows)
 
 
 def wide_reading(directory, density):
@@ -196,7 +194,7 @@ def wide_reading(directory, density):
     its odd-order part and the silent reading of the same schedule."""
     windows = [(WIDE_END, WIDE_WINDOW)]
     readings, odd = pair_readings(directory, WIDE_RUNS, density, windows, WIDE_TONE)
-    return readings[0], odd[0], _quiet_readings(directory, WIDE_QUIET, windows)[0]
+    return readings[0], odd[0], _window_readings(_plot(directory, WIDE_QUIET), windows)[0]
 
 
 def sweep_supply(directory):
@@ -521,11 +519,6 @@ def loop_figures(directory):
 # ---- scatter of the paired noisy readings, outside CI ------------------------
 
 NOISY_DRAWS = 6
-
-
-def _window_readings(plot, windows):
-    return np.array([mean_over_periods(plot["time"], plot["v(rssi)"], IF_HZ, end,
-                                       int(round(window * IF_HZ))) for end, window in windows])
 
 
 def noisy_draws_figures(directory):

@@ -68,10 +68,10 @@ def _write_pair(directory, names, t, target, odd, noise_density, scale_error, fa
     """A noisy run with target + odd and its negative run with target - odd."""
     signs = (1.0, 1.0) if fault == "sign" else (1.0, -1.0)
     seeds = (5, 6) if fault == "draws" else (5, 5)
-    for name, sign, seed, part in zip(names, (1.0, -1.0), seeds, (odd, -odd)):
-        run = _noisy_run(t, target + part, noise_density, scale_error, signs[names.index(name)],
-                         seed, tone, injected=fault != "injection")
-        if fault == "short" and sign < 0:
+    for index, (name, sign, seed, part) in enumerate(zip(names, signs, seeds, (odd, -odd))):
+        run = _noisy_run(t, target + part, noise_density, scale_error, sign, seed, tone,
+                         injected=fault != "injection")
+        if fault == "short" and index == 1:
             run = {key: value[:-2000] for key, value in run.items()}
         write_raw(directory / name, run)
 
