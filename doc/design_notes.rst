@@ -483,7 +483,7 @@ from signoff sim runs of the chain schematic, as named.
    gain stages has four segments a side and every other resistor two. Consecutive segments are
    joined in met1 above and below the group in turn, and the joins on each side nest, the
    innermost nearest, so no join crosses another and the strips need no stagger. The dummies
-   beside R1 and the taps lead each head to a vss track, which leaves their bodies free of metal
+   beside R1 and the taps tie each head to a vss track, which leaves their bodies free of metal
    under the MIM column. The other dummies are strapped in met1 along their bodies. The table
    gives each group from left to right, where X is a dummy, A and B are the p and n sides of R1,
    RD or RT, C and D the p and n tap resistors, and E is RF.

@@ -13,7 +13,7 @@ After attempt 1 the stage row was 932 um wide against 907 um for the rectifiers.
 dummies of R1 and the taps were strapped in met1 along their bodies, so the MIM column had to
 stay clear of them and the groups were 39 um wide under a 33.5 um column.
 
-Those dummies now lead each head to a vss track of its own, which leaves their bodies free of
+Those dummies now tie each head to a vss track of its own, which leaves their bodies free of
 metal, and the column covers them. The R1 group of a gain stage narrowed from 39.0 to 33.5 um
 (its A-B gaps from 6 to 5 um, the others by 0.5 um) and the tap groups from 31.1 to 25.1 um.
 Stages and rectifiers are packed 4 um apart, where they were 6 um, which still leaves 1.5 um
