@@ -8,7 +8,8 @@ CORNER  ?= tt
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup build sweep test blocks crossings dip noisy-draws layout extract results plots clean
+.PHONY: setup build sweep test blocks crossings dip noisy-draws supply-drop layout extract results \
+        plots clean
 
 # ---- set-up -------------------------------------------------------------------
 setup: build/.setup
@@ -32,7 +33,7 @@ sweep: build extract
 test: build extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|*crossings.toml) continue;; esac; \
+		case $$config in *.limits.toml|*crossings.toml|*supply_rc.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
@@ -62,6 +63,15 @@ noisy-draws: build extract
 	$(PYTHON) scripts/figures_csv.py build/noisy_draws/spec/noisy_draws/tt/post.log \
 		--run "make noisy-draws (extracted chain, tt)" > build/noisy_draws.csv
 	mv build/noisy_draws.csv doc/results/noisy_draws.csv
+
+# supply drop at tt on the chain extracted with its wire resistance, which takes
+# about six minutes to extract
+supply-drop: build layout
+	signoff sim signoff/supply_rc.toml supply_drop --corner tt --out build/supply_drop
+	@mkdir -p doc/results
+	$(PYTHON) scripts/figures_csv.py build/supply_drop/spec/supply_drop/tt/post.log \
+		--run "make supply-drop (chain extracted with wire resistance, tt)" > build/supply_drop.csv
+	mv build/supply_drop.csv doc/results/supply_drop.csv
 
 # ---- drawn chain ---------------------------------------------------------------
 # The chain is always redrawn, because it takes seconds and a patched copy must never

@@ -376,6 +376,46 @@ def idd_figures(directory):
             "vb_err_mv": 1e3 * mean_over_periods(plot["time"], vb_error, IF_HZ, 3e-6, 10)}
 
 
+
+# ---- supply drop ----------------------------------------------------------------
+
+CHAIN_PREFIX = "xdut.xchain."
+SUPPLY_NETS = ("vdd", "vss")
+
+
+def _node(name):
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def supply_drop_figures(directory):
+    """Worst drop of vdd and rise of vss over the pieces of the chain's supply nets.
+
+    An RC extraction names each piece of a net NET__*, so a netlist without such pieces
+    is refused, because it would show no drop at all.
+    """
+    plot = _plot(directory, "supply_drop.raw")
+    values = {_node(name): float(np.real(plot[name][0])) for name in plot.names}
+    if "vdd" not in values:
+        raise MeasureError("no supply node vdd in the operating point")
+    supply = {"vdd": values["vdd"], "vss": 0.0}
+    figures, worst_nodes = {}, []
+    for net in SUPPLY_NETS:
+        prefix = f"{CHAIN_PREFIX}{net}__"
+        pieces = {node: value for node, value in values.items() if node.startswith(prefix)}
+        if not pieces:
+            raise MeasureError(f"no pieces of {net} in the chain, so the netlist carries "
+                               f"no wire resistance")
+        sign = 1.0 if net == "vdd" else -1.0
+        drops = {node: sign * (supply[net] - value) for node, value in pieces.items()}
+        node = max(drops, key=drops.get)
+        figures[f"{net}_drop_mv"] = 1e3 * drops[node]
+        figures[f"{net}_pieces"] = float(len(pieces))
+        worst_nodes.append((net, node[len(CHAIN_PREFIX):], drops[node]))
+    figures["supply_drop_mv"] = max(figures["vdd_drop_mv"], figures["vss_drop_mv"])
+    figures["worst_nodes"] = worst_nodes
+    return figures
+
 # ---- ringdown -----------------------------------------------------------------
 
 BURST_END = 3e-6
@@ -568,4 +608,5 @@ BENCHES = {
     "loop": loop_figures,
     "dip": dip_figures,
     "noisy_draws": noisy_draws_figures,
+    "supply_drop": supply_drop_figures,
 }

@@ -480,6 +480,44 @@ def test_idd_without_the_replica_fails(tmp_path):
     assert "vb_err_mv" not in figures
 
 
+
+# ---- supply drop ----------------------------------------------------------------
+
+def _write_operating_point(path, vdd_pieces, vss_pieces):
+    columns = {"v(vdd)": [1.8], "v(xdut.xchain.vb)": [1.0]}
+    for index, value in enumerate(vdd_pieces):
+        columns[f"v(xdut.xchain.vdd__label{index}xt1)"] = [value]
+    for index, value in enumerate(vss_pieces):
+        columns[f"v(xdut.xchain.vss__label{index}xt1)"] = [value]
+    write_raw(path, columns, "Operating Point")
+
+
+@pytest.mark.parametrize("vdd_pieces, vss_pieces, worst", [
+    ([1.7990, 1.7970, 1.7985], [0.0005, 0.0012], 3.0),
+    ([1.7995, 1.7990], [0.0050, 0.0004, 0.0010], 5.0),
+])
+def test_supply_drop_takes_the_worst_piece_of_either_net(tmp_path, vdd_pieces, vss_pieces, worst):
+    _write_operating_point(tmp_path / "supply_drop.raw", vdd_pieces, vss_pieces)
+    result, figures = run_post("supply_drop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["vdd_drop_mv"] == pytest.approx((1.8 - min(vdd_pieces)) * 1e3, abs=1e-6)
+    assert figures["vss_drop_mv"] == pytest.approx(max(vss_pieces) * 1e3, abs=1e-6)
+    assert figures["supply_drop_mv"] == pytest.approx(worst, abs=1e-6)
+    assert figures["vdd_pieces"] == len(vdd_pieces)
+
+
+@pytest.mark.parametrize("vdd_pieces, vss_pieces", [([], [0.001]), ([1.799], [])])
+def test_supply_drop_refuses_a_netlist_without_wire_resistance(tmp_path, vdd_pieces, vss_pieces):
+    _write_operating_point(tmp_path / "supply_drop.raw", vdd_pieces, vss_pieces)
+    result, figures = run_post("supply_drop", tmp_path)
+    assert result.returncode != 0
+    assert "supply_drop_mv" not in figures
+
+
+def test_supply_drop_without_its_raw_file_fails(tmp_path):
+    result, figures = run_post("supply_drop", tmp_path)
+    assert result.returncode != 0 and not figures
+
 def _instances(text):
     """Instance lines of a netlist with continuations joined, ground written as vss."""
     joined = text.replace("\n+", " ")
