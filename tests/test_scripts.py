@@ -160,18 +160,21 @@ def test_figures_of_a_missing_post_log_fail(tmp_path):
 
 from node_caps import NetlistError as CapsError, node_table, read_caps  # noqa: E402
 
-PAIR = [("t1", "t1p", "t1n")]
+PAIR = [("t1", "t1p", "t1n", ("inp", "inn"))]
 
 
 def test_node_caps_sum_each_side_and_the_coupling():
     lines = ["X1 s1p t1p sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5", "Cw0 t1p vss 3e-14",
-             "Cw1 t1p vss 3e-14", "Cw2 t1n vss 1e-14", "Cw3 t1n t1p 5e-15", "Cw4 vb t1n 2e-15"]
+             "Cw1 t1p vss 3e-14", "Cw2 t1n vss 1e-14", "Cw3 t1n t1p 5e-15", "Cw4 vb t1n 2e-15",
+             "Cw5 inp t1p 4e-14", "Cw6 t1n inn 2e-14", "Cw7 inn t1p 1e-15"]
     (row,) = node_table(read_caps(lines), PAIR)
-    name, p, n, ground_p, ground_n, coupling = row
+    name, p, n, ground_p, ground_n, coupling, drive = row
     assert name == "t1"
-    assert p == pytest.approx(65.0) and n == pytest.approx(17.0)
+    # the cross coupling inn to t1p loads t1p; each side's own driver does not
+    assert p == pytest.approx(66.0) and n == pytest.approx(17.0)
     assert ground_p == pytest.approx(60.0) and ground_n == pytest.approx(10.0)
     assert coupling == pytest.approx(5.0)
+    assert drive == pytest.approx(30.0)
 
 
 @pytest.mark.parametrize("lines", [[], ["Cw0 t1p vss 3e-14"], ["Cw0 t1p vss big"]])
