@@ -371,11 +371,12 @@ class Stack:
         return rows
 
     def add(self, cell, row, order=None):
-        """Places a row above the cursor with its tracks; order puts those nets first below."""
+        """Places a row above the cursor with its tracks; order puts those nets first."""
         first = list(order or [])
         down = list(dict.fromkeys(net for _, _, net in row.down))
         down.sort(key=lambda net: first.index(net) if net in first else len(first))
         up = list(dict.fromkeys(net for _, _, net in row.up))
+        up.sort(key=lambda net: first.index(net) if net in first else len(first))
         shift = max(0.0, self.align - row.x2) if self.align is not None else 0.0
         down_y = {net: self.cursor + TRACK_PITCH * (k + 0.5) for k, net in enumerate(down)}
         lowest = min([row.y1] + [y for _, y, _ in row.down])
@@ -960,7 +961,8 @@ def column_over(stack, row, size, caps, gaps):
 
 
 def draw_gain(layout, name, n):
-    """rssi_gain and the tap of its input: R1 and taps under the MIM column, then the rest."""
+    """rssi_gain and the tap of its input: R1 and taps under the MIM column, the pair,
+    the tails and the loads."""
     vdd, vss, ib, vb = n["vdd"], n["vss"], n["ib"], n["vb"]
     outp, outn, gp, gn, tp, tn = (n[k] for k in ("outp", "outn", "gp", "gn", "tp", "tn"))
     sp, sn, up, un = (f"{name}_{k}" for k in ("sp", "sn", "tailp", "tailn"))
@@ -972,19 +974,20 @@ def draw_gain(layout, name, n):
     w, l = GAIN["r1"]
     nets = {"A": [vb, f"{name}_r1p", gp], "B": [vb, f"{name}_r1n", gn],
             "C": [vb, f"{name}_rtap_p", tp], "D": [vb, f"{name}_rtap_n", tn]}
-    (r1,) = stack.resistors([(centroid_group, w, l, R1_PATTERN, nets, R1_GAPS, vss, False)])
+    # quiet tracks between the two sides, each tap track beside its own gate track
+    (r1,) = stack.resistors([(centroid_group, w, l, R1_PATTERN, nets, R1_GAPS, vss, False)],
+                            order=[tp, gp, vss, vb, gn, tn])
 
-    # loads and tail resistors
-    w, l = GAIN["rd"]
-    nodes = {side: [vdd] + [f"{name}_rd{side.lower()}{k}" for k in (1, 2, 3)] + [out]
-             for side, out in (("P", outp), ("N", outn))}
-    groups = [(centroid_group, w, l, RD_PATTERN, {"A": nodes["P"], "B": nodes["N"]}, RD_GAPS,
-               vss)]
-    w, l = GAIN["rt"]
-    groups.append((centroid_group, w, l, PAIR_PATTERN,
-                   {"A": [vss, f"{name}_rtp", up], "B": [vss, f"{name}_rtn", un]}, RES_GAP, vss))
-    # quiet tracks between the two outputs and beside each
-    stack.resistors(groups, order=[outp, vdd, vss, outn, un, up])
+    w, l, fingers = GAIN["pair"]
+    side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
+    side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
+    # The pair sits next to R1, so that the gate nodes stay short, and RS beside it
+    # joins its sources.
+    rw, rl = GAIN["rs"]
+    # Every track of the pair has a neighbour that moves in phase with it or is quiet.
+    stack.mos_beside("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)],
+                     [(centroid_group, rw, rl, "AA", {"A": [sp, f"{name}_rs", sn]}, RES_GAP)],
+                     order=[outp, gp, sp, vss, sn, gn, outn])
 
     w, l, fingers, islands = GAIN["tail"]
     side_a = (alternate(up, sp, fingers + 1), [ib] * fingers)
@@ -998,13 +1001,17 @@ def draw_gain(layout, name, n):
             dw, dl, dfingers = GAIN["diode"]
             stack.mos("n", dw, dl, [(alternate(vss, ib, dfingers + 1), [ib] * dfingers)])
 
-    w, l, fingers = GAIN["pair"]
-    side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
-    side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
-    # RS beside the pair, whose sources it joins
-    rw, rl = GAIN["rs"]
-    stack.mos_beside("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)],
-                     [(centroid_group, rw, rl, "AA", {"A": [sp, f"{name}_rs", sn]}, RES_GAP)])
+    # loads and tail resistors
+    w, l = GAIN["rd"]
+    nodes = {side: [vdd] + [f"{name}_rd{side.lower()}{k}" for k in (1, 2, 3)] + [out]
+             for side, out in (("P", outp), ("N", outn))}
+    groups = [(centroid_group, w, l, RD_PATTERN, {"A": nodes["P"], "B": nodes["N"]}, RD_GAPS,
+               vss)]
+    w, l = GAIN["rt"]
+    groups.append((centroid_group, w, l, PAIR_PATTERN,
+                   {"A": [vss, f"{name}_rtp", up], "B": [vss, f"{name}_rtn", un]}, RES_GAP, vss))
+    # quiet tracks between the two outputs and beside each
+    stack.resistors(groups, order=[outp, vdd, vss, outn, un, up])
     stack.end()
 
     # p and n units of each cap side by side, n p p n from the bottom up; the wider gap
@@ -1019,7 +1026,8 @@ def draw_gain(layout, name, n):
 
 
 def finish_gain(stack):
-    # signal spines last, spaced apart, p side before n side
+    # Signal spines come last, spaced apart, p side before n side. Each tap spine stands
+    # beside the gate of its own side, which moves in phase with it.
     keys = ("outp", "gp", "tp", "tn", "gn", "outn")
     stack.finish(last=[stack.nets[k] for k in keys if k in stack.nets])
     for (x, y), net in stack.tabs:
@@ -1119,7 +1127,8 @@ def draw_tap(layout, name, n):
     stack.begin("p", vss)
     w, l = GAIN["r1"]
     nets = {"C": [vb, f"{name}_rp", tp], "D": [vb, f"{name}_rn", tn]}
-    (row,) = stack.resistors([(centroid_group, w, l, TAP_PATTERN, nets, TAP_GAPS, vss, False)])
+    (row,) = stack.resistors([(centroid_group, w, l, TAP_PATTERN, nets, TAP_GAPS, vss, False)],
+                             order=[tp, vss, vb, tn])
     stack.end()
 
     # p below n, so that the chain input's two landings never cross
@@ -1134,19 +1143,48 @@ def draw_tap(layout, name, n):
 # =============================================================================
 # Chain
 # =============================================================================
-BUS_PITCH = 1.5
-SLICE_GAP = 2.0
-LINK_PITCH = 3.0
-LINK_SPACE = 1.5
+STAGE_GAP = 2.0             # between stage outlines; the supply ties run here
+RECT_GAP = 1.5              # between rectifier outlines
+ROW_GAP = 2.5               # stage row to rectifier row; the tap links run here
+STRAP_WIDTH = 10.0
+STRAP_SPACE = 2.0
+BUS_WIDTH = 1.0
+TIE_WIDTH = 1.0
+RECT_STRAP_BASE = 12.0      # first rectifier strap above the rectifier's input edge
 
 
-def packed(stacks):
-    """Left edges of stacks placed side by side."""
-    edges, x = [], 0.0
-    for stack in stacks:
-        edges.append(x)
-        x += stack.width + SLICE_GAP + 2.0
-    return edges
+def at(block, x, y):
+    """Chain point of a point in a placed block's own frame."""
+    point = block.trans * db.DPoint(x, y)
+    return point.x, point.y
+
+
+def extend(block, net, y):
+    """Extends a block's spine to the chain height y; returns the spine's chain x."""
+    local = (block.trans.inverted() * db.DPoint(0.0, y)).y
+    return at(block, block.reach(net, local), 0.0)[0]
+
+
+def outline(block, layer=None):
+    """Chain box of a placed block, or of its shapes on one layer."""
+    if layer is None:
+        box = block.drawing.bbox()
+    else:
+        index = block.layout.layer(*LAYERS[layer])
+        region = db.Region(block.drawing.cell.begin_shapes_rec(index))
+        box = region.bbox().to_dtype(block.layout.dbu)
+    return box.transformed(block.trans)
+
+
+def via3_array(drawing, x, y1, y2, width=0.5):
+    """Columns of via3 at 0.4 pitch on a met3 line of the given width from y1 to y2."""
+    columns = max(1, int((width - 0.32) / 0.4) + 1)
+    rows = max(1, int((y2 - y1 - 0.33) / 0.4) + 1)
+    drawing.box("met3", x - width / 2, y1, x + width / 2, y2)
+    for i in range(columns):
+        for j in range(rows):
+            drawing.square("via3", x + (i - (columns - 1) / 2) * 0.4,
+                           (y1 + y2) / 2 + (j - (rows - 1) / 2) * 0.4, 0.2)
 
 
 def draw_chain(layout):
@@ -1171,104 +1209,132 @@ def draw_chain(layout):
         gains.append(finish_gain(stage))
     tap10 = finish_gain(draw_tap(layout, "tap10", dict(common, inp="limp", inn="limn",
                                                        tp="t10p", tn="t10n")))
-    stages = [tap1, lna] + gains + [tap10]
-    signal = [lna] + gains + [tap10]
-    tapped = [tap1] + gains + [tap10]
-
     rects = []
     for j in range(1, 11):
         rect = draw_rect(layout, f"r{j}", dict(vdd="vdd", vss="vss", inp=f"t{j}p", inn=f"t{j}n",
                                                 isum="isum", ib=f"ib_r{j}"))
-        rects.append(rect.finish())
+        rect.finish()
+        # r1 is turned over so that it spreads under the LNA instead of past the chain's end
+        rect.trans = db.DTrans(db.DTrans.M90 if j == 1 else db.DTrans.R0)
+        rects.append(rect)
+    stages = [tap1, lna] + gains + [tap10]
+    signal = [lna] + gains + [tap10]
+    owner = dict(zip([tap1] + gains + [tap10], rects))
 
-    # placement: stages and rectifiers each packed along x
-    stage_x, rect_x = packed(stages), packed(rects)
-    for x0, stage in zip(stage_x, stages):
-        stage.origin = (x0, 0.0)
-    right_end = max(stage_x[-1] + stages[-1].width, rect_x[-1] + rects[-1].width) + 2.0
-    stage_top = max(stage.height for stage in stages)
-
-    # each tap reaches its rectifier on a met4 level of the gap below the rectifiers
-    links = []
-    for j, (stage, rect) in enumerate(zip(tapped, rects)):
-        for net_stage, net_rect in ((stage.nets["tp"], rect_net(rect, "inp")),
-                                    (stage.nets["tn"], rect_net(rect, "inn"))):
-            links.append((stage, net_stage, stage.origin[0] + stage.spines[net_stage],
-                          rect, net_rect, rect_x[j] + rect.spines[net_rect]))
-    levels, chosen = [], []
-    for stage, net_stage, xs, rect, net_rect, xr in links:
-        a, b = min(xs, xr) - LINK_SPACE, max(xs, xr) + LINK_SPACE
-        level = next((k for k, spans in enumerate(levels)
-                      if all(b < c or a > d for c, d in spans)), len(levels))
-        if level == len(levels):
-            levels.append([])
-        levels[level].append((a, b))
-        chosen.append(level)
-    rect_y = stage_top + 8.0 + LINK_PITCH * (max(2, len(levels)) - 2)
-    link_levels = [rect_y - 2.0 - LINK_PITCH * level for level in chosen]
-
+    # The stages are turned over, so that their taps face the rectifier row above, and
+    # every rectifier is centred on the tap spines of its stage. A stage moves right as
+    # far as its rectifier needs to clear the one before.
+    top = max(stage.drawing.bbox().top for stage in stages)
+    stage_y = snap(top)
+    rect_y = snap(stage_y + 0.6 + ROW_GAP + 0.6)
+    link_y = (stage_y + 1.35, stage_y + 2.35)
+    stage_edge = rect_edge = None
     for stage in stages:
-        chain.place(stage.drawing, *stage.origin)
-    for x0, rect in zip(rect_x, rects):
-        chain.place(rect.drawing, x0, rect_y)
-        rect.origin = (x0, rect_y)
+        stage.trans = db.DTrans(db.DTrans.M0, 0.0, stage_y)
+        box = outline(stage)
+        x = 0.0 if stage_edge is None else stage_edge + STAGE_GAP - box.left
+        rect = owner.get(stage)
+        if rect:
+            taps = [stage.spines[stage.nets[k]] for k in ("tp", "tn")]
+            inputs = [at(rect, rect.spines[rect.ports[k]], 0.0)[0] for k in ("inp", "inn")]
+            middle = (inputs[0] + inputs[1]) / 2
+            rect_box = outline(rect)
+            if rect_edge is not None:
+                x = max(x, rect_edge + RECT_GAP - (rect_box.left - middle) - sum(taps) / 2)
+            shift = snap(x + sum(taps) / 2 - middle)
+            rect.trans = db.DTrans(rect.trans.rot, rect.trans.is_mirror(), shift, rect_y)
+            rect_edge = outline(rect).right
+        stage.trans = db.DTrans(db.DTrans.M0, snap(x), stage_y)
+        stage_edge = outline(stage).right
+    for block in stages + rects:
+        chain.cell.insert(db.DCellInstArray(block.drawing.cell.cell_index(), block.trans))
+    left = min(outline(block).left for block in stages + rects)
+    right = max(outline(block).right for block in stages + rects)
 
-    # Spines rise from the stages and fall from the rectifiers into the gap, where
-    # two of them on one x would short, so the script refuses such a drawing.
-    risers = []
-    for (stage, net_stage, xs, rect, net_rect, xr), y in zip(links, link_levels):
-        risers.append((xs, stage.extent[net_stage][1], y, net_stage))
-        risers.append((xr, y, rect_y + rect.extent[net_rect][0], net_rect))
-    for k, (x1, a1, b1, net1) in enumerate(risers):
-        for x2, a2, b2, net2 in risers[k + 1:]:
-            if net1 != net2 and abs(x1 - x2) < 1.0 and a1 < b2 + 0.5 and a2 < b1 + 0.5:
-                raise ValueError(f"spines of {net1} and {net2} meet in the gap at x {x1:.2f}")
+    # Tap links: each tap spine rises into the row gap and meets its rectifier input on a
+    # met4 jog. Where the two jogs would overlap, the n jog takes the upper level.
+    for stage, rect in owner.items():
+        ends = {side: (extend(stage, stage.nets["t" + side], link_y[0]),
+                       extend(rect, rect.ports["in" + side], link_y[1]))
+                for side in ("p", "n")}
+        spans = [sorted(ends[side]) for side in ("p", "n")]
+        apart = spans[0][1] + 1.0 < spans[1][0] or spans[1][1] + 1.0 < spans[0][0]
+        for side, y in (("p", link_y[0]), ("n", link_y[0 if apart else 1])):
+            x1, x2 = ends[side]
+            extend(stage, stage.nets["t" + side], y)
+            extend(rect, rect.ports["in" + side], y)
+            chain.via3(x1, y)
+            link(chain, x1, y, x2)
 
-    def extend(stack, net, y):
-        return stack.origin[0] + stack.reach(net, y - stack.origin[1])
-
-    # lower buses: vss, vdd, vb; stage bias pins below them
-    low = {"vss": -3.0, "vdd": -3.0 - BUS_PITCH, "vb": -3.0 - 2 * BUS_PITCH}
-    pin_low = -3.0 - 3 * BUS_PITCH
-    for net, y in low.items():
-        chain.box("met4", -8.0, y - 0.3, right_end + 4.0, y + 0.3)
-        chain.label("met4", -7.0, y, net)
+    # Supply straps of the stage row lie over the upper rows of the tall stages, clear of
+    # the MIM columns, with the vb bus below them.
+    tall = [lna] + gains
+    clear = max(stage.drawing.cell.dbbox_per_layer(layout.layer(*LAYERS["met4"])).top
+                for stage in tall) + 2.0
+    ceiling = min(stage.height for stage in tall) - 1.0
+    vdd_band = (ceiling - STRAP_WIDTH, ceiling)
+    vss_band = (vdd_band[0] - STRAP_SPACE - STRAP_WIDTH, vdd_band[0] - STRAP_SPACE)
+    vb_y = vss_band[0] - STRAP_SPACE - BUS_WIDTH / 2
+    if vb_y - BUS_WIDTH / 2 < clear:
+        raise ValueError("no room for the stage straps above the MIM columns")
+    straps = {}
+    for net, (y1, y2) in (("vdd", vdd_band), ("vss", vss_band)):
+        a, b = sorted(stage_y - y for y in (y1, y2))
+        straps[("stage", net)] = (a, b)
         for stage in stages:
             if net in stage.spines:
-                chain.via3(extend(stage, net, y), y)
+                extend(stage, net, a)
+                via3_array(chain, extend(stage, net, b), a, b)
+    vb = stage_y - vb_y
+    chain.box("met4", left, vb - BUS_WIDTH / 2, right, vb + BUS_WIDTH / 2)
+    chain.label("met4", left + 1.0, vb, "vb")
     for stage in stages:
+        x = extend(stage, "vb", vb)
+        via3_array(chain, x, vb - BUS_WIDTH / 2, vb + BUS_WIDTH / 2)
         ib = stage.nets.get("ib")
         if ib:
-            sx = extend(stage, ib, pin_low)
-            chain.label("met3", sx, pin_low, ib)
+            chain.label("met3", *at(stage, stage.spines[ib], stage.extent[ib][1]), ib)
 
-    # upper buses: isum, vdd, vss; rectifier bias pins above them
-    rect_top = rect_y + max(rect.height for rect in rects)
-    high = {"isum": rect_top + 3.0, "vdd": rect_top + 3.0 + BUS_PITCH,
-            "vss": rect_top + 3.0 + 2 * BUS_PITCH}
-    pin_high = rect_top + 3.0 + 3 * BUS_PITCH
-    for net, y in high.items():
-        chain.box("met4", -8.0, y - 0.3, right_end + 4.0, y + 0.3)
-        for rect in rects:
-            chain.via3(extend(rect, net, y), y)
-    chain.label("met4", -7.0, high["isum"], "isum")
-    for j, rect in enumerate(rects, start=1):
-        sx = extend(rect, f"ib_r{j}", pin_high)
-        chain.label("met3", sx, pin_high, f"ib_r{j}")
-
-    # supplies joined at the right end
+    # rectifier straps over the rows next to the inputs, the isum bus near the far edge
     for k, net in enumerate(("vss", "vdd")):
-        xj = right_end + 1.0 + 1.5 * k
-        chain.box("met3", xj - 0.3, low[net] - 0.5, xj + 0.3, high[net] + 0.5)
-        chain.via3(xj, low[net])
-        chain.via3(xj, high[net])
+        y1 = rect_y + RECT_STRAP_BASE + k * (STRAP_WIDTH + STRAP_SPACE)
+        straps[("rect", net)] = (y1, y1 + STRAP_WIDTH)
+        for rect in rects:
+            via3_array(chain, extend(rect, net, y1), y1, y1 + STRAP_WIDTH)
+    isum = rect_y + min(rect.height for rect in rects) - 6.0
+    chain.box("met4", left, isum - BUS_WIDTH / 2, right, isum + BUS_WIDTH / 2)
+    chain.label("met4", left + 1.0, isum, "isum")
+    for rect in rects:
+        via3_array(chain, extend(rect, "isum", isum), isum - BUS_WIDTH / 2, isum + BUS_WIDTH / 2)
+        ib = rect.ports["ib"]
+        chain.label("met3", *at(rect, rect.spines[ib], rect.extent[ib][1]), ib)
+    for (_, net), (y1, y2) in straps.items():
+        chain.box("met4", left, y1, right, y2)
+        for x in (left + 1.0, right - 1.0):
+            chain.label("met4", x, (y1 + y2) / 2, net)
 
-    # taps to their rectifiers through the gap under the rectifiers
-    for (stage, net_stage, _, rect, net_rect, _), y in zip(links, link_levels):
-        x1 = extend(stage, net_stage, y)
-        x2 = extend(rect, net_rect, y)
-        chain.via3(x1, y)
-        link(chain, x1, y, x2)
+    # The rows are tied in met3 in every gap between stages, where no other met3 runs.
+    # A tie also crosses the rectifier row up to its straps, so it must miss the
+    # rectifiers' own met3.
+    rect_metal = db.Region()
+    for rect in rects:
+        index = layout.layer(*LAYERS["met3"])
+        shapes = db.Region(rect.drawing.cell.begin_shapes_rec(index))
+        rect_metal += shapes.transformed(rect.trans.to_itype(layout.dbu))
+    for before, after in zip(stages, stages[1:]):
+        x1, x2 = outline(before, "met3").right, outline(after, "met3").left
+        middle = (x1 + x2) / 2
+        if x2 - x1 < 2 * TIE_WIDTH + 0.9:
+            raise ValueError(f"no room for the supply ties between {before.name} and {after.name}")
+        for k, net in enumerate(("vss", "vdd")):
+            x = middle + (k - 0.5) * (TIE_WIDTH + 0.3)
+            low, high = straps[("stage", net)], straps[("rect", net)]
+            tie = db.DBox(x - TIE_WIDTH / 2, low[0], x + TIE_WIDTH / 2, high[1])
+            if not (rect_metal & db.Region(tie.to_itype(layout.dbu))).is_empty():
+                raise ValueError(f"the {net} tie at x {x:.1f} meets a rectifier's met3")
+            via3_array(chain, x, *low, width=TIE_WIDTH)
+            via3_array(chain, x, *high, width=TIE_WIDTH)
+            chain.box("met3", x - TIE_WIDTH / 2, low[0], x + TIE_WIDTH / 2, high[1])
 
     # stage outputs to the next MIM column, the input from the left edge
     for k, stage in enumerate(signal[:-1]):
@@ -1290,27 +1356,24 @@ def draw_chain(layout):
             landings += [(stage.nets["out" + side], run[pick]) for run in runs]
         for net, index in landings:
             cx, cy = column.top_edge(index)
-            y = cy + 6.0
+            px, y = at(target, cx, cy + 6.0)
             sx = extend(stage, net, y)
             chain.via3(sx, y)
-            chain.box("met4", sx - 0.2, y - 0.25, target.origin[0] + cx + 1.0, y + 0.25)
+            chain.box("met4", sx - 0.2, y - 0.25, px + 1.0, y + 0.25)
             if net in ("limp", "limn"):
-                chain.label("met4", target.origin[0] + cx - 1.0, y, net)
+                chain.label("met4", px - 1.0, y, net)
     inputs = {"inp": [], "inn": []}
     landings = [(tap1, tap1.column.top_edge(0), "inp"), (tap1, tap1.column.top_edge(1), "inn")] + \
         [(lna, point, net) for net, point in lna.bank.landings.items()]
-    for stack, (cx, cy), net in landings:
-        xv = -4.0 if net == "inp" else -6.0
-        chain.box("met4", xv - 0.3, cy - 0.3, stack.origin[0] + cx + 1.0, cy + 0.3)
+    for stack, point, net in landings:
+        xv = left - 2.0 if net == "inp" else left - 4.0
+        cx, cy = at(stack, *point)
+        chain.box("met4", xv - 0.3, cy - 0.3, cx + 1.0, cy + 0.3)
         inputs[net].append(cy)
-    for net, xv in (("inp", -4.0), ("inn", -6.0)):
+    for net, xv in (("inp", left - 2.0), ("inn", left - 4.0)):
         chain.box("met4", xv - 0.3, min(inputs[net]) - 0.3, xv + 0.3, max(inputs[net]) + 0.3)
         chain.label("met4", xv, min(inputs[net]), net)
     return chain
-
-
-def rect_net(rect, port):
-    return rect.ports[port]
 
 
 def main(argv):
