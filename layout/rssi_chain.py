@@ -3,6 +3,7 @@
 # =============================================================================
 import os
 import sys
+from types import SimpleNamespace
 
 import klayout.db as db
 
@@ -831,19 +832,20 @@ def draw_rect(layout, name, n=None):
 # MIM columns
 # =============================================================================
 class Column:
-    """cap_mim_m3_1 units stacked upwards; neighbours with one top net share met4."""
+    """cap_mim_m3_1 plates stacked upwards; neighbours with one top net share met4."""
 
-    def __init__(self, drawing, x, y, size, caps, units=1, gaps=None):
+    def __init__(self, drawing, x, y, size, caps, units=1, rows=1, gaps=None):
         # caps: (top_net, bottom_net) from the bottom up; gaps: between neighbours
         self.drawing = drawing
         self.plates = []
-        plate = (size[1] if isinstance(size, tuple) else size) + 2 * MIM_MARGIN
+        height = size[1] if isinstance(size, tuple) else size
+        plate = rows * height + (rows - 1) * 1.0 + 2 * MIM_MARGIN
         gaps = gaps or [MIM_GAP] * (len(caps) - 1)
         py = y
         for k, (top, bottom) in enumerate(caps):
             if k:
                 py += plate + gaps[k - 1]
-            length = mim(drawing, x, py, size, units)
+            length = mim(drawing, x, py, size, units, rows=rows)
             self.plates.append((x, py, x + length, py + plate, top, bottom))
             if k and caps[k - 1][0] == top:
                 drawing.box("met4", x + MIM_MARGIN, py - gaps[k - 1] - MIM_MARGIN,
@@ -874,50 +876,36 @@ class Column:
         return x1 + MIM_MARGIN, (y1 + y2) / 2
 
 
-class Bank:
-    """Two rows of cap units in the order p n n p, on three plates.
+BANK_GAP = 4.0              # above the input bank, clear of its joins
 
-    The p units form the end columns and the n units the middle block, so both sides
-    have their centroid at the middle of the bank. The p plates are joined below the
-    bank (met3 bottom, met4 top), the n top plate is reached from the left above the
-    bank, and its bottom plate leaves to the right over the gap above the bank.
+
+def input_bank(drawing, x, y, size, p, n):
+    """The LNA's coupling caps as four plates of two units, in the order p n n p.
+
+    p and n are (top, bottom) nets. The bottom plates take the inputs and the top plates
+    the gates. The p plates are joined below the bank and the n plates above it, in met3
+    for the bottom and met4 for the top, and both gate joins span the same length.
     """
-
-    GAP = 3.0                 # above the bank: met3 stub 1.2 clear of the next plate
-
-    def __init__(self, drawing, x, y, size, p, n):
-        d = self.drawing = drawing
-        height = 2 * size + 1.0 + 2 * MIM_MARGIN
-        side = mim(d, x, y, size, rows=2)
-        xm = x + side + MIM_GAP
-        middle = mim(d, xm, y, size, units=2, rows=2)
-        xr = xm + middle + MIM_GAP
-        mim(d, xr, y, size, rows=2)
-        self.x1, self.y1 = x, y
-        self.x2, self.y2 = xr + side, y + height
-
-        # p side below the bank
-        yb = y - 1.8
-        d.box("met3", x + 2.0, yb - 0.3, self.x2 - 2.0, yb + 0.3)
-        d.box("met4", x, yb - 0.25, xr + side - 5.0, yb + 0.25)
-        for left in (x, xr):
-            d.box("met3", left + 2.0, yb - 0.3, left + 3.0, y + 0.1)
-            d.box("met4", left + side - 6.0, yb - 0.25, left + side - 5.0, y + 1.2)
-
-        # n side above the bank
-        yt = self.y2 + self.GAP / 2
-        d.box("met4", x, yt - 0.25, xm + 2.0, yt + 0.25)
-        d.box("met4", xm + 1.0, self.y2 - 1.2, xm + 2.0, yt + 0.25)
-        gx = xm + middle - 1.5
-        d.box("met3", gx - 0.3, self.y2 - 0.1, gx + 0.3, yt + 0.3)
-        d.via3(gx, yt)
-
-        # p bottom plate to the right at the middle of the end column
-        cy = y + height / 2
-        d.box("met3", self.x2 - 0.1, cy - 0.3, self.x2 + 1.2, cy + 0.3)
-        d.via3(self.x2 + 0.9, cy)
-        self.landings = {p[0]: (x, yb), n[0]: (x, yt)}
-        self.tabs = [((self.x2 + 0.9, cy), p[1]), ((gx, yt), n[1])]
+    pitch = size + 2 * MIM_MARGIN + MIM_GAP
+    nets = (p, n, n, p)
+    columns = [Column(drawing, x + k * pitch, y, size, [net], rows=2) for k, net in enumerate(nets)]
+    x2, y2 = columns[-1].x2, columns[0].y2
+    side = columns[0].x2 - x
+    bank = SimpleNamespace(x1=x, y1=y, x2=x2, y2=y2, landings={}, tabs=[])
+    for (top, bottom), edge, outward in ((p, y, -1), (n, y2, 1)):
+        ys, yg = edge + outward * 1.5, edge + outward * 2.8
+        drawing.box("met3", x + 2.0, ys - 0.3, x2 - 2.0, ys + 0.3)
+        drawing.box("met4", x + side - 6.0, yg - 0.25, x2 + 1.2, yg + 0.25)
+        for k, net in enumerate(nets):
+            if net != (top, bottom):
+                continue
+            left = x + k * pitch
+            drawing.box("met3", left + 2.0, ys, left + 3.0, edge - outward * 0.1)
+            drawing.box("met4", left + side - 6.0, yg, left + side - 5.0, edge - outward * 1.2)
+        drawing.via3(x + 2.5, ys)
+        bank.landings[bottom] = (x + 2.5, ys)
+        bank.tabs.append(((x2 + 1.0, yg), top))
+    return bank
 
 
 # =============================================================================
@@ -1069,9 +1057,9 @@ def draw_lna(layout, name, n):
             "E": [vb, f"{name}_rf", vbin]}
     (r1,) = stack.resistors([(centroid_group, w, l, LNA_R1_PATTERN, nets, LNA_R1_GAPS, vss)])
     size, units = LNA["cin"]
-    bank = Bank(stack.drawing, r1.x2 + 3.0, r1.y1 + 2.5, size, (n["inp"], gp), (n["inn"], gn))
+    bank = input_bank(stack.drawing, r1.x2 + 3.0, r1.y1 + 3.5, size, (gp, n["inp"]), (gn, n["inn"]))
     size, units = LNA["cf"]
-    filter_row = Column(stack.drawing, bank.x1, bank.y2 + Bank.GAP, size, [(vbin, vss)],
+    filter_row = Column(stack.drawing, bank.x1, bank.y2 + BANK_GAP, size, [(vbin, vss)],
                         units=units)
     stack.cursor = max(stack.cursor, filter_row.y2 + 1.0)
 
