@@ -31,6 +31,7 @@ HEAD = 2.16                 # res_high_po head: licon slot plus both margins
 RES_GAP = 0.60              # between resistor strips
 MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
+UNIT_GAP = 1.00             # unit to unit on one plate
 SIDE_GAP = 4.00             # plate to plate between the p and n sides
 OUTPUT_SPACE = 3.00         # extra space beside a signal spine
 JOIN_BASE = 0.50            # first series join above the top heads
@@ -260,14 +261,14 @@ def centroid_group(drawing, x0, y0, w, length, pattern, nets, gaps, dummy=None, 
     return row
 
 
-def mim(drawing, x, y, size, units=1, gap=1.0, rows=1):
+def mim(drawing, x, y, size, units=1, rows=1):
     """cap_mim_m3_1 units in rows on one met3 plate, lower left corner at x, y.
 
     size is the side of a square unit or the (width, height) of a rectangular one.
     """
     sx, sy = size if isinstance(size, tuple) else (size, size)
-    plate = rows * sy + (rows - 1) * gap + 2 * MIM_MARGIN
-    length = units * sx + (units - 1) * gap + 2 * MIM_MARGIN
+    plate = rows * sy + (rows - 1) * UNIT_GAP + 2 * MIM_MARGIN
+    length = units * sx + (units - 1) * UNIT_GAP + 2 * MIM_MARGIN
     drawing.box("met3", x, y, x + length, y + plate)
     drawing.box("met4", x + MIM_MARGIN, y + MIM_MARGIN, x + length - MIM_MARGIN, y + plate - MIM_MARGIN)
     nx, ny = (int((side - 0.6 - 0.2) / 0.4) + 1 for side in (sx, sy))
@@ -275,8 +276,8 @@ def mim(drawing, x, y, size, units=1, gap=1.0, rows=1):
                         for side, count in ((sx, nx), (sy, ny)))
     for row in range(rows):
         for unit in range(units):
-            cx1 = x + MIM_MARGIN + unit * (sx + gap)
-            cy1 = y + MIM_MARGIN + row * (sy + gap)
+            cx1 = x + MIM_MARGIN + unit * (sx + UNIT_GAP)
+            cy1 = y + MIM_MARGIN + row * (sy + UNIT_GAP)
             drawing.box("capm", cx1, cy1, cx1 + sx, cy1 + sy)
             for i in range(nx):
                 for j in range(ny):
@@ -304,7 +305,6 @@ class Stack:
         self.count = 0
         self.block_start = None
         self.straps = []
-        self.shared = {}          # net: host net whose spine x it takes over a free stretch
         self.align = None         # right edge that later rows are moved against
 
     # ---- blocks --------------------------------------------------------------
@@ -399,7 +399,7 @@ class Stack:
         return offset
 
     # ---- spines and rings --------------------------------------------------------
-    def finish(self, last=(), width=None):
+    def finish(self, last=()):
         d = self.drawing
         counts = {}
         for net, _, _ in self.tracks:
@@ -408,10 +408,7 @@ class Stack:
                 if (counts[n] > 1 or n in self.external) and n not in last]
         nets += [n for n in self.external if n not in nets and n not in last]
         nets += [n for n in last if n in counts or n in self.external]
-        nets = [n for n in nets if n not in self.shared]
         x = max(self.right + 1.2, getattr(self, "min_channel", 0.0))
-        if width is not None:
-            x = max(x, width - 1.0 - SPINE_PITCH * (len(nets) - 1))
         self.spines = {}
         for net in nets:
             # signal spines are long, so they keep away from each other
@@ -420,14 +417,6 @@ class Stack:
             self.spines[net] = x
             x += SPINE_PITCH
         self.width = x - SPINE_PITCH + 1.0
-
-        # shared spines: the two stretches must stay a track apart on the one x
-        for net, host in self.shared.items():
-            spans = [[y for n, y, _ in self.tracks if n == k] for k in (net, host)]
-            if host in self.full or not all(spans) or \
-                    min(spans[0]) - 1.2 < max(spans[1]) and min(spans[1]) - 1.2 < max(spans[0]):
-                raise ValueError(f"{self.name}: spine of {net} cannot share the x of {host}")
-            self.spines[net] = self.spines[host]
         bottom, top = -0.4, self.cursor - 1.2
         self.height = top + 0.4
         for net, y, xs in self.tracks:
@@ -839,7 +828,7 @@ class Column:
         self.drawing = drawing
         self.plates = []
         height = size[1] if isinstance(size, tuple) else size
-        plate = rows * height + (rows - 1) * 1.0 + 2 * MIM_MARGIN
+        plate = rows * height + (rows - 1) * UNIT_GAP + 2 * MIM_MARGIN
         gaps = gaps or [MIM_GAP] * (len(caps) - 1)
         py = y
         for k, (top, bottom) in enumerate(caps):
