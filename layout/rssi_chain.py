@@ -1065,6 +1065,12 @@ def draw_lna(layout, name, n):
     w, l, fingers = LNA["diode"]
     stack.mos_beside("n", w, l, [(alternate(vss, ib, fingers + 1), [ib] * fingers)], groups,
                      order=[outp, vdd, vss, outn, tg, ib])
+    # The loads and the tail resistor carry the whole LNA current far from the supply
+    # straps, so each supply reaches them on a feeder of its own (vdd between the loads,
+    # vss at the tail resistor).
+    latest = {net: (y, xs) for net, y, xs in stack.tracks}
+    stack.feeders = [(vdd, (min(latest[vdd][1]) + max(latest[vdd][1])) / 2, latest[vdd][0]),
+                     (vss, max(latest[vss][1]) - 1.2, latest[vss][0])]
     w, l, fingers, islands = LNA["tail"]
     unit = (alternate(tg, tail, fingers + 1), [ib] * fingers)
     stack.mos("n", w, l, [unit] * islands)
@@ -1262,6 +1268,14 @@ def draw_chain(layout):
             if net in stage.spines:
                 extend(stage, net, a)
                 via3_array(chain, extend(stage, net, b), a, b)
+    for net, x, y in lna.feeders:
+        x, y = at(lna, x, y)
+        a, b = straps[("stage", net)]
+        for k in range(4):
+            chain.square("via2", x + (k - 1.5) * 0.4, y, 0.2)
+        chain.box("met2", x - 0.85, y - 0.2, x + 0.85, y + 0.2)
+        chain.box("met3", x - 1.0, min(y - 0.2, a), x + 1.0, max(y + 0.2, b))
+        via3_array(chain, x, a, b, width=2.0)
     vb = stage_y - vb_y
     chain.box("met4", left, vb - BUS_WIDTH / 2, right, vb + BUS_WIDTH / 2)
     chain.label("met4", left + 1.0, vb, "vb")
