@@ -1210,7 +1210,7 @@ def draw_chain(layout):
     top = max(stage.drawing.bbox().top for stage in stages)
     stage_y = snap(top)
     rect_y = snap(stage_y + 0.6 + ROW_GAP + 0.6)
-    link_y = (stage_y + 1.35, stage_y + 2.35)
+    link_y = (stage_y + 0.6 + 0.3 * ROW_GAP, stage_y + 0.6 + 0.7 * ROW_GAP)
     stage_edge = rect_edge = None
     for stage in stages:
         stage.trans = db.DTrans(db.DTrans.M0, 0.0, stage_y)
