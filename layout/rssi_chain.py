@@ -34,6 +34,7 @@ SIDE_GAP = 4.00             # plate to plate between the p and n sides
 OUTPUT_SPACE = 3.00         # extra space beside a signal spine
 JOIN_BASE = 0.50            # first series join above the top heads
 JOIN_PITCH = 1.20           # between nested series joins
+TIE_PITCH = 0.50            # licon and mcon along a tap
 
 
 def snap(value):
@@ -442,6 +443,10 @@ class Stack:
                 d.box("nwell", -2.05, y1 - 0.45, self.width + 0.45, y2 + 0.45)
         for y, ring in self.straps:
             tap_strip(d, -1.6, self.width, y, ring)
+            net = next(n for _, n, y1, y2 in self.blocks if y1 < y < y2)
+            d.via1(self.spines[net], y)
+            d.via2(self.spines[net], y)
+            self.tracks.append((net, y, [self.spines[net]]))
         self.extent = {}
         for net, sx in self.spines.items():
             ys = [y for n, y, _ in self.tracks if n == net]
@@ -461,14 +466,24 @@ class Stack:
         return sx
 
 
+def tie_points(a, b, margin=0.55):
+    """Contact centres at pitch along a tap from a to b."""
+    count = int((b - a - 2 * margin + 0.5) / TIE_PITCH + 1e-9)
+    if count < 1:
+        raise ValueError(f"tap of {b - a:.2f} um has no room for a contact")
+    return [a + margin + k * TIE_PITCH for k in range(count)]
+
+
 def tap_strip(d, x1, x2, y, kind):
-    """Horizontal tap joined in li to the sides of its ring."""
+    """Horizontal tap in li and met1, joined to the sides of its ring."""
     d.box("tap", x1, y - 0.25, x2, y + 0.25)
     implant = "psdm" if kind == "p" else "nsdm"
     d.box(implant, x1, y - 0.375, x2, y + 0.375)
     d.box("li", x1, y - 0.17, x2, y + 0.17)
-    for k in range(int((x2 - x1 - 0.6) / 0.5)):
-        d.square("licon", x1 + 0.55 + k * 0.5, y, 0.17)
+    d.box("met1", x1, y - 0.145, x2, y + 0.145)
+    for x in tie_points(x1, x2):
+        d.square("licon", x, y, 0.17)
+        d.square("mcon", x, y, 0.17)
 
 
 def link(drawing, x1, y, x2, width=0.5):
@@ -478,7 +493,7 @@ def link(drawing, x1, y, x2, width=0.5):
 
 
 def ring_ring(d, x1, y1, x2, y2, kind):
-    """Tap ring centred on the rectangle x1 y1 x2 y2; met1 on its lower side."""
+    """Tap ring centred on the rectangle x1 y1 x2 y2, contacted to met1 on every side."""
     half = 0.25
     implant = "psdm" if kind == "p" else "nsdm"
     for a, b, c, e in ((x1 - half, y1 - half, x2 + half, y1 + half),
@@ -488,17 +503,15 @@ def ring_ring(d, x1, y1, x2, y2, kind):
         d.box("tap", a, b, c, e)
         d.box(implant, a - 0.125, b - 0.125, c + 0.125, e + 0.125)
         d.box("li", a + 0.08, b + 0.08, c - 0.08, e - 0.08)
-    count = int((x2 - x1 - 0.6) / 0.5)
+        d.box("met1", a + 0.105, b + 0.105, c - 0.105, e - 0.105)
     for y in (y1, y2):
-        for k in range(count):
-            d.square("licon", x1 + 0.55 + k * 0.5, y, 0.17)
-    for k in range(count):
-        d.square("mcon", x1 + 0.55 + k * 0.5, y1, 0.17)
-    d.box("met1", x1 + 0.3, y1 - 0.145, x2 - 0.3, y1 + 0.145)
-    vcount = int((y2 - y1 - 0.6) / 0.5)
+        for x in tie_points(x1, x2):
+            d.square("licon", x, y, 0.17)
+            d.square("mcon", x, y, 0.17)
     for x in (x1, x2):
-        for k in range(vcount):
-            d.square("licon", x, y1 + 0.55 + k * 0.5, 0.17)
+        for y in tie_points(y1, y2):
+            d.square("licon", x, y, 0.17)
+            d.square("mcon", x, y, 0.17)
 
 
 def dummy(net):
@@ -537,7 +550,7 @@ REPLICA_GAP = 1.40              # right dummy to the replica unit
 COLUMN_GAP = 0.70               # between bias columns; a mid strap runs in each gap
 TAP_WIDTH = 0.41                # tap column among the bias columns
 TAP_CLEAR = 0.95                # tap column to the next run's gate strap
-TAP_SPACE = 0.30                # poly band to a tap column
+TAP_SPACE = 0.45                # poly band to a tap column, clear of its mid strap
 POLY_SPACE = 0.31               # poly band to the next run's gate strap
 
 
@@ -757,8 +770,12 @@ def column_mos(stack, kind, w, l, columns, shared, beside=None):
         d.box("tap", x, y1, x + TAP_WIDTH, y2)
         d.box(tap_implant, x - 0.125, y1, x + TAP_WIDTH + 0.125, y2 + 0.125)
         d.box("li", x + 0.12, y1, x + TAP_WIDTH - 0.12, y2 - 0.08)
-        for k in range(int((y2 - y1 - 1.1) / 0.5)):
-            d.square("licon", x + TAP_WIDTH / 2, y1 + 0.85 + k * 0.5, 0.17)
+        points = tie_points(y1 + 0.3, y2)
+        for y in points:
+            d.square("licon", x + TAP_WIDTH / 2, y, 0.17)
+            d.square("mcon", x + TAP_WIDTH / 2, y, 0.17)
+        d.box("met1", x + TAP_WIDTH / 2 - 0.115, y1 + 0.1,
+              x + TAP_WIDTH / 2 + 0.115, points[-1] + 0.145)
 
 
 def draw_rect(layout, name, n=None):
