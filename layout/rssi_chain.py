@@ -121,13 +121,15 @@ class Row:
         self.x1 = self.x2 = self.y1 = self.y2 = 0.0
 
 
-def mos_row(drawing, x0, y0, kind, w, l, islands):
+def mos_row(drawing, x0, y0, kind, w, l, islands, ends=1):
     """Islands of fingers along x, gates vertical, gate contacts below the diffusion.
 
     Each island is (sd_nets, gate_nets) with one more source/drain net than gates.
-    kind is "n", "p" or "plvt".
+    kind is "n", "p" or "plvt". With ends 2 every gate but a dummy's is contacted
+    above the diffusion as well, and those contacts take the tracks nearest the row.
     """
     row = Row()
+    tops = []
     x = x0
     for sd_nets, gate_nets in islands:
         width = len(sd_nets) * SD + len(gate_nets) * l
@@ -138,18 +140,25 @@ def mos_row(drawing, x0, y0, kind, w, l, islands):
             row.up.append((cx, top, net))
         for k, net in enumerate(gate_nets):
             gx = x + SD + k * (SD + l) + l / 2
-            drawing.box("poly", gx - l / 2, y0 - 0.55, gx + l / 2, y0 + w + 0.15)
-            drawing.box("licon", gx - 0.085, y0 - 0.47, gx + 0.085, y0 - 0.30)
-            drawing.box("li", gx - 0.085, y0 - 0.55, gx + 0.085, y0 - 0.22)
-            drawing.box("mcon", gx - 0.085, y0 - 0.47, gx + 0.085, y0 - 0.30)
-            drawing.box("met1", gx - 0.115, y0 - 0.53, gx + 0.115, y0 - 0.24)
+            both = ends == 2 and net not in sd_nets[k:k + 2]
+            drawing.box("poly", gx - l / 2, y0 - 0.55, gx + l / 2, y0 + w + (0.55 if both else 0.15))
+            for sign, base in ((-1, y0), (1, y0 + w))[:2 if both else 1]:
+                drawing.box("licon", gx - 0.085, base + sign * 0.30, gx + 0.085, base + sign * 0.47)
+                drawing.box("li", gx - 0.085, base + sign * 0.22, gx + 0.085, base + sign * 0.55)
+                drawing.box("mcon", gx - 0.085, base + sign * 0.30, gx + 0.085, base + sign * 0.47)
+                drawing.box("met1", gx - 0.115, base + sign * 0.24, gx + 0.115, base + sign * 0.53)
             row.down.append((gx, y0 - 0.53, net))
+            if both:
+                tops.append((gx, y0 + w + 0.53, net))
         x += width + ISLAND_GAP
+    row.up = tops + row.up
     row.x1, row.x2 = x0, x - ISLAND_GAP
     drawing.box("npc", row.x1, y0 - 0.57, row.x2, y0 - 0.20)
+    if ends == 2:
+        drawing.box("npc", row.x1, y0 + w + 0.20, row.x2, y0 + w + 0.57)
     implant = "nsdm" if kind == "n" else "psdm"
     drawing.box(implant, row.x1 - 0.125, y0 - 0.125, row.x2 + 0.125, y0 + w + 0.125)
-    row.y1, row.y2 = y0 - 0.6, y0 + w
+    row.y1, row.y2 = y0 - 0.6, y0 + w + (0.6 if ends == 2 else 0.0)
     if kind == "plvt":
         drawing.box("lvtn", row.x1 - 0.18, y0 - 0.18, row.x2 + 0.18, y0 + w + 0.18)
     return row
@@ -325,12 +334,12 @@ class Stack:
         self.count += 1
         return Drawing(self.layout, f"{self.name}_{self.count}")
 
-    def mos(self, kind, w, l, islands):
+    def mos(self, kind, w, l, islands, ends=1):
         # a tap strip below every row of transistors keeps each diffusion near a tap
         self.straps.append((self.cursor + 0.35, self.block_start[1]))
         self.cursor += 0.7
         cell = self.row_cell()
-        self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands))
+        self.add(cell, mos_row(cell, 0.0, 0.0, kind, w, l, islands, ends))
 
     def mos_beside(self, kind, w, l, islands, groups, order=None):
         """A row of transistors with small resistor groups at its right, on one set of tracks."""
@@ -1006,9 +1015,11 @@ def draw_gain(layout, name, n):
     w, l, fingers, islands = GAIN["tail"]
     side_a = (alternate(up, sp, fingers + 1), [ib] * fingers)
     side_b = (alternate(un, sn, fingers + 1), [ib] * fingers)
+    # The outer rows mirror the inner ones about the diode row, so the two sides share
+    # one centroid.
     per_row = islands // 2
     for k in range(4):
-        order = alternate(side_a, side_b, per_row) if k % 2 == 0 else \
+        order = alternate(side_a, side_b, per_row) if k in (0, 3) else \
             alternate(side_b, side_a, per_row)
         stack.mos("n", w, l, order)
         if k == 1:
@@ -1109,7 +1120,8 @@ def draw_lna(layout, name, n):
     for group in [group_a, group_b, group_b, group_a] * (fingers // 4):
         sds += group[0][1:]
         gates += group[1]
-    stack.mos("n", w, l, [dummy(vss), (sds, gates), dummy(vss)])
+    # Each 17.5 um finger is contacted at both ends, which quarters its gate resistance.
+    stack.mos("n", w, l, [dummy(vss), (sds, gates), dummy(vss)], ends=2)
     stack.end()
 
     stack.bank = bank
