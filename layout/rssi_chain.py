@@ -535,9 +535,15 @@ RECT = {
     "pair": (1.5, 3.0),
     "mirror_p": (1.0, 16.0),     # replica and threshold
     "output": (3.0, 12.0),       # half of a 6/12 output mirror unit, one in each row
+    "output_dummy": 1.5,         # width of the dummies at the ends of the output rows
+    "diode_replica": (6.0, 12.0),
     "cascode": (6.0, 1.0, 4),    # w, l, fingers
-    "clamp_replica": (6.0, 1.0, 6),  # w, l, fingers
+    "clamp_replica": (18.0, 1.0, 2),  # w, l, fingers
 }
+
+# Pairs: the order puts the centroid of each pair's five large devices (A, B) on its
+# small device (a, b) at an even pitch, with a dummy at each end.
+RECT_PAIR = "XABBAAabABBBAX"
 
 # Bias columns from the left, each two series units. The right half mirrors the
 # left, so every group has its centroid at the middle of its array, where a tap
@@ -546,21 +552,21 @@ RECT_N_COLUMNS = "RA RB PB RA RR AR BP BR AR"
 RECT_P_COLUMNS = "FT FT FT FT FF TF TF TF TF"
 
 # Output mirror: four diode units (D) among eleven outputs (O), both centred on the
-# middle unit, a dummy (X) at each end and the clamp's replica unit (R) beyond.
-# Each unit is split into two 3 um halves, one in each of two identical rows.
-RECT_OUTPUT = "XOODOODOOODOODOOXR"
+# middle unit, with a dummy (X) at each end. Each unit is split into two 3 um
+# halves, one in each of two identical rows.
+RECT_OUTPUT = "XOODOODOOODOODOOX"
 RECT_OUTPUT_ROWS = 2
-RECT_GATE_TAPS = (2, 14)        # gaps after these units carry the gate down
+OUTPUT_GAP = 0.30               # between output units on one gate
 
 POLY_END = 0.13                 # poly beyond the diffusion
 TAB = 0.30                      # poly strap from a gate band to its contact
 TAB_SPACE = 0.10                # strap to diffusion
-REPLICA_GAP = 1.40              # right dummy to the replica unit
 COLUMN_GAP = 0.70               # between bias columns; a mid strap runs in each gap
 TAP_WIDTH = 0.41                # tap column among the bias columns
 TAP_CLEAR = 0.95                # tap column to the next run's gate strap
 TAP_SPACE = 0.45                # poly band to a tap column, clear of its mid strap
 POLY_SPACE = 0.31               # poly band to the next run's gate strap
+BREAK = 2 * POLY_END + POLY_SPACE + TAB + TAB_SPACE    # between runs on different gates
 
 
 def contact_row(drawing, x1, x2, y):
@@ -591,183 +597,128 @@ def poly_contact(drawing, x, y):
     drawing.box("npc", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def long_row(drawing, x0, y0, w, l, units, nets):
-    """Units of a long L side by side, gates horizontal, drains below and sources above.
+def unit_row(drawing, x0, y0, kind, w, l, slots, gap=COLUMN_GAP, shared=()):
+    """Units of a long L with their gates across the row, one island a slot.
 
-    units is a string of letters; nets[letter] is (drain, gate, source). Neighbours
-    with one gate share a poly band, which reaches its contact through a strap in the
-    gap after each unit listed in RECT_GATE_TAPS. A dummy's strap rises on its outer
-    side and the last unit's falls on its right.
+    Each slot is (nets, gate) or (nets, gate, width), its nets listed from the foot
+    of the island to its head with one unit in series between each two, or None
+    where a tap column stands. The foot reaches its track below, the head its track
+    above, and a middle net listed in shared rises on a met1 strap in the gap to
+    the right of its slot. Neighbours on one gate share their poly bands, which a
+    strap on the left of the run joins and leads to a contact, above where the gate
+    is the run's head net and below otherwise. A run of dummies at the right end
+    has its strap on its right.
     """
     row = Row()
-    pitch = w + ISLAND_GAP
-    xs = []
-    x = x0
-    for letter in units:
-        if letter == "R":
-            x += REPLICA_GAP - ISLAND_GAP
-        xs.append(x)
-        x += pitch
-    top = y0 + 2 * SD + l
-    gate_y1, gate_y2 = y0 + SD, y0 + SD + l
+    series = {len(slot[0]) - 1 for slot in slots if slot}
+    if len(series) != 1:
+        raise ValueError("units of one row need the same count in series")
+    series = series.pop()
+    top = y0 + (series + 1) * SD + series * l
     below, above = y0 - 0.45, top + 0.45
 
-    # islands with their drain and source contacts
-    for letter, x in zip(units, xs):
-        drain, _, source = nets[letter]
-        drawing.box("diff", x, y0, x + w, top)
-        bottom, _ = contact_row(drawing, x, x + w, y0 + SD / 2)
-        _, upper = contact_row(drawing, x, x + w, top - SD / 2)
-        row.down.append((x + w / 2, bottom, drain))
-        row.up.append((x + w / 2, upper, source))
+    def width(slot):
+        return slot[2] if len(slot) > 2 else w
 
-    # poly bands, one for each run of units on one gate
-    runs = []
-    for k, letter in enumerate(units):
-        gate = nets[letter][1]
-        if runs and runs[-1][0] == gate and letter not in "XR" and units[k - 1] not in "XR":
-            runs[-1][2] = k
-        else:
-            runs.append([gate, k, k])
-    for gate, first, last in runs:
-        drawing.box("poly", xs[first] - POLY_END, gate_y1, xs[last] + w + POLY_END, gate_y2)
+    def dummy_slot(slot):
+        return all(net == slot[1] for net in slot[0])
 
-    def strap(x, up, net):
-        y = above if up else below
-        end = gate_y2 if up else gate_y1
-        drawing.box("poly", x - TAB / 2, min(y, end), x + TAB / 2, max(y, end))
-        poly_contact(drawing, x, y)
-        (row.up if up else row.down).append((x, y + (0.145 if up else -0.145), net))
-
-    for k, letter in enumerate(units):
-        gate = nets[letter][1]
-        if letter == "X":
-            side = xs[k] - TAB_SPACE - TAB / 2 if k == 0 else xs[k] + w + TAB_SPACE + TAB / 2
-            drawing.box("poly", min(side, xs[k]) - TAB / 2, gate_y1,
-                        max(side, xs[k] + w) + TAB / 2, gate_y2)
-            strap(side, True, gate)
-        elif letter == "R":
-            side = xs[k] + w + TAB_SPACE + TAB / 2
-            drawing.box("poly", xs[k] + w, gate_y1, side + TAB / 2, gate_y2)
-            strap(side, False, gate)
-        elif k + 1 in RECT_GATE_TAPS:
-            strap(xs[k] + w + ISLAND_GAP / 2, False, gate)
-
-    row.x1 = min(x for x, _, _ in row.up + row.down) - 0.3
-    row.x2 = xs[-1] + w + TAB_SPACE + TAB + 0.3
-    drawing.box("psdm", xs[0] - 0.125, y0 - 0.125, xs[-1] + w + 0.125, top + 0.125)
-    drawing.box("lvtn", xs[0] - 0.18 - POLY_END, gate_y1 - 0.18,
-                xs[-1] + w + POLY_END + 0.18, gate_y2 + 0.18)
-    row.y1, row.y2 = below - 0.2, above + 0.2
-    return row
-
-
-def long_mos(stack, w, l, units, nets):
-    """A long_row on the stack, with the tap strip that every row has below it."""
-    stack.straps.append((stack.cursor + 0.35, stack.block_start[1]))
-    stack.cursor += 0.7
-    cell = stack.row_cell()
-    stack.add(cell, long_row(cell, 0.0, 0.0, w, l, units, nets))
-
-
-def column_row(drawing, x0, y0, w, l, columns, shared):
-    """Columns of two series units of a long L, gates horizontal.
-
-    columns holds (top, mid, bottom, gate) for each column from the left, or None
-    where a tap column stands. A mid net listed in shared rises on a met1 strap in
-    the gap to the right of its column, so that every column of that net reaches one
-    track above. Neighbours on one gate share both poly bands, which are joined and
-    contacted on the left of each run.
-    """
-    row = Row()
-    xs, taps, x = [], [], x0
-    for k, column in enumerate(columns):
-        if column is None:
-            x += POLY_END + TAP_SPACE - COLUMN_GAP
-            taps.append(x)
-            xs.append(x)
+    # places and runs
+    xs, runs, x = [], [], x0
+    for k, slot in enumerate(slots):
+        previous = slots[k - 1] if k else None
+        if k and slot is None:
+            x += POLY_END + TAP_SPACE
+        elif k and previous is None:
             x += TAP_WIDTH + TAP_CLEAR
-            continue
-        if k and columns[k - 1] is not None and column[3] != columns[k - 1][3]:
-            x += 2 * POLY_END + POLY_SPACE + TAB + TAB_SPACE - COLUMN_GAP
+        elif k:
+            same = slot[1] == previous[1] and dummy_slot(slot) == dummy_slot(previous)
+            x += gap if same else max(gap, BREAK)
+            if same:
+                runs[-1][1] = k
+        if slot is not None and (not runs or runs[-1][1] != k):
+            runs.append([k, k])
         xs.append(x)
-        x += w + COLUMN_GAP
-    top = y0 + 3 * SD + 2 * l
-    bands = ((y0 + SD, y0 + SD + l), (y0 + 2 * SD + l, y0 + 2 * SD + 2 * l))
-    mid_y = y0 + 1.5 * SD + l
-    below = y0 - 0.45
+        x += TAP_WIDTH if slot is None else width(slot)
+    row.taps = [x for x, slot in zip(xs, slots) if slot is None]
 
-    # islands, contacts and mid straps
-    for column, x in zip(columns, xs):
-        if column is None:
+    # islands with their contacts and mid straps
+    for slot, x in zip(slots, xs):
+        if slot is None:
             continue
-        upper, mid, lower, _ = column
-        drawing.box("diff", x, y0, x + w, top)
-        bottom, _ = contact_row(drawing, x, x + w, y0 + SD / 2)
-        _, high = contact_row(drawing, x, x + w, top - SD / 2)
-        row.down.append((x + w / 2, bottom, lower))
-        row.up.append((x + w / 2, high, upper))
-        if mid in shared:
-            contact_row(drawing, x, x + w, mid_y)
-            gap = x + w + COLUMN_GAP / 2
-            drawing.box("met1", x + w / 2, mid_y - 0.145, gap + 0.115, mid_y + 0.145)
-            drawing.box("met1", gap - 0.115, mid_y - 0.145, gap + 0.115, high)
-            row.up.append((gap, high, mid))
+        nets, ww = slot[0], width(slot)
+        drawing.box("diff", x, y0, x + ww, top)
+        bottom, _ = contact_row(drawing, x, x + ww, y0 + SD / 2)
+        _, high = contact_row(drawing, x, x + ww, top - SD / 2)
+        row.down.append((x + ww / 2, bottom, nets[0]))
+        row.up.append((x + ww / 2, high, nets[-1]))
+        for j, mid in enumerate(nets[1:-1], start=1):
+            if mid not in shared:
+                continue
+            mid_y = y0 + j * (SD + l) + SD / 2
+            contact_row(drawing, x, x + ww, mid_y)
+            strap = x + ww + COLUMN_GAP / 2
+            drawing.box("met1", x + ww / 2, mid_y - 0.145, strap + 0.115, mid_y + 0.145)
+            drawing.box("met1", strap - 0.115, mid_y - 0.145, strap + 0.115, high)
+            row.up.append((strap, high, mid))
 
-    # poly bands for each run on one gate, joined on the left and contacted below
-    runs = []
-    for k, column in enumerate(columns):
-        if column is None:
-            continue
-        if runs and runs[-1][2] == k - 1 and runs[-1][0] == column[3]:
-            runs[-1][2] = k
+    # poly bands of each run, joined by a strap and contacted
+    implant = "nsdm" if kind == "n" else "psdm"
+    edges, lvt = [], []
+    for first, last in runs:
+        left, right = xs[first], xs[last] + width(slots[last])
+        for j in range(series):
+            y1 = y0 + SD + j * (SD + l)
+            drawing.box("poly", left - POLY_END, y1, right + POLY_END, y1 + l)
+        gate, head = slots[first][1], slots[first][0][-1]
+        up = gate == head
+        on_right = last == len(slots) - 1 and dummy_slot(slots[last])
+        if on_right:
+            sx = right + TAB_SPACE + TAB / 2
+            x1, x2 = right + POLY_END, sx + TAB / 2
         else:
-            runs.append([column[3], k, k])
-    for gate, first, last in runs:
-        for y1, y2 in bands:
-            drawing.box("poly", xs[first] - POLY_END, y1, xs[last] + w + POLY_END, y2)
-        side = xs[first] - TAB_SPACE - TAB / 2
-        drawing.box("poly", side - TAB / 2, below, xs[first] - POLY_END, bands[1][1])
-        poly_contact(drawing, side, below)
-        row.down.append((side, below - 0.145, gate))
-    row.runs = [(xs[first], xs[last] + w) for _, first, last in runs]
-    row.taps = taps
+            sx = left - TAB_SPACE - TAB / 2
+            x1, x2 = sx - TAB / 2, left - POLY_END
+        y = above if up else below
+        drawing.box("poly", x1, min(y, y0 + SD), x2, max(y, top - SD))
+        poly_contact(drawing, sx, y)
+        (row.up if up else row.down).append((sx, y + (0.145 if up else -0.145), gate))
+        edges += [sx - 0.15, sx + 0.15]
+        drawing.box(implant, left - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+        span = [left - POLY_END - 0.18, right + POLY_END + 0.18]
+        if lvt and span[0] - lvt[-1][1] < 0.38:
+            lvt[-1][1] = span[1]
+        else:
+            lvt.append(span)
+    if kind == "plvt":
+        for x1, x2 in lvt:
+            drawing.box("lvtn", x1, y0 + SD - 0.18, x2, top - SD + 0.18)
 
-    right = max(x + (TAP_WIDTH if c is None else w + COLUMN_GAP) for c, x in zip(columns, xs))
-    row.x1, row.x2 = xs[0] - TAB_SPACE - TAB - 0.3, right + 0.3
-    row.y1, row.y2 = below - 0.2, top
+    ends = [x + (TAP_WIDTH if slot is None else width(slot)) for slot, x in zip(slots, xs)]
+    row.x1, row.x2 = min(xs + edges) - 0.3, max(ends + edges) + 0.3
+    row.y1, row.y2 = below - 0.2, above + 0.2
+    row.top = top
+    row.xs = xs
     return row
 
 
-def column_mos(stack, kind, w, l, columns, shared, beside=None):
-    """A column_row on the stack, its tap strip below and its tap columns joined to it.
+def unit_mos(stack, kind, w, l, slots, gap=COLUMN_GAP, shared=(), beside=None):
+    """A unit_row on the stack, its tap strip below and its tap columns joined to it.
 
-    beside is (w, l, islands) of a mos_row drawn to the right of the columns.
+    beside(cell, x) draws more devices to the right of the units and returns their Row.
     """
     strap = stack.cursor + 0.35
     stack.straps.append((strap, stack.block_start[1]))
     stack.cursor += 0.7
     cell = stack.row_cell()
-    row = column_row(cell, 0.0, 0.0, w, l, columns, shared)
+    row = unit_row(cell, 0.0, 0.0, kind, w, l, slots, gap, shared)
     if beside:
-        extra = mos_row(cell, row.x2 + 1.0, 0.0, kind, *beside)
+        extra = beside(cell, row.x2 + 1.0)
         row.up += extra.up
         row.down += extra.down
         row.x2 = extra.x2
-        row.y1 = min(row.y1, extra.y1)
-    implant = "nsdm" if kind == "n" else "psdm"
-    top = 3 * SD + 2 * l
-    spans = []
-    for x1, x2 in row.runs:
-        cell.box(implant, x1 - 0.125, -0.125, x2 + 0.125, top + 0.125)
-        x1, x2 = x1 - POLY_END - 0.18, x2 + POLY_END + 0.18
-        if spans and x1 - spans[-1][1] < 0.38:
-            spans[-1][1] = x2
-        else:
-            spans.append([x1, x2])
-    if kind == "plvt":
-        for x1, x2 in spans:
-            cell.box("lvtn", x1, SD - 0.18, x2, top - SD + 0.18)
+        row.y1, row.y2 = min(row.y1, extra.y1), max(row.y2, extra.y2)
+        row.taps += getattr(extra, "taps", [])
     offset = stack.add(cell, row)
 
     # Every column is taller than twice the latch-up distance to the strap, so tap
@@ -775,79 +726,104 @@ def column_mos(stack, kind, w, l, columns, shared, beside=None):
     d = stack.drawing
     tap_implant = "psdm" if kind == "n" else "nsdm"
     for x in row.taps:
-        y1, y2 = strap - 0.25, offset + top
+        y1, y2 = strap - 0.25, offset + row.top
         d.box("tap", x, y1, x + TAP_WIDTH, y2)
         d.box(tap_implant, x - 0.125, y1, x + TAP_WIDTH + 0.125, y2 + 0.125)
-        d.box("li", x + 0.12, y1, x + TAP_WIDTH - 0.12, y2 - 0.08)
-        points = tie_points(y1 + 0.3, y2)
-        for y in points:
-            d.square("licon", x + TAP_WIDTH / 2, y, 0.17)
-            d.square("mcon", x + TAP_WIDTH / 2, y, 0.17)
-        d.box("met1", x + TAP_WIDTH / 2 - 0.115, y1 + 0.1,
-              x + TAP_WIDTH / 2 + 0.115, points[-1] + 0.145)
+        tap_column(d, x, y1 + 0.3, y2)
+
+
+def tap_column(drawing, x, y1, y2):
+    """li, licon, mcon and met1 up a tap column of TAP_WIDTH from y1 to y2."""
+    drawing.box("li", x + 0.12, y1 - 0.3, x + TAP_WIDTH - 0.12, y2 - 0.08)
+    points = tie_points(y1, y2)
+    for y in points:
+        drawing.square("licon", x + TAP_WIDTH / 2, y, 0.17)
+        drawing.square("mcon", x + TAP_WIDTH / 2, y, 0.17)
+    top = points[-1] + 0.145
+    drawing.box("met1", x + TAP_WIDTH / 2 - 0.115, y1 - 0.2, x + TAP_WIDTH / 2 + 0.115, top)
+    return top
+
+
+def cascode_well(drawing, x, source, drain, gate):
+    """The cascode in a well of its own, tied to its source by a tap column on its left."""
+    w, l, fingers = RECT["cascode"]
+    row = mos_row(drawing, x + TAP_WIDTH + 0.5, 0.0, "plvt", w, l,
+                  [(alternate(source, drain, fingers + 1), [gate] * fingers)])
+    drawing.box("tap", x, 0.0, x + TAP_WIDTH, w)
+    drawing.box("nsdm", x - 0.125, -0.125, x + TAP_WIDTH + 0.125, w + 0.125)
+    top = tap_column(drawing, x, 0.3, w)
+    row.up.append((x + TAP_WIDTH / 2, top, source))
+    drawing.box("nwell", x - 0.18, -0.18, row.x2 + 0.18, w + 0.18)
+    row.x1 = x
+    return row
+
+
+def clamp_replica(drawing, x, vdd, clb, direp):
+    """The clamp's replica fingers between dummies, then its replica mirror unit."""
+    w, l, fingers = RECT["clamp_replica"]
+    row = mos_row(drawing, x, 0.0, "plvt", w, l,
+                  [dummy(vdd), (alternate(direp, clb, fingers + 1), [clb] * fingers), dummy(vdd)])
+    w, l = RECT["diode_replica"]
+    unit = unit_row(drawing, row.x2 + 1.0, 0.0, "plvt", w, l, [([vdd, direp], direp)])
+    row.up += unit.up
+    row.down += unit.down
+    row.y1, row.y2 = min(row.y1, unit.y1), max(row.y2, unit.y2)
+
+    # a tap column beyond the unit keeps its far corner within the latch-up distance
+    row.taps = [unit.x2 - 0.3 + POLY_END + TAP_SPACE]
+    row.x2 = row.taps[0] + TAP_WIDTH + 0.3
+    return row
 
 
 def draw_rect(layout, name, n=None):
-    """rssi_rect: pair and n mirror in a p ring, p mirrors in the vdd well, cascode alone."""
+    """rssi_rect: pair, n mirror and cascode in a p ring, p mirrors in the vdd well."""
     nets = {k: k for k in ("vdd", "vss", "inp", "inn", "isum", "ib")}
     nets.update(n or {})
-    vdd, vss, inp, inn, ib = (nets[k] for k in ("vdd", "vss", "inp", "inn", "ib"))
-    stack = Stack(layout, name, external=[inp, inn],
-                  full=[nets["vdd"], nets["vss"], nets["isum"], ib])
+    vdd, vss, inp, inn, isum, ib = (nets[k] for k in ("vdd", "vss", "inp", "inn", "isum", "ib"))
+    stack = Stack(layout, name, external=[inp, inn], full=[vdd, vss, isum, ib])
     stack.ports = nets
     local = {k: f"{name}_{k}" for k in ("small", "rep", "taila", "tailb", "outcas", "refmid",
                                         "tamid", "tbmid", "repmid", "prefmid", "pthrmid",
                                         "clb", "cbm1", "cbm2", "cbm3", "direp", "clmid")}
     small, rep, taila, tailb, outcas = (local[k] for k in
                                         ("small", "rep", "taila", "tailb", "outcas"))
+    clb, direp = local["clb"], local["direp"]
 
-    # pairs: finger order A B B A A a b A B B B A puts the centroid of each pair's
-    # five large devices on its small device
+    # pairs, drains below and tails above, every gap wide enough for a gate strap
     stack.begin("p", vss)
+    units = {"A": ([vdd, taila], inn), "a": ([small, taila], inp),
+             "B": ([vdd, tailb], inp), "b": ([small, tailb], inn), "X": ([vss, vss], vss)}
     w, l = RECT["pair"]
-    stack.mos("n", w, l, [dummy(vss),
-                          ([taila, vdd, tailb, vdd, taila, vdd], [inn, inp, inp, inn, inn]),
-                          ([taila, small, tailb], [inp, inn]),
-                          ([taila, vdd, tailb, vdd, tailb], [inn, inp, inp, inp]),
-                          ([vdd, taila], [inn]),
-                          dummy(vss)])
+    unit_mos(stack, "n", w, l, [units[k] for k in RECT_PAIR], gap=BREAK)
 
     # n bias columns: reference, tails and replica interleaved, then the clamp bias,
-    # whose four units in series fold over two columns joined at the bottom
+    # whose four units in series fold over two columns joined at the foot; the
+    # cascode stands beside them in its own well
     w, l = RECT["mirror_n"]
-    clb, direp = local["clb"], local["direp"]
     kinds = {"R": (ib, local["refmid"]), "A": (taila, local["tamid"]),
              "B": (tailb, local["tbmid"]), "P": (rep, local["repmid"])}
-    columns = [(kinds[k][0], kinds[k][1], vss, ib) for k in RECT_N_COLUMNS.replace(" ", "")]
+    columns = [([vss, kinds[k][1], kinds[k][0]], ib) for k in RECT_N_COLUMNS.replace(" ", "")]
     columns.insert(len(columns) // 2, None)
-    columns += [(clb, local["cbm1"], local["cbm2"], ib), (vss, local["cbm3"], local["cbm2"], ib), None]
-    column_mos(stack, "n", w, l, columns, [kinds[k][1] for k in kinds])
+    columns += [([local["cbm2"], local["cbm1"], clb], ib),
+                ([local["cbm2"], local["cbm3"], vss], ib), None]
+    unit_mos(stack, "n", w, l, columns, shared=[kinds[k][1] for k in kinds],
+             beside=lambda cell, x: cascode_well(cell, x, outcas, isum, rep))
     stack.end()
 
     # p columns and the output mirror in the vdd well, clamp devices beside them
     stack.begin("n", vdd)
     w, l = RECT["mirror_p"]
     kinds = {"F": (rep, local["prefmid"]), "T": (small, local["pthrmid"])}
-    columns = [(kinds[k][0], kinds[k][1], vdd, rep) for k in RECT_P_COLUMNS.replace(" ", "")]
+    columns = [([vdd, kinds[k][1], kinds[k][0]], rep) for k in RECT_P_COLUMNS.replace(" ", "")]
     columns.insert(len(columns) // 2, None)
-    columns = [(small, local["clmid"], vss, clb)] + columns + [None]
-    w, l, fingers = RECT["clamp_replica"]
-    replica = (w, l, [dummy(vdd), (alternate(direp, clb, fingers + 1), [clb] * fingers),
-                      dummy(vdd)])
-    w, l = RECT["mirror_p"]
-    column_mos(stack, "plvt", w, l, columns, [kinds[k][1] for k in kinds], beside=replica)
+    columns = [([vss, local["clmid"], small], clb)] + columns + [None]
+    unit_mos(stack, "plvt", w, l, columns, shared=[kinds[k][1] for k in kinds],
+             beside=lambda cell, x: clamp_replica(cell, x, vdd, clb, direp))
     w, l = RECT["output"]
-    units = {"D": (small, small, vdd), "O": (outcas, small, vdd), "X": (vdd, vdd, vdd),
-             "R": (direp, direp, vdd)}
+    units = {"D": ([small, vdd], small), "O": ([outcas, vdd], small),
+             "X": ([vdd, vdd], vdd, RECT["output_dummy"])}
     for _ in range(RECT_OUTPUT_ROWS):
-        long_mos(stack, w, l, RECT_OUTPUT, units)
-    stack.end()
-
-    # cascode in its own well, tied to its source
-    stack.begin("n", outcas)
-    w, l, fingers = RECT["cascode"]
-    sds = [outcas if k % 2 == 0 else nets["isum"] for k in range(fingers + 1)]
-    stack.mos("plvt", w, l, [(sds, [rep] * fingers)])
+        unit_mos(stack, "plvt", w, l, [units[k] for k in RECT_OUTPUT], gap=OUTPUT_GAP)
     stack.end()
     return stack
 
