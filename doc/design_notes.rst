@@ -577,7 +577,7 @@ from signoff sim runs of the chain schematic, as named.
    The MIM alone is 73% of 0.05 mm2, and the rectifiers hold 0.034 mm2 of the diffusion. Any
    further gain must come from the rectifier's outline, which is 0.023 mm2 a cell for 0.0034
    mm2 of diffusion.
-=======
+
 6.13 Rectifier redrawn in columns
    The rectifier is now 79.9 x 152.2 um against 83.9 x 250.6 um, and the chain 867.0 x
    425.0 um (0.369 mm2) against 907.0 x 523.4 um (doc/attempts, rect-area-1 to rect-area-3).
@@ -615,3 +615,77 @@ from signoff sim runs of the chain schematic, as named.
    15.197 to 15.123 MHz (ac testbench, extracted). With the smaller stages of notes 6.9 to 6.12 in the same
    tree the chain is 872.7 x 362.1 um (0.316 mm2), and the ac testbench on its extraction gives
    an upper band edge of 15.39 MHz at ss_hot_hirc and a reverse margin of 92.7 to 94.5 dB.
+
+6.14 Ties, gate contacts and tail centroids
+   Every substrate and well tap now carries met1 over li, with an mcon on each licon at 0.5 um
+   pitch: the tap strips below the rows, all four sides of every ring and the tap columns
+   among the rectifier's bias columns. Each strip also meets its block's vss or vdd spine
+   through a via1 and a via2, besides joining the ring sides in met1. The chain holds 39,870
+   tie contacts where it held 6,488 mcon on 46,254 licon before. The layout script refuses a
+   tap with no room for a contact.
+
+   The LNA's 17.5 um gate fingers are contacted below and above the diffusion, and both ends
+   reach the same gp or gn track, which quarters the gate resistance that the models leave
+   out. The upper tracks take the gate nets nearest the row, so the output wires cross them
+   rather than run beside them. A dummy's gate keeps its one contact below, because a second
+   contact would sit 0.42 um from its source contact on the vss track. The gate wiring adds
+   15 fF to gp and 19 fF to gn, and 2.3 and 3.2 fF between each gate and the output it drives
+   (Magic's extraction).
+
+   The gain stage's tail rows read A B A B A, B A B A B, then the diode row, B A B A B and
+   A B A B A, so the outer rows mirror the inner ones about the diode and the centroids of
+   xm3 and xm4 coincide, where the checkerboard put them 1.28 um apart.
+
+6.15 Rectifier at the stage pitch
+   The rectifier is now 68.0 x 141.4 um (70.5 x 141.8 um with its well and ring), against
+   79.9 x 152.2 um, so that it fits the 73 um pitch of a gain-stage slice. The table gives
+   the rows from the bottom up.
+
+   ======================  ===========================================================
+   Row                     Contents from the left
+   ======================  ===========================================================
+   pairs (p ring)          X A B B A A a b A B B B A X, long units at 2.47 um pitch
+   n bias (p ring)         RARBPBRAR, tap, RARBPBRAR, clamp bias, tap; cascode well
+   p bias (vdd well)       clamp pair, FTFTFTFTF, tap, FTFTFTFTF, tap; clamp replica
+                           between dummies, replica mirror unit, tap
+   output mirror           two rows of XOODOODOOODOODOOX
+   ======================  ===========================================================
+
+   One helper (unit_row) draws every long unit of the rectifier with its gate across the row:
+   the pairs, the bias columns of two units in series and the output mirror. Neighbours on
+   one gate share their poly bands, and each run is strapped on its left, to a contact above
+   where the gate is the run's drain net and below otherwise.
+
+   The pair units are 1.5/3 um islands in one row, drains below and tails above, with every
+   gap 0.97 um wide so that each run can take its strap and the pitch stays even. Each
+   pair's five large devices then have their centroid exactly on its small device, and the
+   centroids of pairs A and B lie 2.47 um apart, against 3.50 um for the finger row, whose
+   island breaks also put pair B's large devices 0.19 um off its small device.
+
+   The cascode stands beside the n columns in a well of its own, tied to its source by a tap
+   column, which removes the separate well block. The clamp's replica unit (xmdrep) is one 6/12
+   um unit beside the clamp replica fingers (xmcrep, now two 18/1 um fingers), so the
+   node between them stays in one row and needs no spine. A tap column beyond the unit keeps
+   its far corner within 15 um of a tap (Magic's LU.3). The output rows keep their common
+   centroid with 0.3 um between units on one gate and 1.5 um dummies, and the cell carries
+   12 spines where it carried 13.
+
+   The table compares the chain before note 6.14, after notes 6.14 and 6.15, and with every
+   rectifier moved over its tap in a trial floorplan that was not kept (ac and noise
+   testbenches, extracted, after ``make extract``). The chain still packs the narrower
+   rectifiers along x from the left, so the links of the later taps grow (t9p from 108 to
+   118 fF), and the upper band edge falls until each rectifier sits above its tap.
+
+   ==============================  ==========  ==========  ==========
+   Figure                          Before      Now         Over taps
+   ==============================  ==========  ==========  ==========
+   Gain at tt (dB)                 88.42       88.27       88.45
+   f_high at tt (MHz)              16.91       16.41       17.31
+   f_high at ss_hot_hirc (MHz)     15.39       15.01       15.72
+   Noise at ss_hot_lorc (nV/rtHz)  7.238       7.257       7.257
+   ==============================  ==========  ==========  ==========
+
+   The noise rises by 0.02 nV/rtHz with the gate wiring of note 6.14, because the models see
+   its capacitance but not the gate resistance that it removes.
+
+   The chain is 872.7 x 359.0 um (0.313 mm2) in the packed floorplan.
