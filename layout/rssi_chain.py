@@ -565,8 +565,8 @@ COLUMN_GAP = 0.70               # between bias columns; a mid strap runs in each
 TAP_WIDTH = 0.41                # tap column among the bias columns
 TAP_CLEAR = 0.95                # tap column to the next run's gate strap
 TAP_SPACE = 0.45                # poly band to a tap column, clear of its mid strap
-POLY_SPACE = 0.31               # poly band to the next run's gate strap
-BREAK = 2 * POLY_END + POLY_SPACE + TAB + TAB_SPACE    # between runs on different gates
+POLY_SPACE = 0.25               # poly band to the next run's gate strap
+BREAK = POLY_END + POLY_SPACE + TAB + TAB_SPACE        # between runs on different gates
 
 
 def contact_row(drawing, x1, x2, y):
@@ -606,8 +606,8 @@ def unit_row(drawing, x0, y0, kind, w, l, slots, gap=COLUMN_GAP, shared=()):
     above, and a middle net listed in shared rises on a met1 strap in the gap to
     the right of its slot. Neighbours on one gate share their poly bands, which a
     strap on the left of the run joins and leads to a contact, above where the gate
-    is the run's head net and below otherwise. A run of dummies at the right end
-    has its strap on its right.
+    is the run's head net alone and below otherwise. A run of dummies at the right
+    end has its strap on its right.
     """
     row = Row()
     series = {len(slot[0]) - 1 for slot in slots if slot}
@@ -670,8 +670,8 @@ def unit_row(drawing, x0, y0, kind, w, l, slots, gap=COLUMN_GAP, shared=()):
         for j in range(series):
             y1 = y0 + SD + j * (SD + l)
             drawing.box("poly", left - POLY_END, y1, right + POLY_END, y1 + l)
-        gate, head = slots[first][1], slots[first][0][-1]
-        up = gate == head
+        gate, foot, head = slots[first][1], slots[first][0][0], slots[first][0][-1]
+        up = gate == head and gate != foot
         on_right = last == len(slots) - 1 and dummy_slot(slots[last])
         if on_right:
             sx = right + TAB_SPACE + TAB / 2
