@@ -637,14 +637,14 @@ from signoff sim runs of the chain schematic, as named.
    xm3 and xm4 coincide, where the checkerboard put them 1.28 um apart.
 
 6.15 Rectifier at the stage pitch
-   The rectifier is now 68.0 x 141.4 um (70.5 x 141.8 um with its well and ring), against
+   The rectifier is now 67.7 x 141.4 um (70.2 x 141.8 um with its well and ring), against
    79.9 x 152.2 um, so that it fits the 73 um pitch of a gain-stage slice. The table gives
    the rows from the bottom up.
 
    ======================  ===========================================================
    Row                     Contents from the left
    ======================  ===========================================================
-   pairs (p ring)          X A B B A A a b A B B B A X, long units at 2.47 um pitch
+   pairs (p ring)          X A B B A A a b A B B B A X, long units at 2.28 um pitch
    n bias (p ring)         RARBPBRAR, tap, RARBPBRAR, clamp bias, tap; cascode well
    p bias (vdd well)       clamp pair, FTFTFTFTF, tap, FTFTFTFTF, tap; clamp replica
                            between dummies, replica mirror unit, tap
@@ -657,9 +657,9 @@ from signoff sim runs of the chain schematic, as named.
    where the gate is the run's drain net and below otherwise.
 
    The pair units are 1.5/3 um islands in one row, drains below and tails above, with every
-   gap 0.97 um wide so that each run can take its strap and the pitch stays even. Each
+   gap 0.78 um wide so that each run can take its strap and the pitch stays even. Each
    pair's five large devices then have their centroid exactly on its small device, and the
-   centroids of pairs A and B lie 2.47 um apart, against 3.50 um for the finger row, whose
+   centroids of pairs A and B lie 2.28 um apart, against 3.50 um for the finger row, whose
    island breaks also put pair B's large devices 0.19 um off its small device.
 
    The cascode stands beside the n columns in a well of its own, tied to its source by a tap
@@ -674,14 +674,15 @@ from signoff sim runs of the chain schematic, as named.
    rectifier moved over its tap in a trial floorplan that was not kept (ac and noise
    testbenches, extracted, after ``make extract``). The chain still packs the narrower
    rectifiers along x from the left, so the links of the later taps grow (t9p from 108 to
-   118 fF), and the upper band edge falls until each rectifier sits above its tap.
+   118 fF), and the upper band edge at ss_hot_hirc falls below the specification's 15 MHz
+   until each rectifier sits above its tap.
 
    ==============================  ==========  ==========  ==========
    Figure                          Before      Now         Over taps
    ==============================  ==========  ==========  ==========
-   Gain at tt (dB)                 88.42       88.27       88.45
-   f_high at tt (MHz)              16.91       16.41       17.31
-   f_high at ss_hot_hirc (MHz)     15.39       15.01       15.72
+   Gain at tt (dB)                 88.42       88.26       88.45
+   f_high at tt (MHz)              16.91       16.37       17.28
+   f_high at ss_hot_hirc (MHz)     15.39       14.98       15.70
    Noise at ss_hot_lorc (nV/rtHz)  7.238       7.257       7.257
    ==============================  ==========  ==========  ==========
 
