@@ -620,7 +620,7 @@ from signoff sim runs of the chain schematic, as named.
    Every substrate and well tap now carries met1 over li, with an mcon on each licon at 0.5 um
    pitch: the tap strips below the rows, all four sides of every ring and the tap columns
    among the rectifier's bias columns. Each strip also meets its block's vss or vdd spine
-   through a via1 and a via2, besides joining the ring sides in met1. The chain holds 39,870
+   through a via1 and a via2, besides joining the ring sides in met1. The chain holds 39,780
    tie contacts where it held 6,488 mcon on 46,254 licon before. The layout script refuses a
    tap with no room for a contact.
 
