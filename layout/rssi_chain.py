@@ -646,19 +646,19 @@ def unit_row(drawing, x0, y0, kind, w, l, slots, gap=COLUMN_GAP, shared=()):
     for slot, x in zip(slots, xs):
         if slot is None:
             continue
-        nets, ww = slot[0], width(slot)
-        drawing.box("diff", x, y0, x + ww, top)
-        bottom, _ = contact_row(drawing, x, x + ww, y0 + SD / 2)
-        _, high = contact_row(drawing, x, x + ww, top - SD / 2)
-        row.down.append((x + ww / 2, bottom, nets[0]))
-        row.up.append((x + ww / 2, high, nets[-1]))
+        nets, size = slot[0], width(slot)
+        drawing.box("diff", x, y0, x + size, top)
+        bottom, _ = contact_row(drawing, x, x + size, y0 + SD / 2)
+        _, high = contact_row(drawing, x, x + size, top - SD / 2)
+        row.down.append((x + size / 2, bottom, nets[0]))
+        row.up.append((x + size / 2, high, nets[-1]))
         for j, mid in enumerate(nets[1:-1], start=1):
             if mid not in shared:
                 continue
             mid_y = y0 + j * (SD + l) + SD / 2
-            contact_row(drawing, x, x + ww, mid_y)
-            strap = x + ww + COLUMN_GAP / 2
-            drawing.box("met1", x + ww / 2, mid_y - 0.145, strap + 0.115, mid_y + 0.145)
+            contact_row(drawing, x, x + size, mid_y)
+            strap = x + size + COLUMN_GAP / 2
+            drawing.box("met1", x + size / 2, mid_y - 0.145, strap + 0.115, mid_y + 0.145)
             drawing.box("met1", strap - 0.115, mid_y - 0.145, strap + 0.115, high)
             row.up.append((strap, high, mid))
 
