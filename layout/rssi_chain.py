@@ -693,10 +693,11 @@ def unit_row(drawing, x0, y0, kind, w, l, slots, gap=COLUMN_GAP, shared=()):
     return row
 
 
-def unit_mos(stack, kind, w, l, slots, gap=COLUMN_GAP, shared=(), beside=None):
+def unit_mos(stack, kind, w, l, slots, gap=COLUMN_GAP, shared=(), beside=None, order=None):
     """A unit_row on the stack, its tap strip below and its tap columns joined to it.
 
     beside(cell, x) draws more devices to the right of the units and returns their Row.
+    order puts those nets' tracks first, as in Stack.add.
     """
     strap = stack.cursor + 0.35
     stack.straps.append((strap, stack.block_start[1]))
@@ -710,7 +711,7 @@ def unit_mos(stack, kind, w, l, slots, gap=COLUMN_GAP, shared=(), beside=None):
         row.x2 = extra.x2
         row.y1, row.y2 = min(row.y1, extra.y1), max(row.y2, extra.y2)
         row.taps += getattr(extra, "taps", [])
-    offset = stack.add(cell, row)
+    offset = stack.add(cell, row, order)
 
     # Every column is taller than twice the latch-up distance to the strap, so tap
     # columns stand among the bias columns and rise from the strap to their tops.
@@ -785,7 +786,9 @@ def draw_rect(layout, name, n=None):
     units = {"A": ([vdd, taila], inn), "a": ([small, taila], inp),
              "B": ([vdd, tailb], inp), "b": ([small, tailb], inn), "X": ([vss, vss], vss)}
     w, l = RECT["pair"]
-    unit_mos(stack, "n", w, l, [units[k] for k in RECT_PAIR], gap=BREAK)
+    # vss runs between the two input tracks, which would otherwise couple the tap's p
+    # and n nodes
+    unit_mos(stack, "n", w, l, [units[k] for k in RECT_PAIR], gap=BREAK, order=[inn, vss, inp])
 
     # n bias columns: reference, tails and replica interleaved, then the clamp bias,
     # whose four units in series fold over two columns joined at the foot; the
