@@ -32,10 +32,6 @@ def main(argv=None):
             for device, share in value[:8]:
                 print(f"contributor {device}: {share * 1e9:.3f} nV/rtHz")
             continue
-        if name == "worst_nodes":
-            for net, node, drop in value:
-                print(f"worst piece of {net}: {node}, {drop * 1e3:.3f} mV", file=sys.stderr)
-            continue
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -28,6 +28,7 @@ TRACK_WIDTH = 0.30
 SPINE_PITCH = 1.00          # met3 spines
 SPINE_WIDTH = 0.40
 HEAD = 2.16                 # res_high_po head: licon slot plus both margins
+SLOT_PITCH = 0.51           # head slots across a wide res_high_po
 RES_GAP = 0.60              # between resistor strips
 MIM_MARGIN = 0.20           # met3 plate beyond capm
 MIM_GAP = 1.50              # plate to plate
@@ -173,14 +174,20 @@ def resistor_strip(drawing, x, y, w, l):
     drawing.box("polyres", x - w / 2, y + HEAD, x + w / 2, y + HEAD + l)
     drawing.box("psdm", x - w / 2 - 0.11, y - 0.11, x + w / 2 + 0.11, top + 0.11)
     drawing.box("npc", x - w / 2 - 0.095, y - 0.095, x + w / 2 + 0.095, top + 0.095)
+    # The kit's end resistance assumes contact across the whole width, so a wide
+    # strip gets a row of slots rather than one, which also keeps the LNA's tail
+    # and load currents from dropping millivolts in a single slot.
+    count = int((w - 0.16 - 0.19) / SLOT_PITCH + 1e-9) + 1
+    slots = [x + (k - (count - 1) / 2) * SLOT_PITCH for k in range(count)]
     heads = []
     for base in (y + 0.08, top - 0.08 - 2.0):
-        drawing.box("licon", x - 0.095, base, x + 0.095, base + 2.0)
         drawing.box("li", x - max(0.17, w) / 2, base - 0.08, x + max(0.17, w) / 2, base + 2.08)
         mid = base + 1.0
-        for k in (-0.5, 0.5):
-            drawing.square("mcon", x, mid + k, 0.17)
-        drawing.box("met1", x - 0.16, mid - 0.645, x + 0.16, mid + 0.645)
+        for sx in slots:
+            drawing.box("licon", sx - 0.095, base, sx + 0.095, base + 2.0)
+            for k in (-0.5, 0.5):
+                drawing.square("mcon", sx, mid + k, 0.17)
+        drawing.box("met1", slots[0] - 0.16, mid - 0.645, slots[-1] + 0.16, mid + 0.645)
         heads.append(mid)
     return heads
 

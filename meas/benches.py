@@ -2,6 +2,7 @@
 # meas/benches.py   figures of each chain testbench from its raw files
 # =============================================================================
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -381,6 +382,9 @@ def idd_figures(directory):
 
 CHAIN_PREFIX = "xdut.xchain."
 SUPPLY_NETS = ("vdd", "vss")
+DROP_NETLIST = "cells.spice"
+BLOCK_NET = re.compile(r"^x(lna|g\d+|r\d+)_")
+TAP_NET = re.compile(r"^t\d+[pn]")
 
 
 def _node(name):
@@ -388,33 +392,66 @@ def _node(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
+def supply_blocks(lines):
+    """The block of each supply piece that a device of the chain touches.
+
+    A device belongs to the block whose local nets it has (xlna_, xg3_, xr7_ and so
+    on), or to the taps; devices on supply and port nets alone are left out.
+    """
+    blocks = {}
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        owner = next((match.group(1) for match in map(BLOCK_NET.match, nets) if match), None)
+        if owner is None and any(TAP_NET.match(net) for net in nets):
+            owner = "tap"
+        if owner is None:
+            continue
+        for net in nets:
+            if net.split("__")[0] in SUPPLY_NETS and "__" in net:
+                blocks.setdefault(net, set()).add(owner)
+    return blocks
+
+
 def supply_drop_figures(directory):
-    """Worst drop of vdd and rise of vss over the pieces of the chain's supply nets.
+    """Worst drop of vdd and rise of vss at the devices of each block of the chain.
 
     An RC extraction names each piece of a net NET__*, so a netlist without such pieces
-    is refused, because it would show no drop at all.
+    is refused, because it would show no drop at all. The pieces are given to blocks
+    by the devices on them, from the netlist that the run simulated.
     """
     plot = _plot(directory, "supply_drop.raw")
+    netlist = Path(directory) / DROP_NETLIST
+    if not netlist.is_file():
+        raise MeasureError(f"no netlist {DROP_NETLIST} in the run folder")
+    blocks = supply_blocks(netlist.read_text().splitlines())
     values = {_node(name): float(np.real(plot[name][0])) for name in plot.names}
     if "vdd" not in values:
         raise MeasureError("no supply node vdd in the operating point")
     supply = {"vdd": values["vdd"], "vss": 0.0}
-    figures, worst_nodes = {}, []
+    figures, per_block = {}, {}
     for net in SUPPLY_NETS:
         prefix = f"{CHAIN_PREFIX}{net}__"
-        pieces = {node: value for node, value in values.items() if node.startswith(prefix)}
+        pieces = {node[len(CHAIN_PREFIX):]: value for node, value in values.items()
+                  if node.startswith(prefix)}
         if not pieces:
             raise MeasureError(f"no pieces of {net} in the chain, so the netlist carries "
                                f"no wire resistance")
         sign = 1.0 if net == "vdd" else -1.0
-        drops = {node: sign * (supply[net] - value) for node, value in pieces.items()}
-        node = max(drops, key=drops.get)
-        figures[f"{net}_drop_mv"] = 1e3 * drops[node]
-        figures[f"{net}_pieces"] = float(len(pieces))
-        worst_nodes.append((net, node[len(CHAIN_PREFIX):], drops[node]))
+        drops = {piece: sign * (supply[net] - value) for piece, value in pieces.items()}
+        figures[f"{net}_drop_mv"] = 1e3 * max(drops.values())
+        for piece, drop in drops.items():
+            for owner in blocks.get(piece, ()):
+                per_block[owner] = max(per_block.get(owner, -math.inf), drop)
+    if not per_block:
+        raise MeasureError("no device of the chain sits on a supply piece")
     figures["supply_drop_mv"] = max(figures["vdd_drop_mv"], figures["vss_drop_mv"])
-    figures["worst_nodes"] = worst_nodes
+    for owner in sorted(per_block):
+        figures[f"drop_{owner}_mv"] = 1e3 * per_block[owner]
     return figures
+
 
 # ---- ringdown -----------------------------------------------------------------
 

@@ -483,38 +483,52 @@ def test_idd_without_the_replica_fails(tmp_path):
 
 # ---- supply drop ----------------------------------------------------------------
 
-def _write_operating_point(path, vdd_pieces, vss_pieces):
+def _write_operating_point(directory, vdd_pieces, vss_pieces, netlist=True):
+    """Pieces named as an RC extraction names them, the first of each net in the LNA,
+    the rest in g1."""
     columns = {"v(vdd)": [1.8], "v(xdut.xchain.vb)": [1.0]}
-    for index, value in enumerate(vdd_pieces):
-        columns[f"v(xdut.xchain.vdd__label{index}xt1)"] = [value]
-    for index, value in enumerate(vss_pieces):
-        columns[f"v(xdut.xchain.vss__label{index}xt1)"] = [value]
-    write_raw(path, columns, "Operating Point")
+    lines = ["* extracted", ".subckt rssi_chain vdd vss"]
+    for net, values in (("vdd", vdd_pieces), ("vss", vss_pieces)):
+        for index, value in enumerate(values):
+            piece = f"{net}__label{index}xt1"
+            columns[f"v(xdut.xchain.{piece})"] = [value]
+            owner = "xlna_tail" if index == 0 else "xg1_sp"
+            lines.append(f"X{net}{index} {owner} vb {piece} vss "
+                         f"sky130_fd_pr__nfet_01v8 w=1 l=1")
+    lines.append(".ends")
+    write_raw(directory / "supply_drop.raw", columns, "Operating Point")
+    if netlist:
+        (directory / "cells.spice").write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("vdd_pieces, vss_pieces, worst", [
-    ([1.7990, 1.7970, 1.7985], [0.0005, 0.0012], 3.0),
-    ([1.7995, 1.7990], [0.0050, 0.0004, 0.0010], 5.0),
+@pytest.mark.parametrize("vdd_pieces, vss_pieces, worst, lna, g1", [
+    ([1.7990, 1.7970, 1.7985], [0.0005, 0.0012], 3.0, 1.0, 3.0),
+    ([1.7995, 1.7990], [0.0050, 0.0004, 0.0010], 5.0, 5.0, 1.0),
 ])
-def test_supply_drop_takes_the_worst_piece_of_either_net(tmp_path, vdd_pieces, vss_pieces, worst):
-    _write_operating_point(tmp_path / "supply_drop.raw", vdd_pieces, vss_pieces)
+def test_supply_drop_takes_the_worst_piece_of_either_net(tmp_path, vdd_pieces, vss_pieces,
+                                                          worst, lna, g1):
+    _write_operating_point(tmp_path, vdd_pieces, vss_pieces)
     result, figures = run_post("supply_drop", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["vdd_drop_mv"] == pytest.approx((1.8 - min(vdd_pieces)) * 1e3, abs=1e-6)
     assert figures["vss_drop_mv"] == pytest.approx(max(vss_pieces) * 1e3, abs=1e-6)
     assert figures["supply_drop_mv"] == pytest.approx(worst, abs=1e-6)
-    assert figures["vdd_pieces"] == len(vdd_pieces)
+    assert figures["drop_lna_mv"] == pytest.approx(lna, abs=1e-6)
+    assert figures["drop_g1_mv"] == pytest.approx(g1, abs=1e-6)
 
 
 @pytest.mark.parametrize("vdd_pieces, vss_pieces", [([], [0.001]), ([1.799], [])])
 def test_supply_drop_refuses_a_netlist_without_wire_resistance(tmp_path, vdd_pieces, vss_pieces):
-    _write_operating_point(tmp_path / "supply_drop.raw", vdd_pieces, vss_pieces)
+    _write_operating_point(tmp_path, vdd_pieces, vss_pieces)
     result, figures = run_post("supply_drop", tmp_path)
     assert result.returncode != 0
     assert "supply_drop_mv" not in figures
 
 
-def test_supply_drop_without_its_raw_file_fails(tmp_path):
+def test_supply_drop_without_its_raw_file_or_netlist_fails(tmp_path):
+    result, figures = run_post("supply_drop", tmp_path)
+    assert result.returncode != 0 and not figures
+    _write_operating_point(tmp_path, [1.799], [0.001], netlist=False)
     result, figures = run_post("supply_drop", tmp_path)
     assert result.returncode != 0 and not figures
 
