@@ -8,7 +8,8 @@ CORNER  ?= tt
 
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: setup build sweep test blocks crossings dip noisy-draws layout extract results plots clean
+.PHONY: setup build sweep test blocks crossings dip noisy-draws frequency layout extract results \
+        plots clean
 
 # ---- set-up -------------------------------------------------------------------
 setup: build/.setup
@@ -40,7 +41,7 @@ test: build extract
 
 # ---- block testbenches and crossings, outside CI -------------------------------
 BLOCKS            := gain_ac gain_noise stage_tran lna_ac load_ac bias_dc bias_startup \
-                     rect_law rect_out_dc rect_mc
+                     rect_law rect_out_dc rect_mc rect_freq
 CROSSING_BENCHES  := gain_ac lna_ac rect_out_dc rect_law load_ac bias_dc loop
 CROSSING_CORNERS  := ff_hot_lorc,ss_cold_lorc,ff_cold_hirc
 
@@ -62,6 +63,19 @@ noisy-draws: build extract
 	$(PYTHON) scripts/figures_csv.py build/noisy_draws/spec/noisy_draws/tt/post.log \
 		--run "make noisy-draws (extracted chain, tt)" > build/noisy_draws.csv
 	mv build/noisy_draws.csv doc/results/noisy_draws.csv
+
+# RSSI at 8 and 12 MHz against 10 MHz, at tt. NETLIST=schematic runs the chain
+# schematic instead of the drawn chain.
+NETLIST        ?= extracted
+FREQUENCY_OUT  ?= build/frequency
+FREQUENCY_VIEW := $(if $(filter schematic,$(NETLIST)),--schematic)
+
+frequency: build $(if $(FREQUENCY_VIEW),,extract)
+	signoff sim $(CONFIG) sweep_freq --corner tt $(FREQUENCY_VIEW) --out $(FREQUENCY_OUT)
+	@mkdir -p doc/results
+	$(PYTHON) scripts/figures_csv.py $(FREQUENCY_OUT)/spec/sweep_freq/tt/post.log \
+		--run "make frequency NETLIST=$(NETLIST) ($(NETLIST) chain, tt)" > build/rssi_frequency.csv
+	mv build/rssi_frequency.csv doc/results/rssi_frequency.csv
 
 # ---- drawn chain ---------------------------------------------------------------
 # The chain is always redrawn, because it takes seconds and a patched copy must never

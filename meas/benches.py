@@ -556,6 +556,61 @@ def noisy_draws_figures(directory):
     return figures
 
 
+# ---- RSSI against frequency, outside CI ----------------------------------------
+
+# staircase of sweep_freq: level k holds until 12 + 10k us and is read over its last 1 us
+FREQUENCY_LEVELS = SWEEP_LEVELS
+FREQUENCY_FIRST_END = 12e-6
+FREQUENCY_STEP = 10e-6
+FREQUENCY_WINDOW = 1e-6
+FREQUENCY_REFERENCE_MHZ = 10
+FREQUENCY_OFFSETS_MHZ = (8, 12)
+# the tone read back from v(emf) must carry its level within this fraction
+TONE_TOLERANCE = 0.01
+
+
+def frequency_window_end(index):
+    return FREQUENCY_FIRST_END + FREQUENCY_STEP * index
+
+
+def frequency_readings(directory, megahertz):
+    """RSSI reading at each level of the staircase run at one frequency, after
+    checking that the run's tone has that frequency and the staircase's levels."""
+    plot = _plot(directory, f"sweep_freq_{megahertz}.raw")
+    time, frequency = plot["time"], megahertz * 1e6
+    periods = int(round(FREQUENCY_WINDOW * frequency))
+    readings = []
+    for index, level in enumerate(FREQUENCY_LEVELS):
+        end = frequency_window_end(index)
+        tone = tone_amplitude(time, plot["v(emf)"], frequency, end, periods)
+        expected = dbm_to_peak(level)
+        if not abs(tone / expected - 1.0) <= TONE_TOLERANCE:
+            raise MeasureError(f"sweep_freq_{megahertz}.raw: {level} dBm carries "
+                               f"{tone * 1e6:.2f} uV at {megahertz} MHz, "
+                               f"{expected * 1e6:.2f} uV expected")
+        readings.append(mean_over_periods(time, plot["v(rssi)"], frequency, end, periods))
+    return np.array(readings)
+
+
+def sweep_freq_figures(directory):
+    """Reading at 8 and 12 MHz less the 10 MHz reading of the same schedule, at every
+    level, in dB of the 10 MHz line's slope, and the worst of each."""
+    levels = np.array(FREQUENCY_LEVELS, dtype=float)
+    reference = frequency_readings(directory, FREQUENCY_REFERENCE_MHZ)
+    _, slope, _ = conformity(levels, reference, -70, -20)
+
+    figures = {"slope_mv_db": 1e3 * slope}
+    worst_errors = []
+    for megahertz in FREQUENCY_OFFSETS_MHZ:
+        errors = (frequency_readings(directory, megahertz) - reference) / slope
+        for level, error in zip(FREQUENCY_LEVELS, errors):
+            figures[f"err_{megahertz}mhz_{_label(level)}_db"] = float(error)
+        figures[f"worst_{megahertz}mhz_db"] = float(worst(errors))
+        worst_errors.append(figures[f"worst_{megahertz}mhz_db"])
+    figures["worst_db"] = abs(worst(worst_errors))
+    return figures
+
+
 BENCHES = {
     "sweep": sweep_figures,
     "ac": ac_figures,
@@ -568,4 +623,5 @@ BENCHES = {
     "loop": loop_figures,
     "dip": dip_figures,
     "noisy_draws": noisy_draws_figures,
+    "sweep_freq": sweep_freq_figures,
 }
