@@ -79,4 +79,17 @@ xmcrep     clb     clb     direp   vdd     sky130_fd_pr__pfet_01v8_lvt  w=9   l=
 xmclamp1   clmid   clb     small   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ a threshold-column unit
 xmclamp2   vss     clb     clmid   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1/1150 of the replica
 
+* -----------------------------------------------------------------------------
+* Tail load balance
+* -----------------------------------------------------------------------------
+* The five large units load their tail from the opposite input during the small
+* device's half-wave only. The small device charges that load as the tail rises
+* but cannot sink it as the tail falls, so its share of I0 grew with frequency.
+* Each tail gets a matching load from the small device's own input, which
+* carries nothing while the small device conducts, because its input and the
+* tail then move together. These come last, so that every other device keeps
+* its mismatch draw in a seeded run.
+xcta       inp     taila   sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85          $ 18 fF, bottom plate on the tail
+xctb       inn     tailb   sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+
 .ends rssi_rect
