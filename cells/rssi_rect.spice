@@ -89,7 +89,7 @@ xmclamp2   vss     clb     clmid   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=
 * carries nothing while the small device conducts, because its input and the
 * tail then move together. These come last, so that every other device keeps
 * its mismatch draw in a seeded run.
-xcta       inp     taila   sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85          $ 18 fF, bottom plate on the tail
-xctb       inn     tailb   sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+xcta       inp     taila   sky130_fd_pr__cap_mim_m3_1 w=2.5  l=2.5           $ 14 fF, bottom plate on the tail
+xctb       inn     tailb   sky130_fd_pr__cap_mim_m3_1 w=2.5  l=2.5
 
 .ends rssi_rect
