@@ -537,7 +537,11 @@ RECT = {
     "diode_replica": (6.0, 12.0),
     "cascode": (6.0, 1.0, 4),    # w, l, fingers
     "clamp_replica": (18.0, 1.0, 2),  # w, l, fingers
+    "tail_cap": 2.5,             # side of each tail-balance MIM
 }
+TAIL_CAP_X = 46.0               # left edge of the tail-balance MIMs, right of the n columns
+TAIL_CAP_Y = (38.0, 43.5)       # lower edges of the taila and tailb MIMs
+TAIL_CAP_TAB = 1.0              # bottom-plate tab that carries the via2 clear of capm
 
 # Pairs: the order puts the centroid of each pair's five large devices (A, B) on its
 # small device (a, b) at an even pitch, with a dummy at each end.
@@ -828,6 +832,30 @@ def draw_rect(layout, name, n=None):
     stack.end()
     return stack
 
+
+def tail_caps(stack):
+    """The tail-balance MIMs, top plate on one input and bottom plate on the tail of the
+    pair whose small device that input drives, in the free field right of the n columns.
+
+    Each bottom plate reaches its tail's spine on met2 and each top plate its input's
+    spine on met4, below the rectifier row's supply straps and above the n columns'
+    tracks, where nothing else runs.
+    """
+    d = stack.drawing
+    size = RECT["tail_cap"]
+    name = stack.name
+    for y, tail, port in zip(TAIL_CAP_Y, ("taila", "tailb"), ("inp", "inn")):
+        tail_net, input_net = f"{name}_{tail}", stack.ports[port]
+        length = mim(d, TAIL_CAP_X, y, size)
+        mid = y + length / 2
+        d.box("met3", TAIL_CAP_X - TAIL_CAP_TAB, mid - 0.25, TAIL_CAP_X, mid + 0.25)
+        d.via2(TAIL_CAP_X - TAIL_CAP_TAB / 2, mid)
+        tail_x = stack.reach(tail_net, mid)
+        d.box("met2", TAIL_CAP_X - TAIL_CAP_TAB / 2 - 0.2, mid - 0.15, tail_x + 0.2, mid + 0.15)
+        d.via2(tail_x, mid)
+        input_x = stack.reach(input_net, mid)
+        d.box("met4", TAIL_CAP_X + length - MIM_MARGIN - 0.2, mid - 0.25, input_x + 0.25, mid + 0.25)
+        d.via3(input_x, mid)
 
 # =============================================================================
 # MIM columns
@@ -1212,6 +1240,7 @@ def draw_chain(layout):
         rect = draw_rect(layout, f"r{j}", dict(vdd="vdd", vss="vss", inp=f"t{j}p", inn=f"t{j}n",
                                                 isum="isum", ib=f"ib_r{j}"))
         rect.finish()
+        tail_caps(rect)
         # r1 is turned over so that it spreads under the LNA instead of past the chain's end
         rect.trans = db.DTrans(db.DTrans.M90 if j == 1 else db.DTrans.R0)
         rects.append(rect)
