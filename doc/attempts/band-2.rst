@@ -36,6 +36,6 @@ ss_cold_hirc  91.99       1.284         16.68          96.9
 ff_cold_lorc  85.21       2.188         20.62          96.7
 ============  ==========  ============  =============  ================
 
-The tap nodes carry 37 to 42 fF of wiring a side beyond the MIM against 49 to 68 fF before
+The tap nodes carry 33 to 42 fF of wiring a side beyond the MIM against 49 to 68 fF before
 attempt 1, and the gate nodes 37 and 39 fF against 43 and 46 fF. The upper band edge at
 ss_hot_hirc is 16.28 MHz, short of the 17.5 MHz aim.
