@@ -539,9 +539,9 @@ RECT = {
     "clamp_replica": (18.0, 1.0, 2),  # w, l, fingers
     "tail_cap": 2.5,             # side of each tail-balance MIM
 }
-TAIL_CAP_X = 46.0               # left edge of the tail-balance MIMs, right of the n columns
-TAIL_CAP_Y = (38.0, 43.5)       # lower edges of the taila and tailb MIMs
-TAIL_CAP_TAB = 1.0              # bottom-plate tab that carries the via2 clear of capm
+TAIL_CAP_X = (44.0, 49.5)       # left edges of the taila and tailb MIMs, clear of RECT1's ties
+TAIL_CAP_Y = 6.0                # lower edge of both, between the pair row's tracks
+TAIL_CAP_CLEAR = 1.2            # taila cap's met4 above the plates
 
 # Pairs: the order puts the centroid of each pair's five large devices (A, B) on its
 # small device (a, b) at an even pitch, with a dummy at each end.
@@ -835,27 +835,33 @@ def draw_rect(layout, name, n=None):
 
 def tail_caps(stack):
     """The tail-balance MIMs, top plate on one input and bottom plate on the tail of the
-    pair whose small device that input drives, in the free field right of the n columns.
+    pair whose small device that input drives, beside the pairs.
 
-    Each bottom plate reaches its tail's spine on met2 and each top plate its input's
-    spine on met4, below the rectifier row's supply straps and above the n columns'
-    tracks, where nothing else runs.
+    They sit between the pair row's tracks, below the rectifier row's supply straps, so
+    each input spine grows by a few um. Each bottom plate rises on a met3 tab to its
+    tail's track, and each top plate reaches its input's spine on met4, the taila cap's
+    above the other plate.
     """
     d = stack.drawing
     size = RECT["tail_cap"]
     name = stack.name
-    for y, tail, port in zip(TAIL_CAP_Y, ("taila", "tailb"), ("inp", "inn")):
+    tracks = {net: y for net, y, _ in stack.tracks}
+    for x, tail, port, rise in zip(TAIL_CAP_X, ("taila", "tailb"), ("inp", "inn"), (True, False)):
         tail_net, input_net = f"{name}_{tail}", stack.ports[port]
-        length = mim(d, TAIL_CAP_X, y, size)
-        mid = y + length / 2
-        d.box("met3", TAIL_CAP_X - TAIL_CAP_TAB, mid - 0.25, TAIL_CAP_X, mid + 0.25)
-        d.via2(TAIL_CAP_X - TAIL_CAP_TAB / 2, mid)
-        tail_x = stack.reach(tail_net, mid)
-        d.box("met2", TAIL_CAP_X - TAIL_CAP_TAB / 2 - 0.2, mid - 0.15, tail_x + 0.2, mid + 0.15)
-        d.via2(tail_x, mid)
-        input_x = stack.reach(input_net, mid)
-        d.box("met4", TAIL_CAP_X + length - MIM_MARGIN - 0.2, mid - 0.25, input_x + 0.25, mid + 0.25)
-        d.via3(input_x, mid)
+        length = mim(d, x, TAIL_CAP_Y, size)
+        tail_y = tracks[tail_net]
+        d.box("met3", x, TAIL_CAP_Y + length - 0.1, x + 0.5, tail_y + 0.2)
+        d.via2(x + 0.25, tail_y)
+        if rise:
+            top = x + length - MIM_MARGIN - 0.25
+            y = TAIL_CAP_Y + length + TAIL_CAP_CLEAR
+            d.box("met4", top - 0.25, TAIL_CAP_Y + length - 0.5, top + 0.25, y + 0.25)
+        else:
+            top, y = x + length - MIM_MARGIN - 0.25, TAIL_CAP_Y + length / 2
+        input_x = stack.reach(input_net, y)
+        d.box("met4", top - 0.25, y - 0.25, input_x + 0.25, y + 0.25)
+        d.via3(input_x, y)
+
 
 # =============================================================================
 # MIM columns
