@@ -670,12 +670,12 @@ from signoff sim runs of the chain schematic, as named.
    centroid with 0.3 um between units on one gate and 1.5 um dummies, and the cell carries
    12 spines where it carried 13.
 
-   The table compares the chain before note 6.14, after notes 6.14 and 6.15, and with every
-   rectifier moved over its tap in a trial floorplan that was not kept (ac and noise
-   testbenches, extracted, after ``make extract``). The chain still packs the narrower
-   rectifiers along x from the left, so the links of the later taps grow (t9p from 108 to
-   118 fF), and the upper band edge at ss_hot_hirc falls below the specification's 15 MHz
-   until each rectifier sits above its tap.
+   The table compares the chain before note 6.14, after notes 6.14 and 6.15 in the packed
+   floorplan of note 6.13, and with every rectifier moved over its tap in a trial floorplan
+   (ac and noise testbenches, extracted, after ``make extract``). Packed from the left, the
+   narrower rectifiers sit further from their taps, so the links of the later taps grow (t9p
+   from 108 to 118 fF), and the upper band edge at ss_hot_hirc falls below the
+   specification's 15 MHz. Note 6.16 places each rectifier above its tap.
 
    ==============================  ==========  ==========  ==========
    Figure                          Before      Now         Over taps
@@ -689,4 +689,61 @@ from signoff sim runs of the chain schematic, as named.
    The noise rises by 0.02 nV/rtHz with the gate wiring of note 6.14, because the models see
    its capacitance but not the gate resistance that it removes.
 
-   The chain is 872.7 x 359.0 um (0.313 mm2) in the packed floorplan.
+   The chain was 872.7 x 359.0 um (0.313 mm2) in the packed floorplan.
+
+6.16 Rectifiers above their taps
+   The stage row is drawn upside down, so that the tap MIMs of each stage face the rectifier
+   row, and each rectifier is centred on its own tap's spines (doc/attempts, band-1 to
+   band-3). Each tap reaches its rectifier on a met3 riser of 3 to 5 um and a met4 jog of
+   2.5 um on one of two fixed levels, the p and n jogs equal and crossing once. The tap
+   spines keep the order tp beside gp and tn beside gn, because those neighbours move in
+   phase. Each gain stage's pair sits just above its R1, so the gate spines are about 100 um
+   long against 158 um, and inside the rectifier vss runs between the two input tracks. The
+   table gives the wiring load of the tap and gate nodes beyond their MIM, with the MIM's
+   coupling to its own driver left out (``python3 scripts/node_caps.py
+   build/extracted/rssi_chain_reduced.spice`` after ``make extract``, fF a side).
+
+   ===========================  ====================  ====================
+   Node                         Before (545830b)      Now
+   ===========================  ====================  ====================
+   t2 to t9, p / n              54.9-62.2 / 60.6-68.1 44.1-44.3 / 42.3
+   t1 and t10, p / n            48.6-49.3 / 54.1-54.9 39.9-40.5 / 42.3-43.1
+   tap p-n coupling             11.5-15.0             3.6-4.3
+   g1 to g8 gates, p / n        43.0 / 46.0-46.2      37.0-37.1 / 39.0-39.3
+   gate p-n coupling            7.1                   1.7
+   LNA gates to vss, p / n      102.7 / 93.1          40.4 / 38.3
+   ===========================  ====================  ====================
+
+   The tap nodes now include about 4 fF of wiring of the rectifier's tail-balance MIMs (note
+   3.10), which sit beside the pairs so that each input spine grows by a few um. Placed above
+   the rectifier row's straps they added 10 fF a side. The upper band edge at ss_hot_hirc went
+   from 15.39 to 16.42 MHz with the drawing alone and is 15.54 MHz with the tail balance, whose
+   pin load costs about 1 MHz there (ac testbench, extracted). The 17.5 MHz aim is not met,
+   and doc/attempts/band-3.rst lists the load that remains.
+
+6.17 Supply straps and drop
+   vdd and vss run as met4 straps 10 um wide along both rows, and every gap between stages
+   carries a met3 tie of each supply from the stage row's straps to the rectifier row's, with
+   via3 arrays at both ends. Every block's supply spine meets its strap through a column of 24
+   or 25 via3, and the LNA's loads and tail resistor have their own 2 um met3 feeders. The
+   drop was taken from an operating point of the whole IP at tt with the chain extracted with
+   its wire resistance (``make supply-drop``, signoff/supply_rc.toml, about six minutes to
+   extract and four to solve with KLU; the default solver took over 15 minutes). The figure of
+   a block is the worst drop of vdd or rise of vss at any device terminal of that block.
+
+   ===============  =================  ===============
+   Block            Before (545830b)   Now
+   ===============  =================  ===============
+   LNA              22.9 mV            4.3 mV
+   G1 to G8         11.1 to 14.4 mV    0.75 to 0.97 mV
+   RECT1 to RECT10  20.5 to 21.7 mV    0.91 to 1.07 mV
+   worst vdd        24.1 mV            3.1 mV
+   ===============  =================  ===============
+
+   The LNA's figure lies inside its resistor heads. Each res_high_po head had one licon slot
+   whatever its width, so the 350 uA of the 5.73 um tail resistor and the 175 uA of each 2.85
+   um load crossed a single 0.19 x 2.0 um slot, and the extraction put 6.3 mV there, with the
+   met1 over the head within 0.7 mV of the pins. The kit's end resistance (rcon, inversely
+   proportional to the width) assumes contact across the whole width, so every head now
+   carries a row of slots at 0.51 um pitch across its width, which brought the LNA from 6.3 to
+   4.3 mV (doc/results/supply_drop.csv).
