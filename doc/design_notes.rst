@@ -191,6 +191,99 @@ from signoff sim runs of the chain schematic, as named.
    cascode in triode adds about 23 mV. Units of W/L near 1 bring it inside 200 mV (attempt 3,
    199 mV) but lower the diode voltage, which raises the leakage above.
 
+3.10 Saturated output against frequency
+   A saturated rectifier's mean output rose with frequency, roughly as its square, so the RSSI
+   of the chain schematic read up to 2.13 dB low at 8 MHz and 2.13 dB high at 12 MHz against its
+   10 MHz reading at tt (sweep_freq). rect_freq gives the mean output of the cell at tt with a
+   sine on vb and the output held at 0.7 V. The table lists it before and after the fix.
+
+   =====================  ======  ======  ======  ======  ======  ======
+   Output (uA) at MHz     1       5       8       10      12      20
+   =====================  ======  ======  ======  ======  ======  ======
+   600 mV, first cell     1.716   1.768   1.849   1.917   1.993   2.334
+   600 mV, now            1.715   1.748   1.786   1.810   1.829   1.865
+   300 mV, first cell     1.360   1.379   1.409   1.436   1.467   1.612
+   300 mV, now            1.359   1.370   1.385   1.395   1.406   1.423
+   =====================  ======  ======  ======  ======  ======  ======
+
+   The pair current is I0 on average at every frequency (1.2445 uA), but the small device's
+   share of it grew. At 600 mV peak its mean drain current was 0.565, 0.590, 0.602, 0.617 and
+   0.680 uA at 1, 8, 10, 12 and 20 MHz, while the five large units fell from 0.679 to 0.565 uA.
+   Each tail follows the higher of its two inputs at twice the IF, over 0.43 to 0.70 V. While the
+   small device conducts, the gate capacitance of the five large units hangs between the rising
+   tail and the falling opposite input (48 fF for the five units in weak inversion at +0.3 V of
+   input, against 5 fF for the small device at -0.3 V). The pair current above I0, fitted against
+   the tail's dV/dt, gives 59 fF of tail load in the small device's half-wave and 15 fF in the
+   large units' half-wave at 10 MHz (72 and 19 fF at 1 MHz). At 10 MHz the pair current in the
+   small device's half-wave swung from 0.36 to 2.42 uA as the tail rose at up to 16.4 V/us
+   (59 fF x 16.4 V/us = 0.97 uA against I0 = 1.25 uA), and the tail fell at only 7.9 V/us,
+   because the small device cannot sink the charge back. The tail was left 34 mV above its
+   1 MHz path at the crossing, so the large units turned on late and their share went to the
+   small device. In the large units' half-wave the current stayed within 0.95 to 1.51 uA.
+
+   A capacitor from each tail to the small device's own input acts only in the large units'
+   half-wave, because it carries nothing while the small device conducts, so it balances the two
+   half-waves. With 0, 5, 10, 16, 18, 20 and 25 fF the 8 to 12 MHz span of the 600 mV sine
+   output was +7.5, +6.1, +4.3, +1.3, +0.1, -1.2 and -5.0%, while 50 fF from each tail to vss
+   gave +7.0%. With 18 fF the fitted tail load became 51 and 54 fF in the two half-waves.
+
+   A sine is not what the rectifier sees in the chain, and 18 fF turned the chain's error over
+   (+0.85 dB at 8 MHz and -0.91 dB at 12 MHz at -15 dBm). A limited stage output has steeper
+   crossings than a sine of the same peak, and through its output pole and the tap it reaches
+   the rectifier 4.4% smaller at 12 MHz than at 8 MHz (481 and 460 mV peak). rect_freq therefore
+   also drives the rectifier from a limiting rssi_gain through a tap as in rssi_chain. There the
+   span from 8 to 12 MHz was +5.9% for the first cell, and +0.8, +0.3, -0.2 and -2.3% with 12, 13,
+   14 and 18 fF. The cell now has two cap_mim_m3_1 of 2.5 x 2.5 um (14.0 fF), xcta from inp to
+   taila and xctb from inn to tailb, with their bottom plates on the tails. The table gives the
+   chain's error against its 10 MHz reading (sweep_freq, schematic, tt).
+
+   ===========  ============  =============  ==========  ===========
+   Level        8 MHz, first  12 MHz, first  8 MHz, now  12 MHz, now
+   ===========  ============  =============  ==========  ===========
+   -75 dBm      -0.40 dB      +0.37 dB       +0.06 dB    -0.16 dB
+   -70 dBm      -0.58 dB      +0.52 dB       +0.04 dB    -0.12 dB
+   -45 dBm      -1.26 dB      +1.23 dB       +0.09 dB    -0.13 dB
+   -20 dBm      -1.97 dB      +1.97 dB       +0.07 dB    -0.11 dB
+   -15 dBm      -2.13 dB      +2.13 dB       +0.05 dB    -0.10 dB
+   worst level  -2.13 dB      +2.13 dB       +0.09 dB    -0.19 dB
+   ===========  ============  =============  ==========  ===========
+
+   The RSSI slope at 10 MHz falls from 12.05 to 10.45 mV/dB, because the saturated output no
+   longer carries its frequency excess. The table gives the span of the cell's output from 8
+   to 12 MHz (rect_freq) at each corner.
+
+   ============  =============  ===========  =============  ===========  ==========
+   Corner        600 mV, first  600 mV, now  300 mV, first  300 mV, now  stage, now
+   ============  =============  ===========  =============  ===========  ==========
+   tt            +7.53%         +2.36%       +4.05%         +1.49%       -0.15%
+   ss_hot_lorc   +8.21%         +3.40%       +3.62%         +0.70%       +0.72%
+   ss_hot_hirc   +7.99%         +0.69%       +3.80%         -0.07%       -2.29%
+   ss_cold_hirc  +7.15%         +0.99%       +4.25%         +1.63%       -1.09%
+   ff_cold_lorc  +7.08%         +3.47%       +4.26%         +2.61%       +1.33%
+   ============  =============  ===========  =============  ===========  ==========
+
+   Behind the stage the first cell gave +5.9% at tt. The two ss_hot corners differ only in their
+   passives and lie 3% apart behind the stage, so much of the residual at the corners comes from
+   the MIM, which does not track the gate capacitance that it balances (11.5% at the cap
+   corners). At tt the fitted tail load is 53 and 45 fF in the two half-waves at 10 MHz, and the
+   small device's share 0.565 and 0.582 uA at 1 and 10 MHz.
+
+   The capacitors raise the differential pin load at zero input from 89.6 to 112.0 fF
+   (rect_law cin_ff), because the tail then moves against the input. On the chain schematic the
+   upper band edge falls from 27.0 to 25.4 MHz at tt and from 23.7 to 21.9 MHz at ss_hot_hirc
+   (ac), and the sweep's err_db is 0.13 to 0.15 dB at the five corners. The DC figures are
+   unchanged (rect_out_dc, rect_mc). The capacitors are the last devices of the cell, so that
+   the other devices keep their mismatch draws. Placed beside the pairs, they shift the draws,
+   and rect_mc gives 0.93% for IR over a different set of 30 samples of the same circuit, against
+   0.646% with the old draws.
+
+   Large units of a quarter or a half of the area, with W/L kept, would cut the asymmetry and
+   the pin load (47.6 and 62.2 fF), but the narrower units lose current by the narrow-width
+   effect. The small device's share at zero input then rose from 0.164 to 0.189 and 0.179 at tt
+   (0.213 and 0.196 at ss_cold_hirc), so that the two pairs draw up to 0.43 I0 against the
+   0.4 I0 threshold, and the zero-input output rose from 2.6 to 14 and 6.3 nA at tt (0.3 to 95
+   and 19 nA at ss_cold_hirc).
+
 4 Bias
 ======
 

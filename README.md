@@ -78,6 +78,12 @@ at tt, is met on both netlists. The table gives the statistics of the deviation.
 | schematic | 0.58 dB (sample 20) | none | -0.03 dB | 0.245 dB | -0.07 dB | 0.238 dB |
 | extracted | 0.46 dB (sample 25) | none | -0.06 dB | 0.218 dB | -0.00 dB | 0.351 dB |
 
+Between 8 and 12 MHz the RSSI of the chain schematic at tt stays within 0.19 dB of its 10 MHz
+reading at every level from -75 to -15 dBm (`make frequency NETLIST=schematic`,
+doc/results/rssi_frequency.csv), against 2.13 dB before the rectifier's tail loads were balanced
+(doc/design_notes.rst, note 3.10). The drawn chain does not carry the two balancing capacitors
+of each rectifier yet, so LVS of the drawn chain fails until the layout adds them.
+
 The drawn chain is 872.7 x 362.1 um (0.316 mm2), against the plan's 0.05 mm2, which its MIM
 and MOS diffusion alone exceed (listed in signoff/pending with six recorded attempts). Every
 resistor pair is drawn in common-centroid halves and the rectifier's output mirror in one
@@ -122,7 +128,9 @@ on both and prints the table above. `make blocks`
 runs the block testbenches under benches/blocks/ through `signoff sim` at tt (or CORNER), `make
 crossings` runs each block's shortest testbench at the crossing corners of
 signoff/crossings.toml, `make dip` runs the supply dip, and `make noisy-draws` runs the sweep's
-noisy readings over six draws at tt and writes doc/results/noisy_draws.csv. CI runs `.ci/run`, which installs
+noisy readings over six draws at tt and writes doc/results/noisy_draws.csv. `make frequency` runs
+the RSSI staircase at 8, 10 and 12 MHz at tt and writes the error of each level against its 10 MHz
+reading to doc/results/rssi_frequency.csv (`NETLIST=schematic` runs the chain schematic). CI runs `.ci/run`, which installs
 what it uses and then runs `make test`.
 
 ## 4 Testbench run time
@@ -143,6 +151,7 @@ other runs sharing the eight cores, each with the kit's model load of a few seco
 | startup | 30 us transient from a 1 us supply ramp | 1.3 to 1.8 min | 1.7 to 2.0 min |
 | loop | loop-gain .ac of the vb buffer | 2 to 3 s | 2 to 6 s |
 | rect_mc, rect_out_dc | rectifier alone, 30 samples and one corner | | 3 to 6 s a sample, 1 s |
+| sweep_freq | three 132 us staircases from -75 to -15 dBm, at 10, 8 and 12 MHz, outside CI | 16 to 21 min at tt | |
 | chain (rssi_chain.toml) | .ac of the drawn chain alone | | about 15 s a corner |
 
 `make layout` takes 7 s, `make extract` about 30 s, and the drawn checks of
