@@ -87,9 +87,10 @@ xmclamp2   vss     clb     clmid   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=
 * but cannot sink it as the tail falls, so its share of I0 grew with frequency.
 * Each tail gets a matching load from the small device's own input, which
 * carries nothing while the small device conducts, because its input and the
-* tail then move together. These come last, so that every other device keeps
-* its mismatch draw in a seeded run.
-xcta       inp     taila   sky130_fd_pr__cap_mim_m3_1 w=2.5  l=2.5           $ 14 fF, bottom plate on the tail
-xctb       inn     tailb   sky130_fd_pr__cap_mim_m3_1 w=2.5  l=2.5
+* tail then move together. The drawn cell's tails carry about 40 fF of wiring
+* that the schematic lacks, and the extracted chain needs far less balance than
+* the schematic, so the value is set on the extracted chain at tt.
+xcta       inp     taila   sky130_fd_pr__cap_mim_m3_1 w=1    l=1             $ about 2.8 fF, bottom plate on the tail
+xctb       inn     tailb   sky130_fd_pr__cap_mim_m3_1 w=1    l=1
 
 .ends rssi_rect

@@ -272,10 +272,11 @@ from signoff sim runs of the chain schematic, as named.
    (rect_law cin_ff), because the tail then moves against the input. On the chain schematic the
    upper band edge falls from 27.0 to 25.4 MHz at tt and from 23.7 to 21.9 MHz at ss_hot_hirc
    (ac), and the sweep's err_db is 0.13 to 0.15 dB at the five corners. The DC figures are
-   unchanged (rect_out_dc, rect_mc). The capacitors are the last devices of the cell, so that
-   the other devices keep their mismatch draws. Placed beside the pairs, they shift the draws,
-   and rect_mc gives 0.93% for IR over a different set of 30 samples of the same circuit, against
-   0.646% with the old draws.
+   unchanged (rect_out_dc, rect_mc). The capacitors still move the seeded mismatch draws of
+   the other devices, wherever they stand in the cell (sample 1's IR moves from 1.9947 to
+   2.0019 uA with the same nominal), so rect_mc gave between 0.63% and 0.93% for IR over 30
+   samples of one DC circuit, depending on the draws. A sigma over 30 samples scatters by about
+   13%, so the matching figures of two netlists are not compared.
 
    Large units of a quarter or a half of the area, with W/L kept, would cut the asymmetry and
    the pin load (47.6 and 62.2 fF), but the narrower units lose current by the narrow-width

@@ -537,7 +537,7 @@ RECT = {
     "diode_replica": (6.0, 12.0),
     "cascode": (6.0, 1.0, 4),    # w, l, fingers
     "clamp_replica": (18.0, 1.0, 2),  # w, l, fingers
-    "tail_cap": 2.5,             # side of each tail-balance MIM
+    "tail_cap": 1.0,             # side of each tail-balance MIM
 }
 TAIL_CAP_X = (44.0, 49.5)       # left edges of the taila and tailb MIMs, clear of RECT1's ties
 TAIL_CAP_Y = 6.0                # lower edge of both, between the pair row's tracks
