@@ -285,6 +285,17 @@ from signoff sim runs of the chain schematic, as named.
    0.4 I0 threshold, and the zero-input output rose from 2.6 to 14 and 6.3 nA at tt (0.3 to 95
    and 19 nA at ss_cold_hirc).
 
+   On the extracted chain the 14 fF balance overcompensated: -20 dBm read 2.1 dB high at 8 MHz
+   and 2.2 dB low at 12 MHz (``make frequency``, extracted, tt). The drawn rectifier's tails
+   carry about 40 fF of wiring that the schematic lacks (15.6 fF to vss and 10.7 fF between
+   taila and tailb in Magic's extraction), and with the new drawing the chain without any
+   balance is already within 0.62 dB at tt. A sweep of the MIM on the extracted chain put the
+   zero of each level between 0 and 3.3 fF, so each MIM is now 1.0 x 1.0 um (about 2.8 fF),
+   which brings the three levels at tt within 0.33 dB (doc/attempts, rect-freq-1 to
+   rect-freq-3). A balance of MIM does not track the gate capacitance over the corners, and a
+   balance drawn from units of the pair's own devices, gate on the small device's input and
+   source and drain on the tail, would. It was not tried.
+
 4 Bias
 ======
 
@@ -808,12 +819,12 @@ from signoff sim runs of the chain schematic, as named.
    LNA gates to vss, p / n      102.7 / 93.1          40.4 / 38.3
    ===========================  ====================  ====================
 
-   The tap nodes now include about 4 fF of wiring of the rectifier's tail-balance MIMs (note
-   3.10), which sit beside the pairs so that each input spine grows by a few um. Placed above
-   the rectifier row's straps they added 10 fF a side. The upper band edge at ss_hot_hirc went
-   from 15.39 to 16.42 MHz with the drawing alone and is 15.54 MHz with the tail balance, whose
-   pin load costs about 1 MHz there (ac testbench, extracted). The 17.5 MHz aim is not met,
-   and doc/attempts/band-3.rst lists the load that remains.
+   The tap nodes include the wiring of the rectifier's tail-balance MIMs (note 3.10), which sit
+   beside the pairs so that each input spine grows by a few um. Placed above the rectifier
+   row's straps they added 10 fF a side. The upper band edge at ss_hot_hirc went from 15.39 to
+   16.42 MHz with the drawing alone. It fell to 15.54 MHz with the first 14 fF tail balance and
+   is 16.18 MHz with the 2.8 fF balance now drawn (ac testbench, extracted, commit 2afca50). The
+   17.5 MHz aim is not met, and doc/attempts/band-3.rst lists the load that remains.
 
 6.17 Supply straps and drop
    vdd and vss run as met4 straps 10 um wide along both rows, and every gap between stages

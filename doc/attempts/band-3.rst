@@ -53,9 +53,10 @@ mostly the MIM bottom plates (about 21 fF a tap node and 25 fF a gate node to vs
 routing removes, and the rectifier's input load. A bottom plate moved to the driving side loads
 the stage output by the same amount, because each MIM is 1.2 pF in series with about 0.15 pF.
 
-The rectifier's tail-balance capacitors (design note 3.10) then added about 22 fF of pin load
-a side to each tap, and the upper band edge at ss_hot_hirc fell to 15.37 MHz (commit 82af0e7,
-same run). A tap MIM of half the area (0.6 pF, with its bottom plate) gave 15.98 MHz on an
-edited copy of that netlist, at the cost of about 0.8 dB of signal at each rectifier and a tap
+The rectifier's first tail-balance capacitors of 14 fF (design note 3.10) then added about
+22 fF of pin load a side to each tap, and the upper band edge at ss_hot_hirc fell to 15.37 MHz
+(commit 82af0e7, same run), or 15.54 MHz with the MIMs beside the pairs. With the 2.8 fF
+balance set on the extracted chain it is 16.18 MHz (commit 2afca50). A tap MIM of half the area (0.6 pF, with its bottom plate) gave 15.98 MHz on an
+edited copy of the 15.37 MHz netlist, at the cost of about 0.8 dB of signal at each rectifier and a tap
 high-pass pole near 1.5 MHz. It changes the tap network away from a copy of the stage input,
 so it is left for its own review.
