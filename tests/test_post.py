@@ -14,22 +14,12 @@ from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS, NOIS
                           NOISY_RUNS, NOISY_TONE, NOISY_WINDOW, OFFSET_END, SUPPLY_TOLERANCE,
                           TYPICAL_SUPPLY, WIDE_END, WIDE_LEVEL, WIDE_QUIET, WIDE_RUNS,
                           WIDE_TONE, WIDE_WINDOW, noisy_window_end, sweep_window_end, tone_emf)
+from postrun import run_post
 from rawfile import sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
 CASES = Path(__file__).resolve().parent / "cases"
 LEVELS = list(range(-75, -10, 5))
-
-
-def run_post(bench, directory):
-    result = subprocess.run([sys.executable, str(POST), bench, "--dir", str(directory)],
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return result, figures
 
 
 # ---- sweep --------------------------------------------------------------------

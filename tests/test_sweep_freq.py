@@ -2,9 +2,6 @@
 # test_sweep_freq.py   RSSI error at 8 and 12 MHz on synthetic raw files
 # =============================================================================
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,21 +9,14 @@ import pytest
 from meas import dbm_to_peak
 from meas.benches import (FREQUENCY_LEVELS, FREQUENCY_OFFSETS_MHZ, frequency_window_end,
                           _label)
+import postrun
 from rawfile import write_raw
 
-POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
 SLOPE = 12e-3
 
 
 def run_post(directory):
-    result = subprocess.run([sys.executable, str(POST), "sweep_freq", "--dir", str(directory)],
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return result, figures
+    return postrun.run_post("sweep_freq", directory)
 
 
 def line(level):
