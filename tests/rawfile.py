@@ -46,3 +46,11 @@ def write_raw(path, columns, plotname="Transient Analysis", binary=True):
 
 def sine(t, amplitude, frequency=10e6, offset=0.0, phase=0.3):
     return offset + amplitude * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def settled(t, target, tau=0.4e-6):
+    """First-order settling toward a stepped target."""
+    out = np.zeros_like(t)
+    for k in range(1, t.size):
+        out[k] = out[k - 1] + (target[k] - out[k - 1]) * (1 - np.exp(-(t[k] - t[k - 1]) / tau))
+    return out

@@ -15,7 +15,7 @@ from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS, NOIS
                           TYPICAL_SUPPLY, WIDE_END, WIDE_LEVEL, WIDE_QUIET, WIDE_RUNS,
                           WIDE_TONE, WIDE_WINDOW, noisy_window_end, sweep_window_end, tone_emf)
 from postrun import run_post
-from rawfile import sine, write_raw
+from rawfile import settled, sine, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -31,14 +31,6 @@ def assert_refused(result, figures, word):
     assert word in result.stderr
 
 
-def _settled(t, target, tau=0.4e-6):
-    """First-order settling toward a stepped target."""
-    out = np.zeros_like(t)
-    for k in range(1, t.size):
-        out[k] = out[k - 1] + (target[k] - out[k - 1]) * (1 - math.exp(-(t[k] - t[k - 1]) / tau))
-    return out
-
-
 def _noisy_run(t, target, noise_density, scale_error, sign=1.0, seed=5, tone=None,
                injected=True):
     # unit gaussian draws, one a noise step and held, scaled by v(nsign) as the deck does
@@ -47,7 +39,7 @@ def _noisy_run(t, target, noise_density, scale_error, sign=1.0, seed=5, tone=Non
     draws = np.random.default_rng(seed).normal(0.0, 1.0, int(step.max()) + 1)
     draws /= np.std(draws)
     samples = np.where(step >= 0, draws[np.clip(step, 0, None)], 0.0)
-    run = {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
+    run = {"time": t, "v(rssi)": settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t),
            "v(nunit)": samples, "v(nsign)": np.full_like(t, sign * sigma)}
     if tone is not None:
         run["v(emf)"] = tone_emf(t, tone) + (sign * sigma * samples if injected else 0.0)
@@ -68,7 +60,7 @@ def _write_pair(directory, names, t, target, odd, noise_density, scale_error, fa
 
 def _write_quiet(directory, name, t, target):
     write_raw(directory / name,
-              {"time": t, "v(rssi)": _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)})
+              {"time": t, "v(rssi)": settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)})
 
 
 def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9, lift=None,
@@ -89,7 +81,7 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
         gain[held] = amplitude(level)
         start = end
     # 20 MHz ripple on the settled RSSI
-    rssi = _settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)
+    rssi = settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)
     out = gain / 2 * np.sin(2 * np.pi * 10e6 * t)
     columns = {"time": t, "v(rssi)": rssi, "v(limp)": out, "v(limn)": -out,
                "v(vdd)": np.full_like(t, supply)}
@@ -746,7 +738,7 @@ def write_draws(directory, slope=0.01, drop=None):
     for t, base, scale, prefix in schedules:
         if f"{prefix}_silent.raw" != drop:
             write_raw(directory / f"{prefix}_silent.raw",
-                      {"time": t, "v(rssi)": _settled(t, base)
+                      {"time": t, "v(rssi)": settled(t, base)
                        + 1e-3 * np.sin(2 * np.pi * 20e6 * t)})
         for draw, (lift, odd) in enumerate(zip(DRAW_LIFTS, DRAW_ODDS), 1):
             target = base + lift * scale * slope

@@ -1,7 +1,6 @@
 # =============================================================================
 # test_sweep_freq.py   RSSI error at 8 and 12 MHz on synthetic raw files
 # =============================================================================
-import math
 
 import numpy as np
 import pytest
@@ -10,7 +9,7 @@ from meas import dbm_to_peak
 from meas.benches import (FREQUENCY_LEVELS, FREQUENCY_OFFSETS_MHZ, frequency_window_end,
                           _label)
 import postrun
-from rawfile import write_raw
+from rawfile import settled, write_raw
 
 SLOPE = 12e-3
 
@@ -37,11 +36,7 @@ def write_run(directory, megahertz, error_db, tone_mhz=None, slope=SLOPE):
         target[held] = 0.9 + slope * (level + 45) + SLOPE * error_db(level)
         peak[held] = dbm_to_peak(level)
         start = stop
-    rssi = np.zeros_like(t)
-    for k in range(1, t.size):
-        rssi[k] = rssi[k - 1] + (target[k] - rssi[k - 1]) * (1 - math.exp(-(t[k] - t[k - 1])
-                                                                           / 0.4e-6))
-    rssi += 1e-3 * np.sin(2 * np.pi * 2 * megahertz * 1e6 * t)
+    rssi = settled(t, target) + 1e-3 * np.sin(2 * np.pi * 2 * megahertz * 1e6 * t)
     emf = peak * np.sin(2 * np.pi * (tone_mhz or megahertz) * 1e6 * t)
     write_raw(directory / f"sweep_freq_{megahertz}.raw",
               {"time": t, "v(rssi)": rssi, "v(emf)": emf})
