@@ -38,6 +38,8 @@ ff_cold_lorc    2.8 fF        +0.04 / -0.12    -0.15 / +0.08    -0.40 / +0.36
 The MIM halves the error at the top levels, where many rectifiers are saturated. What is left
 at -70 dBm grows at ss_hot_hirc, where the chain's gain falls by about a decibel from 8 to
 12 MHz (upper band edge 16.2 MHz) and the late stages that carry the reading at low levels see
-that loss. The 0.3 dB aim is missed by 0.03 dB at tt and by more at the corners. A balance
+that loss. Over every level from -75 to -15 dBm, ``make frequency`` gives at most 0.36 dB at
+tt (-75 dBm at 12 MHz), with -20 dBm at -0.28 and +0.22 dB. The 0.3 dB aim is missed by
+0.06 dB at tt and by more at the corners. A balance
 made of gate capacitance, which would track the large units over the corners, and more band
 margin at ss_hot_hirc are what remain.
