@@ -129,9 +129,12 @@ runs the block testbenches under benches/blocks/ through `signoff sim` at tt (or
 crossings` runs each block's shortest testbench at the crossing corners of
 signoff/crossings.toml, `make dip` runs the supply dip, and `make noisy-draws` runs the sweep's
 noisy readings over six draws at tt and writes doc/results/noisy_draws.csv. `make frequency` runs
-the RSSI staircase at 8, 10 and 12 MHz at tt and writes the error of each level against its 10 MHz
-reading to doc/results/rssi_frequency.csv (`NETLIST=schematic` runs the chain schematic). CI runs `.ci/run`, which installs
-what it uses and then runs `make test`.
+the RSSI staircase at 8, 10 and 12 MHz at tt and writes the error of each level against its
+10 MHz reading to doc/results/rssi_frequency.csv (`NETLIST=schematic` runs the chain schematic).
+`make supply-drop` extracts the chain with its wire resistance (signoff/supply_rc.toml), takes
+the operating point of the whole IP at tt and writes the worst supply drop at each block to
+doc/results/supply_drop.csv. CI runs `.ci/run`, which installs what it uses and then runs `make
+test`.
 
 ## 4 Testbench run time
 
@@ -169,10 +172,10 @@ the trrandom source before. `make noisy-draws` takes about 35 minutes on one cor
 | benches/ | chain testbenches (plain ngspice decks), the shared fixture, and post.py |
 | benches/blocks/ | block testbenches, run by `signoff sim` at any corner |
 | meas/ | measurements: raw file reader, figures, and the figures of each testbench |
-| signoff/ | sign-off configurations (rssi.toml, rssi_chain.toml, crossings.toml), the locked limits and the pending list |
+| signoff/ | sign-off configurations (rssi.toml, rssi_chain.toml, crossings.toml, supply_rc.toml), the locked limits and the pending list |
 | tests/ | pytest suite, its written cases (tests/cases/) and the planted faults (tests/faults/) |
 | layout/ | layout/rssi_chain.py, the klayout.db script that draws rssi_chain |
-| scripts/ | sweep and layout plots, the merging of the extracted netlist, the results table |
+| scripts/ | sweep and layout plots, the merging of the extracted netlist, the tap and gate node capacitance, the results table |
 | doc/ | architecture, design review, design notes, attempts at missed limits, plots, results of the runs outside CI |
 
 The references that frame the design are "An Offset-Free 10 MHz Limiting Amplifier Designed for
