@@ -294,8 +294,8 @@ from signoff sim runs of the chain schematic, as named.
    which brings the three levels at tt within 0.33 dB (doc/attempts, rect-freq-1 to
    rect-freq-3). Which parasitic of the drawing makes the difference was not isolated. The
    chain schematic with the same cells now reads up to 1.79 dB apart from its 10 MHz reading
-   (``signoff sim signoff/rssi.toml sweep_freq --corner tt --schematic`` on commit 2afca50),
-   because it lacks that wiring. A balance of MIM does not track the gate capacitance over the corners, and a
+   (``signoff sim signoff/rssi.toml sweep_freq --corner tt --schematic`` on commit 2afca50).
+   A balance of MIM does not track the gate capacitance over the corners, and a
    balance drawn from units of the pair's own devices, gate on the small device's input and
    source and drain on the tail, would. It was not tried.
 
