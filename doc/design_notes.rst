@@ -195,7 +195,9 @@ from signoff sim runs of the chain schematic, as named.
    A saturated rectifier's mean output rose with frequency, roughly as its square, so the RSSI
    of the chain schematic read up to 2.13 dB low at 8 MHz and 2.13 dB high at 12 MHz against its
    10 MHz reading at tt (sweep_freq). rect_freq gives the mean output of the cell at tt with a
-   sine on vb and the output held at 0.7 V. The table lists it before and after the fix.
+   sine on vb and the output held at 0.7 V. The table lists it before and after the fix. In
+   the tables of this note "now" is the cell with the first 14 fF balance, before its value
+   was set on the extracted chain (last paragraph).
 
    =====================  ======  ======  ======  ======  ======  ======
    Output (uA) at MHz     1       5       8       10      12      20
@@ -233,7 +235,7 @@ from signoff sim runs of the chain schematic, as named.
    the rectifier 4.4% smaller at 12 MHz than at 8 MHz (481 and 460 mV peak). rect_freq therefore
    also drives the rectifier from a limiting rssi_gain through a tap as in rssi_chain. There the
    span from 8 to 12 MHz was +5.9% for the first cell, and +0.8, +0.3, -0.2 and -2.3% with 12, 13,
-   14 and 18 fF. The cell now has two cap_mim_m3_1 of 2.5 x 2.5 um (14.0 fF), xcta from inp to
+   14 and 18 fF. The cell then had two cap_mim_m3_1 of 2.5 x 2.5 um (14.0 fF), xcta from inp to
    taila and xctb from inn to tailb, with their bottom plates on the tails. The table gives the
    chain's error against its 10 MHz reading (sweep_freq, schematic, tt).
 
