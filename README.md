@@ -33,71 +33,86 @@ as schematic / extracted. The schematic figure comes from the chain schematic (c
 with bias, chain and load, junction areas and estimated wire loads), the extracted one from the
 drawn rssi_chain extracted by Magic with its parallel units merged (`make extract`) and the bias
 and load still schematic. The extracted figures are those of `signoff run signoff/rssi.toml` in
-CI on a clean clone of commit 0d98669, and the schematic ones come from `signoff sim
+CI on a clean clone of commit b9601c2, and the schematic ones come from `signoff sim
 signoff/rssi.toml BENCH --corner CORNER --schematic` (the offset with `--samples 30`), as `make
-results` runs them, on commit 6153186, whose cells are those of 0d98669 and whose sweep lacks
-only the silent run that the lifts are now taken against. Corners are tt (1.8 V, 27 C),
-ss_hot_lorc and ss_hot_hirc (ss, 1.62 V, 85 C, low and high passives), ss_cold_hirc (ss,
+results` runs them, on commit 2afca50, whose cells are those of b9601c2. Corners are tt (1.8 V,
+27 C), ss_hot_lorc and ss_hot_hirc (ss, 1.62 V, 85 C, low and high passives), ss_cold_hirc (ss,
 1.62 V, -40 C, high) and ff_cold_lorc (ff, 1.98 V, -40 C, low). A row held at tt alone shows tt
 alone.
 
 | Row | Figure | Limit | tt | ss_hot_lorc | ss_hot_hirc | ss_cold_hirc | ff_cold_lorc |
 |---|---|---|---|---|---|---|---|
-| conformity | sweep.err_db | at most 1.0 dB | 0.23 / 0.11 | 0.38 / 0.11 | 0.21 / 0.08 | 0.05 / 0.16 | 0.29 / 0.17 |
-| function_tt | sweep.err_db | at most 1.0 dB | 0.23 / 0.11 |  |  |  |  |
-| gain | ac.gain_db | at least 80 dB | 91.2 / 88.4 | 86.5 / 83.8 | 93.0 / 89.9 | 94.4 / 91.4 | 87.4 / 84.7 |
-| band_low | ac.f_low_mhz | at most 5 MHz | 1.91 / 1.54 | 2.57 / 2.13 | 1.46 / 1.14 | 1.55 / 1.23 | 2.54 / 2.12 |
-| band_high | ac.f_high_mhz | at least 15 MHz | 27.0 / 16.9 | 32.1 / 18.9 | 23.7 / 15.4 | 24.0 / 15.7 | 31.7 / 19.2 |
-| noise | noise.vn_nv | at most 9 nV/rtHz | 6.21 / 6.37 | 7.05 / 7.24 | 6.82 / 6.98 | 5.20 / 5.32 | 5.66 / 5.81 |
-| limiter | sweep.lim_var_db | at most 1.0 dB | 0.003 / 0.003 | 0.006 / 0.004 | 0.003 / 0.003 | 0.003 / 0.001 | 0.008 / 0.002 |
-| offset | offset.dev_db | at most 1.0 dB, 30 samples | 0.58 / 0.46 |  |  |  |  |
-| supply | idd.idd_ua | at most 800 uA | 731 / 730 |  |  |  |  |
-| stability | ringdown.ring_mv | at most 10 mV | 2.6e-02 / 1.6e-03 | 1.7e-03 / 2.9e-03 | 1.8e-02 / 1.6e-03 | 2.1e-02 / 1.6e-03 | 9.2e-03 / 1.5e-03 |
+| conformity | sweep.err_db | at most 1.0 dB | 0.17 / 0.13 | 0.31 / 0.10 | 0.13 / 0.12 | 0.05 / 0.16 | 0.24 / 0.11 |
+| function_tt | sweep.err_db | at most 1.0 dB | 0.17 / 0.13 |  |  |  |  |
+| gain | ac.gain_db | at least 80 dB | 91.3 / 89.0 | 86.5 / 84.3 | 93.1 / 90.6 | 94.4 / 92.0 | 87.4 / 85.2 |
+| band_low | ac.f_low_mhz | at most 5 MHz | 1.91 / 1.61 | 2.57 / 2.21 | 1.46 / 1.20 | 1.55 / 1.29 | 2.54 / 2.20 |
+| band_high | ac.f_high_mhz | at least 15 MHz | 26.8 / 18.0 | 31.8 / 20.2 | 23.4 / 16.2 | 23.7 / 16.6 | 31.5 / 20.6 |
+| noise | noise.vn_nv | at most 9 nV/rtHz | 6.21 / 6.33 | 7.05 / 7.19 | 6.82 / 6.94 | 5.19 / 5.29 | 5.66 / 5.78 |
+| limiter | sweep.lim_var_db | at most 1.0 dB | 0.003 / 0.002 | 0.007 / 0.003 | 0.001 / 0.002 | 0.002 / 0.002 | 0.008 / 0.001 |
+| offset | offset.dev_db | at most 1.0 dB, 30 samples | 0.52 / 0.59 |  |  |  |  |
+| supply | idd.idd_ua | at most 800 uA | 731 / 729 |  |  |  |  |
+| stability | ringdown.ring_mv | at most 10 mV | 2.0e-02 / 3.6e-03 | 4.7e-03 / 5.6e-03 | 8.2e-04 / 3.8e-03 | 1.5e-02 / 3.3e-03 | 1.6e-02 / 5.5e-03 |
 | bias_loop | loop.pm_deg | at least 60 deg | 103.1 / 103.0 | 100.8 / 100.6 | 103.2 / 103.1 | 104.8 / 104.7 | 103.1 / 102.9 |
-| startup | startup.settle_us | at most 20 us | 9.7 / 10.8 | 8.8 / 9.5 | 12.2 / 12.8 | 10.6 / 11.5 | 7.7 / 8.7 |
-| vb_tie | idd.vb_err_mv | within 10 mV | 2.7 / 2.4 | 1.5 / 1.5 | 0.4 / 0.1 | -2.9 / -2.9 | 4.5 / 4.3 |
-| conformity_wide | sweep.err_wide_db | at most 1.0 dB (stretch) | 0.97 / 0.32 |  |  |  |  |
-| noise_low | noise.vn_nv | at most 7 nV/rtHz (stretch) | 6.21 / 6.37 | 7.05 / 7.24 | 6.82 / 6.98 | 5.20 / 5.32 | 5.66 / 5.81 |
+| startup | startup.settle_us | at most 20 us | 9.8 / 11.0 | 8.9 / 10.2 | 12.3 / 13.3 | 10.6 / 11.5 | 7.7 / 8.2 |
+| vb_tie | idd.vb_err_mv | within 10 mV | 2.8 / 2.6 | 1.5 / 1.8 | 0.5 / 0.4 | -2.8 / -2.7 | 4.6 / 4.4 |
+| conformity_wide | sweep.err_wide_db | at most 1.0 dB (stretch) | 0.80 / 0.39 |  |  |  |  |
+| noise_low | noise.vn_nv | at most 7 nV/rtHz (stretch) | 6.21 / 6.33 | 7.05 / 7.19 | 6.82 / 6.94 | 5.19 / 5.29 | 5.66 / 5.78 |
 
 CI signs the IP off on the extracted chain. Every binding row but the model's is met at every
 corner there, and `signoff run signoff/rssi.toml` ends SIGNOFF OPEN with only the model row and
 the project's row rect_matching (out of reach after three attempts) open. The conformity error
-is 0.08 to 0.17 dB on the extracted chain. The readings at -70 and -65 dBm (and -75 dBm for the wide
+is 0.10 to 0.16 dB on the extracted chain. The readings at -70 and -65 dBm (and -75 dBm for the wide
 range) are taken with seeded input noise at the density of the chain's own .noise run, each as
 the mean of two runs with the same draws of opposite sign, which scatters by 0.025 to 0.050 dB
-over six draws at tt against about 0.2 dB for one run (`make noisy-draws`,
+over six draws at tt against about 0.2 dB for one run (`make noisy-draws` on an earlier drawing,
 doc/results/noisy_draws.csv). Against silent runs of the same schedules the noise moves those
-readings by -0.12 to +0.05 dB. The upper band
-edge of the extracted chain holds 15.4 MHz at ss_hot_hirc.
+readings by -0.09 to -0.05 dB at -70 dBm, -0.09 to +0.02 dB at -65 dBm and -0.01 dB at
+-75 dBm (tt). The upper band edge of the extracted chain is 16.2 MHz at ss_hot_hirc, above the
+15 MHz row but short of the 17 MHz of the plan's band-edge budget (listed in signoff/pending
+with three recorded attempts).
 
 The offset row, RSSI at -60 dBm with -50, 0 and +50 mV at the input over 30 fixed-seed samples
 at tt, is met on both netlists. The table gives the statistics of the deviation.
 
 | Netlist | Worst | Beyond 1 dB | Mean at -60 dBm | Sigma at -60 dBm | Mean at -20 dBm | Sigma at -20 dBm |
 |---|---|---|---|---|---|---|
-| schematic | 0.58 dB (sample 20) | none | -0.03 dB | 0.245 dB | -0.07 dB | 0.238 dB |
-| extracted | 0.46 dB (sample 25) | none | -0.06 dB | 0.218 dB | -0.00 dB | 0.351 dB |
+| schematic | 0.52 dB (sample 26) | none | -0.06 dB | 0.267 dB | +0.02 dB | 0.319 dB |
+| extracted | 0.59 dB (sample 30) | none | -0.07 dB | 0.300 dB | -0.07 dB | 0.399 dB |
 
-Between 8 and 12 MHz the RSSI of the chain schematic at tt stays within 0.19 dB of its 10 MHz
-reading at every level from -75 to -15 dBm (`make frequency NETLIST=schematic`,
-doc/results/rssi_frequency.csv), against 2.13 dB before the rectifier's tail loads were balanced
-(doc/design_notes.rst, note 3.10). The drawn chain does not carry the two balancing capacitors
-of each rectifier yet, so LVS of the drawn chain fails until the layout adds them.
+The table gives the RSSI's error against its 10 MHz reading at 8 and 12 MHz on the extracted chain at tt, each level held 10 us (`make frequency`
+on commit 2afca50, doc/results/rssi_frequency.csv).
 
-The drawn chain is 872.7 x 362.1 um (0.316 mm2), against the plan's 0.05 mm2, which its MIM
-and MOS diffusion alone exceed (listed in signoff/pending with six recorded attempts). Every
-resistor pair is drawn in common-centroid halves and the rectifier's output mirror in one
-interdigitated row. `signoff run signoff/rssi_chain.toml` ends SIGNOFF PASS: KLayout and Magic
+| Level (dBm) | -75 | -70 | -65 | -60 | -55 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8 MHz (dB) | +0.20 | +0.18 | +0.10 | +0.15 | +0.10 | +0.03 | +0.05 | -0.13 | -0.11 | -0.20 | -0.19 | -0.28 | -0.34 |
+| 12 MHz (dB) | -0.36 | -0.35 | -0.27 | -0.17 | -0.15 | -0.09 | -0.04 | -0.03 | +0.02 | +0.04 | +0.15 | +0.22 | +0.30 |
+
+The worst is 0.36 dB at tt against the 0.3 dB aimed at, and a short run of three levels gives
+at most 0.57 dB at ss_hot_hirc and 0.40 dB at ff_cold_lorc (doc/attempts/rect-freq-3.rst). On
+the drawing before, -20 dBm read 1.1 dB low at 8 MHz and 1.0 dB high at 12 MHz, and the present
+drawing without the rectifier's tail balance reads 0.62 dB low and 0.58 dB high there (design
+note 3.10, doc/attempts/rect-freq-2.rst). The balance is set on the extracted chain, whose
+rectifier tails carry wiring that the schematic lacks, and the chain schematic, with the same
+cells, reads up to 1.79 dB apart at tt
+(-1.65 and +1.65 dB at -20 dBm, `signoff sim signoff/rssi.toml sweep_freq --schematic` on commit
+2afca50). Which parasitic of the drawing makes that difference was not isolated.
+
+The drawn chain is 900.1 x 328.9 um (0.296 mm2), within the plan's 0.30 mm2. Each rectifier sits
+above its own tap, vdd and vss run as 10 um straps along both rows, and every tie carries
+metal and contacts. The worst supply drop at tt is 4.3 mV, at the LNA's tail resistor, and at
+most 1.07 mV at every other block, from an operating point of the chain extracted with its wire
+resistance (`make supply-drop` on commit 2afca50, doc/results/supply_drop.csv), against 24 mV
+before the straps. `signoff run signoff/rssi_chain.toml` ends SIGNOFF PASS: KLayout and Magic
 DRC are clean, LVS matches, the planted layout fault is caught, and the chain alone gives
-83.8 to 91.4 dB at 10 MHz over the five corners (row chain_gain). On the extracted chain the
-reverse transfer from the limiter output to the LNA gates lies 92.7 to 94.5 dB below the
-inverse of the chain gain (ac testbench in the same CI run), and the limiter output 8 to 10 us
-after a burst is at most 0.0029 mV at every corner (ringdown).
+84.3 to 92.0 dB at 10 MHz over the five corners (row chain_gain). On the extracted chain the
+reverse transfer from the limiter output to the LNA gates lies 97.1 to 98.3 dB below the inverse of
+the chain gain (ac testbench in the same CI run), and the limiter output 8 to 10 us after a
+burst is at most 0.0056 mV at every corner (ringdown).
 
 ![RSSI sweep at tt](doc/plots/rssi_sweep_tt.png)
 
 The sweep plot was written by scripts/plot_sweep.py from the tt sweep of the extracted chain
-in CI's `signoff run` of commit 0d98669. The layout plot was written by scripts/plot_layout.py
+in CI's `signoff run` of commit b9601c2. The layout plot was written by scripts/plot_layout.py
 from the GDS that `make layout` draws.
 
 ![Drawn chain](doc/plots/rssi_chain_layout.png)
@@ -140,29 +155,30 @@ test`.
 
 Each chain testbench runs one ngspice process with one thread, and the transient testbenches
 solve with KLU. The times below are the wall times of single runs in CI on a clean clone of
-commit 0d98669 (extracted chain) and of `signoff sim --schematic` on commit 6153186, with
+commit b9601c2 (extracted chain) and of `signoff sim --schematic` on commit 2afca50, with
 other runs sharing the eight cores, each with the kit's model load of a few seconds.
 
 | Testbench | What it runs | Schematic | Extracted |
 |---|---|---|---|
-| sweep | .noise, a 105 us staircase from -75 to -15 dBm, a silent 33 us run and a pair of noisy 33 us runs at -70 and -65 dBm, and at 1.8 V the same three of 39 us at -75 dBm | 6 to 9 min a corner | 9 to 11 min a corner, 16 min at tt |
-| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 4 s | 2 to 6 s |
-| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 3 to 5 s | 3 to 6 s |
-| offset | six 6 us transients a sample, with and without mismatch | 0.8 to 1.3 min a sample, 32 min for 30 samples | 0.7 to 1.2 min a sample, 30 min for 30 samples |
-| idd | 3 us transient at -40 dBm | 7 to 11 s | 12 to 18 s |
-| ringdown | 13 us transient with a 2 us burst | 20 to 30 s | 24 to 42 s |
-| startup | 30 us transient from a 1 us supply ramp | 1.3 to 1.8 min | 1.7 to 2.0 min |
-| loop | loop-gain .ac of the vb buffer | 2 to 3 s | 2 to 6 s |
+| sweep | .noise, a 105 us staircase from -75 to -15 dBm, a silent 33 us run and a pair of noisy 33 us runs at -70 and -65 dBm, and at 1.8 V the same three of 39 us at -75 dBm | 6 to 9 min a corner | 11.5 to 12.7 min a corner, 16.6 min at tt |
+| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 4 s | 2 to 4 s |
+| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 3 to 5 s | 5 s |
+| offset | six 6 us transients a sample, with and without mismatch | 0.8 to 1.3 min a sample, 32 min for 30 samples | 0.8 to 1.5 min a sample, 36 min for 30 samples |
+| idd | 3 us transient at -40 dBm | 7 to 11 s | 7 to 13 s |
+| ringdown | 13 us transient with a 2 us burst | 20 to 30 s | 22 to 40 s |
+| startup | 30 us transient from a 1 us supply ramp | 1.3 to 1.8 min | 1.4 to 2.0 min |
+| loop | loop-gain .ac of the vb buffer | 2 to 3 s | 2 to 3 s |
 | rect_mc, rect_out_dc | rectifier alone, 30 samples and one corner | | 3 to 6 s a sample, 1 s |
-| sweep_freq | three 132 us staircases from -75 to -15 dBm, at 10, 8 and 12 MHz, outside CI | 16 to 21 min at tt | |
+| sweep_freq | three 132 us staircases from -75 to -15 dBm, at 10, 8 and 12 MHz, outside CI | 16 to 21 min at tt | about 26 min at tt |
+| supply_drop | operating point of the whole IP with the chain extracted with its wire resistance, outside CI | | about 6 min to extract and 4 min to solve |
 | chain (rssi_chain.toml) | .ac of the drawn chain alone | | about 15 s a corner |
 
 `make layout` takes 7 s, `make extract` about 30 s, and the drawn checks of
-signoff/rssi_chain.toml about 2 minutes. `.ci/run` on a clean clone of commit 0d98669 with an
-empty HOME and nothing beside it took 19 min 14 s on eight cores and 108 CPU minutes in all
-(user and system time of the whole run). The noisy runs play their draws from a file, which
-sets no breakpoints, so the sweep takes 54 CPU minutes over the five corners against 79 with
-the trrandom source before. `make noisy-draws` takes about 35 minutes on one core.
+signoff/rssi_chain.toml about 2 minutes. `.ci/run` on a clean clone of commit b9601c2 with an
+empty HOME and nothing beside it took 21 min 28 s on eight cores and 122 CPU minutes in all
+(user and system time of the whole run), against 108 CPU minutes before the drawing changed,
+because each sweep on the new extraction takes about a fifth longer. `make noisy-draws` takes
+about 35 minutes on one core.
 
 ## 5 Contents
 
