@@ -54,3 +54,13 @@ def settled(t, target, tau=0.4e-6):
     for k in range(1, t.size):
         out[k] = out[k - 1] + (target[k] - out[k - 1]) * (1 - np.exp(-(t[k] - t[k - 1]) / tau))
     return out
+
+
+def staircase(t, ends, values):
+    """values[k] held from the end of step k - 1 until ends[k]."""
+    out = np.zeros_like(t)
+    start = 0.0
+    for end, value in zip(ends, values):
+        out[(t >= start) & (t <= end)] = value
+        start = end
+    return out

@@ -15,7 +15,7 @@ from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS, NOIS
                           TYPICAL_SUPPLY, WIDE_END, WIDE_LEVEL, WIDE_QUIET, WIDE_RUNS,
                           WIDE_TONE, WIDE_WINDOW, noisy_window_end, sweep_window_end, tone_emf)
 from postrun import run_post
-from rawfile import settled, sine, write_raw
+from rawfile import settled, sine, staircase, write_raw
 
 POST = Path(__file__).resolve().parents[1] / "benches" / "post.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -71,15 +71,9 @@ def write_sweep(directory, law, amplitude=lambda level: 0.6, noise_density=6e-9,
     the noisy pair reading that plus lift[level], plus and minus odd[level], and the
     same three at -75 dBm at 1.8 V."""
     t = np.linspace(0, sweep_window_end(len(LEVELS) - 1), 158001)
-    target = np.zeros_like(t)
-    gain = np.zeros_like(t)
-    start = 0.0
-    for index, level in enumerate(LEVELS):
-        end = sweep_window_end(index)
-        held = (t >= start) & (t <= end)
-        target[held] = law(level)
-        gain[held] = amplitude(level)
-        start = end
+    ends = [sweep_window_end(index) for index in range(len(LEVELS))]
+    target = staircase(t, ends, [law(level) for level in LEVELS])
+    gain = staircase(t, ends, [amplitude(level) for level in LEVELS])
     # 20 MHz ripple on the settled RSSI
     rssi = settled(t, target) + 1e-3 * np.sin(2 * np.pi * 20e6 * t)
     out = gain / 2 * np.sin(2 * np.pi * 10e6 * t)

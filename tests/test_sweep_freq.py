@@ -9,7 +9,7 @@ from meas import dbm_to_peak
 from meas.benches import (FREQUENCY_LEVELS, FREQUENCY_OFFSETS_MHZ, frequency_window_end,
                           _label)
 import postrun
-from rawfile import settled, write_raw
+from rawfile import settled, staircase, write_raw
 
 SLOPE = 12e-3
 
@@ -27,15 +27,10 @@ def write_run(directory, megahertz, error_db, tone_mhz=None, slope=SLOPE):
     error_db(level) times its slope, with 2f ripple and a first-order lag."""
     end = frequency_window_end(len(FREQUENCY_LEVELS) - 1)
     t = np.linspace(0, end, int(round(end / 2e-9)) + 1)
-    target = np.zeros_like(t)
-    peak = np.zeros_like(t)
-    start = 0.0
-    for index, level in enumerate(FREQUENCY_LEVELS):
-        stop = frequency_window_end(index)
-        held = (t >= start) & (t <= stop)
-        target[held] = 0.9 + slope * (level + 45) + SLOPE * error_db(level)
-        peak[held] = dbm_to_peak(level)
-        start = stop
+    ends = [frequency_window_end(index) for index in range(len(FREQUENCY_LEVELS))]
+    target = staircase(t, ends, [0.9 + slope * (level + 45) + SLOPE * error_db(level)
+                                 for level in FREQUENCY_LEVELS])
+    peak = staircase(t, ends, [dbm_to_peak(level) for level in FREQUENCY_LEVELS])
     rssi = settled(t, target) + 1e-3 * np.sin(2 * np.pi * 2 * megahertz * 1e6 * t)
     emf = peak * np.sin(2 * np.pi * (tone_mhz or megahertz) * 1e6 * t)
     write_raw(directory / f"sweep_freq_{megahertz}.raw",
