@@ -1358,8 +1358,8 @@ def draw_chain(layout):
     # A tie also crosses the rectifier row up to its straps, so it must miss the
     # rectifiers' own met3.
     rect_metal = db.Region()
+    index = layout.layer(*LAYERS["met3"])
     for rect in rects:
-        index = layout.layer(*LAYERS["met3"])
         shapes = db.Region(rect.drawing.cell.begin_shapes_rec(index))
         rect_metal += shapes.transformed(rect.trans.to_itype(layout.dbu))
     for before, after in zip(stages, stages[1:]):
