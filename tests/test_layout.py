@@ -4,9 +4,8 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
