@@ -33,7 +33,7 @@ as schematic / extracted. The schematic figure comes from the chain schematic (c
 with bias, chain and load, junction areas and estimated wire loads), the extracted one from the
 drawn rssi_chain extracted by Magic with its parallel units merged (`make extract`) and the bias
 and load still schematic. The extracted figures are those of `signoff run signoff/rssi.toml` in
-CI on a clean clone of commit b9601c2, and the schematic ones come from `signoff sim
+CI on a clean clone of commit b9601c2 (the run on eb4a77e printed the same values), and the schematic ones come from `signoff sim
 signoff/rssi.toml BENCH --corner CORNER --schematic` (the offset with `--samples 30`), as `make
 results` runs them, on commit 2afca50, whose cells are those of b9601c2. Corners are tt (1.8 V,
 27 C), ss_hot_lorc and ss_hot_hirc (ss, 1.62 V, 85 C, low and high passives), ss_cold_hirc (ss,
@@ -155,18 +155,18 @@ test`.
 
 Each chain testbench runs one ngspice process with one thread, and the transient testbenches
 solve with KLU. The times below are the wall times of single runs in CI on a clean clone of
-commit b9601c2 (extracted chain) and of `signoff sim --schematic` on commit 2afca50, with
+commit eb4a77e (extracted chain) and of `signoff sim --schematic` on commit 2afca50, with
 other runs sharing the eight cores, each with the kit's model load of a few seconds.
 
 | Testbench | What it runs | Schematic | Extracted |
 |---|---|---|---|
-| sweep | .noise, a 105 us staircase from -75 to -15 dBm, a silent 33 us run and a pair of noisy 33 us runs at -70 and -65 dBm, and at 1.8 V the same three of 39 us at -75 dBm | 6 to 9 min a corner | 11.5 to 12.7 min a corner, 16.6 min at tt |
-| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 4 s | 2 to 4 s |
-| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 3 to 5 s | 5 s |
-| offset | six 6 us transients a sample, with and without mismatch | 0.8 to 1.3 min a sample, 32 min for 30 samples | 0.8 to 1.5 min a sample, 36 min for 30 samples |
-| idd | 3 us transient at -40 dBm | 7 to 11 s | 7 to 13 s |
-| ringdown | 13 us transient with a 2 us burst | 20 to 30 s | 22 to 40 s |
-| startup | 30 us transient from a 1 us supply ramp | 1.3 to 1.8 min | 1.4 to 2.0 min |
+| sweep | .noise, a 105 us staircase from -75 to -15 dBm, a silent 33 us run and a pair of noisy 33 us runs at -70 and -65 dBm, and at 1.8 V the same three of 39 us at -75 dBm | 6 to 9 min a corner | 9.3 to 9.5 min a corner, 13.3 min at tt |
+| ac | .ac from 100 kHz to 1 GHz, and the reverse drive | 3 to 4 s | 2 to 3 s |
+| noise | .noise at 10 MHz with contributions, and 100 kHz to 1 GHz | 3 to 5 s | 2 to 4 s |
+| offset | six 6 us transients a sample, with and without mismatch | 0.8 to 1.3 min a sample, 32 min for 30 samples | 0.8 to 1.3 min a sample, 31 min for 30 samples |
+| idd | 3 us transient at -40 dBm | 7 to 11 s | 7 to 9 s |
+| ringdown | 13 us transient with a 2 us burst | 20 to 30 s | 27 to 42 s |
+| startup | 30 us transient from a 1 us supply ramp | 1.3 to 1.8 min | 1.0 to 1.3 min |
 | loop | loop-gain .ac of the vb buffer | 2 to 3 s | 2 to 3 s |
 | rect_mc, rect_out_dc | rectifier alone, 30 samples and one corner | | 3 to 6 s a sample, 1 s |
 | sweep_freq | three 132 us staircases from -75 to -15 dBm, at 10, 8 and 12 MHz, outside CI | 16 to 21 min at tt | about 26 min at tt |
@@ -174,11 +174,11 @@ other runs sharing the eight cores, each with the kit's model load of a few seco
 | chain (rssi_chain.toml) | .ac of the drawn chain alone | | about 15 s a corner |
 
 `make layout` takes 7 s, `make extract` about 30 s, and the drawn checks of
-signoff/rssi_chain.toml about 2 minutes. `.ci/run` on a clean clone of commit b9601c2 with an
-empty HOME and nothing beside it took 21 min 28 s on eight cores and 122 CPU minutes in all
-(user and system time of the whole run), against 108 CPU minutes before the drawing changed,
-because each sweep on the new extraction takes about a fifth longer. `make noisy-draws` takes
-about 35 minutes on one core.
+signoff/rssi_chain.toml about 2 minutes. `.ci/run` on a clean clone of commit eb4a77e with an
+empty HOME and nothing beside it took 17 min 3 s on eight cores and 102 CPU minutes in all
+(user and system time of the whole run). An earlier run on commit b9601c2, which printed the
+same figures, took 21 min 28 s and 122 CPU minutes while another simulation shared the cores.
+`make noisy-draws` takes about 35 minutes on one core.
 
 ## 5 Contents
 
