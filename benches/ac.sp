@@ -12,7 +12,12 @@ iback  limp limn dc 0 ac 0
 
 .control
 ac dec 40 100k 1g
-write ac.raw v(limp) v(limn)
+* the pins of each stage, for its poles in place
+write ac.raw v(limp) v(limn) v(inp) v(inn)
++ v(xdut.xchain.s1p) v(xdut.xchain.s1n) v(xdut.xchain.s2p) v(xdut.xchain.s2n)
++ v(xdut.xchain.s3p) v(xdut.xchain.s3n) v(xdut.xchain.s4p) v(xdut.xchain.s4n)
++ v(xdut.xchain.s5p) v(xdut.xchain.s5n) v(xdut.xchain.s6p) v(xdut.xchain.s6n)
++ v(xdut.xchain.s7p) v(xdut.xchain.s7n) v(xdut.xchain.s8p) v(xdut.xchain.s8n)
 destroy all
 
 * ---- reverse transfer: limiter output back to the LNA gates -----------------

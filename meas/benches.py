@@ -293,8 +293,47 @@ def _band(plot):
     return {"gain_db": gain_db, "f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6}
 
 
+# input and output pins of the nine stages in turn, under the same names in the
+# schematic and the extracted chain. The stage indices count the LNA as 1 and Gk as k + 1.
+STAGE_PINS = (("v(inp)", "v(inn)"),
+              *((f"v(xdut.xchain.s{k}p)", f"v(xdut.xchain.s{k}n)") for k in range(1, 9)),
+              ("v(limp)", "v(limn)"))
+
+
+def _pair(plot, positive, negative):
+    if positive not in plot or negative not in plot:
+        raise MeasureError(f"ac run: no {positive} or {negative}")
+    return plot[positive] - plot[negative]
+
+
+def stage_edges(plot):
+    """Lower and upper -3 dB edges (Hz) of each stage, from its output over its input,
+    taken against the ratio's peak, its passband gain."""
+    frequency = np.real(plot["frequency"])
+    pins = [_pair(plot, *pair) for pair in STAGE_PINS]
+    edges = []
+    for stage, (source, sink) in enumerate(zip(pins, pins[1:]), 1):
+        ratio = sink / source
+        peak = frequency[int(np.argmax(np.abs(ratio)))]
+        try:
+            _, lower, upper = band_edges(frequency, ratio, peak)
+        except MeasureError as error:
+            raise MeasureError(f"stage {stage}: {error}") from None
+        edges.append((lower, upper))
+    return edges
+
+
 def ac_figures(directory):
-    figures = _band(_plot(directory, "ac.raw"))
+    plot = _plot(directory, "ac.raw")
+    figures = _band(plot)
+
+    lowers, uppers = zip(*stage_edges(plot))
+    least = int(np.argmin(uppers))
+    greatest = int(np.argmax(lowers))
+    figures["stage_lp_mhz"] = uppers[least] / 1e6
+    figures["stage_lp_index"] = least + 1
+    figures["stage_hp_mhz"] = lowers[greatest] / 1e6
+    figures["stage_hp_index"] = greatest + 1
 
     reverse = _plot(directory, "reverse.raw")
     frequency = np.real(reverse["frequency"])

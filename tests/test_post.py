@@ -10,10 +10,11 @@ import numpy as np
 import pytest
 
 from meas import dbm_to_peak
-from meas.benches import (NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS, NOISY_QUIET,
-                          NOISY_RUNS, NOISY_TONE, NOISY_WINDOW, OFFSET_END, SUPPLY_TOLERANCE,
-                          TYPICAL_SUPPLY, WIDE_END, WIDE_LEVEL, WIDE_QUIET, WIDE_RUNS,
-                          WIDE_TONE, WIDE_WINDOW, noisy_window_end, sweep_window_end, tone_emf)
+from meas.benches import (IF_HZ, NOISE_DELAY, NOISE_STEP, NOISY_END, NOISY_LEVELS,
+                          NOISY_QUIET, NOISY_RUNS, NOISY_TONE, NOISY_WINDOW, OFFSET_END,
+                          STAGE_PINS, SUPPLY_TOLERANCE, TYPICAL_SUPPLY, WIDE_END, WIDE_LEVEL,
+                          WIDE_QUIET, WIDE_RUNS, WIDE_TONE, WIDE_WINDOW, noisy_window_end,
+                          sweep_window_end, tone_emf)
 from postrun import run_post
 from rawfile import settled, sine, staircase, write_raw
 
@@ -318,35 +319,144 @@ def test_no_run_folder_fails(tmp_path):
 
 # ---- ac -----------------------------------------------------------------------
 
-@pytest.mark.parametrize("gates", [("v(xdut.xchain.xlna.gp)", "v(xdut.xchain.xlna.gn)"),
-                                   ("v(xdut.xchain.xlna_gp)", "v(xdut.xchain.xlna_gn)"),
-                                   None])
-def test_ac_of_a_known_chain(tmp_path, gates):
-    frequency = np.logspace(5, 9, 641)
+SCHEMATIC_GATES = ("v(xdut.xchain.xlna.gp)", "v(xdut.xchain.xlna.gn)")
+LNA_HIGH = 300e6
+GAIN_HIGH = 75e6
+STAGE_LOW = 0.8e6
+
+
+def stage_response(frequency, gain, low, high):
     s = 1j * frequency
-    chain = 10 ** (90 / 20) * (s / (s + 0.8e6)) ** 9 / (1 + s / 75e6) ** 8
-    write_raw(tmp_path / "ac.raw", {"frequency": frequency.astype(complex),
-                                    "v(limp)": chain / 2, "v(limn)": -chain / 2}, "AC Analysis")
+    return gain * s / (s + low) / (1 + s / high)
+
+
+def stage_edges_at(low, high):
+    """Lower and upper -3 dB edges of one stage. Its squared magnitude
+    x / ((x + low^2)(1 + x / high^2)), with x = f^2, peaks at (high / (low + high))^2
+    and falls 3 dB below that at the two roots of a quadratic in x."""
+    target = (high / (low + high)) ** 2 * 10 ** -0.3
+    roots = np.roots([target / high ** 2, target * (1 + low ** 2 / high ** 2) - 1,
+                      target * low ** 2])
+    return np.sqrt(np.sort(roots.real))
+
+
+def write_ac(directory, lows=(STAGE_LOW,) * 9, highs=(LNA_HIGH,) + (GAIN_HIGH,) * 8,
+             gates=SCHEMATIC_GATES, drop=None):
+    """ac.raw of the LNA and the eight gain stages with the given poles, each pin
+    pair carrying a common mode of its own shape, and reverse.raw at -120 dB."""
+    frequency = np.logspace(5, 9, 641)
+    gains = (10 ** (15 / 20),) + (10 ** (10 / 20),) * 8
+    signal = 0.5 / (1 + 1j * frequency / 400e6)
+    centre = int(np.argmin(np.abs(frequency - IF_HZ)))
+    columns = {"frequency": frequency.astype(complex)}
+    for index, (positive, negative) in enumerate(STAGE_PINS):
+        if index:
+            signal = signal * stage_response(frequency, gains[index - 1], lows[index - 1],
+                                             highs[index - 1])
+        common = 0.3 * abs(signal[centre]) / (1 + 1j * frequency / (2e6 * (index + 1)))
+        columns[positive] = common + signal / 2
+        columns[negative] = common - signal / 2
+    columns.pop(drop, None)
+    write_raw(directory / "ac.raw", columns, "AC Analysis")
+
     reverse_f = np.logspace(6, 8, 21)
-    write_raw(tmp_path / "reverse.raw",
+    write_raw(directory / "reverse.raw",
               {"frequency": reverse_f.astype(complex),
                "v(limp)": np.full(21, 0.5 + 0j), "v(limn)": np.full(21, -0.5 + 0j),
-               (gates or ("v(other)",))[0]: np.full(21, 0.5e-6 + 0j),
-               (gates or (0, "v(xdut.xchain.xlna.gp_x)"))[1]: np.full(21, -0.5e-6 + 0j)},
+               gates[0]: np.full(21, 0.5e-6 + 0j), gates[1]: np.full(21, -0.5e-6 + 0j)},
               "AC Analysis")
+    return abs(signal[centre])
+
+
+@pytest.mark.parametrize("gates", [SCHEMATIC_GATES,
+                                   ("v(xdut.xchain.xlna_gp)", "v(xdut.xchain.xlna_gn)"),
+                                   ("v(other)", "v(xdut.xchain.xlna.gp_x)")])
+def test_ac_of_a_known_chain(tmp_path, gates):
+    at_if = write_ac(tmp_path, gates=gates)
     result, figures = run_post("ac", tmp_path)
-    if gates is None:
+    if gates[0] == "v(other)":
         assert result.returncode != 0
         assert "gate" in result.stderr
         return
     assert result.returncode == 0, result.stderr
-    reference = 90 + 20 * math.log10(abs((1j * 10e6 / (1j * 10e6 + 0.8e6)) ** 9
-                                         / (1 + 1j * 10e6 / 75e6) ** 8))
+    reference = 20 * math.log10(at_if)
     assert figures["gain_db"] == pytest.approx(reference, abs=0.01)
     assert 2.0 < figures["f_low_mhz"] < 3.5
     assert 25.0 < figures["f_high_mhz"] < 40.0
     assert figures["reverse_db"] == pytest.approx(-120, abs=0.01)
     assert figures["reverse_margin_db"] == pytest.approx(120 - reference, abs=0.01)
+
+
+@pytest.mark.parametrize("lp_stage", [1, 9])
+@pytest.mark.parametrize("hp_stage", [1, 9])
+def test_ac_takes_the_worst_stage_in_either_order(tmp_path, lp_stage, hp_stage):
+    highs = np.linspace(60e6, 140e6, 9)[::1 if lp_stage == 1 else -1]
+    lows = np.linspace(0.3e6, 1.2e6, 9)[::-1 if hp_stage == 1 else 1]
+    write_ac(tmp_path, lows, highs)
+    result, figures = run_post("ac", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lower, upper = zip(*(stage_edges_at(low, high) for low, high in zip(lows, highs)))
+    assert figures["stage_lp_mhz"] == pytest.approx(min(upper) / 1e6, rel=2e-3)
+    assert figures["stage_hp_mhz"] == pytest.approx(max(lower) / 1e6, rel=2e-3)
+    assert figures["stage_lp_index"] == lp_stage == np.argmin(upper) + 1
+    assert figures["stage_hp_index"] == hp_stage == np.argmax(lower) + 1
+
+
+def test_ac_takes_a_stage_edge_against_its_peak(tmp_path):
+    # a stage peaking near 3 MHz sits 0.8 dB lower at 10 MHz, which would move its
+    # upper edge from about 20.5 to 26 MHz
+    highs = (LNA_HIGH,) + (GAIN_HIGH,) * 3 + (20e6,) + (GAIN_HIGH,) * 4
+    lows = (STAGE_LOW,) * 4 + (0.5e6,) + (STAGE_LOW,) * 4
+    write_ac(tmp_path, lows, highs)
+    result, figures = run_post("ac", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lower, upper = stage_edges_at(0.5e6, 20e6)
+    assert figures["stage_lp_mhz"] == pytest.approx(upper / 1e6, rel=2e-3)
+    assert figures["stage_lp_mhz"] < 21.0
+    assert figures["stage_lp_index"] == 5
+
+
+@pytest.mark.parametrize("pin", ["v(inn)", "v(xdut.xchain.s1p)", "v(xdut.xchain.s8n)"])
+def test_ac_without_a_stage_pin_fails(tmp_path, pin):
+    write_ac(tmp_path, drop=pin)
+    result, figures = run_post("ac", tmp_path)
+    assert result.returncode != 0
+    assert pin in result.stderr
+    assert "stage_lp_mhz" not in figures
+
+
+@pytest.mark.parametrize("low, high", [(0.0, GAIN_HIGH), (STAGE_LOW, 1e12)])
+def test_ac_with_a_stage_without_its_edge_fails(tmp_path, low, high):
+    lows = (STAGE_LOW,) * 4 + (low,) + (STAGE_LOW,) * 4
+    highs = (LNA_HIGH,) + (GAIN_HIGH,) * 3 + (high,) + (GAIN_HIGH,) * 4
+    write_ac(tmp_path, lows, highs)
+    result, figures = run_post("ac", tmp_path)
+    assert result.returncode != 0
+    assert "stage 5" in result.stderr
+    assert "stage_lp_mhz" not in figures
+
+
+@pytest.mark.parametrize("fault", ["absent", "cut short", "garbled"])
+def test_ac_without_a_readable_raw_fails(tmp_path, fault):
+    write_ac(tmp_path)
+    path = tmp_path / "ac.raw"
+    if fault == "absent":
+        path.unlink()
+    elif fault == "cut short":
+        path.write_bytes(path.read_bytes()[:20000])
+    else:
+        path.write_bytes((CASES / "garbled_header.txt").read_bytes())
+    result, figures = run_post("ac", tmp_path)
+    assert result.returncode != 0
+    assert not figures
+
+
+def test_ac_deck_writes_every_stage_pin():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "ac.sp").read_text()
+    forward = deck.split("write ac.raw", 1)[1].split("destroy", 1)[0].lower()
+    for pair in STAGE_PINS:
+        for pin in pair:
+            assert pin in forward.split()
 
 
 # ---- drawn chain alone --------------------------------------------------------
@@ -585,11 +695,7 @@ def test_noise_of_a_known_spectrum(tmp_path):
 
 
 def test_ac_with_no_reverse_coupling_prints_a_floor(tmp_path):
-    frequency = np.logspace(5, 9, 641)
-    s = 1j * frequency
-    chain = 1e4 * (s / (s + 0.8e6)) ** 9 / (1 + s / 75e6) ** 8
-    write_raw(tmp_path / "ac.raw", {"frequency": frequency.astype(complex),
-                                    "v(limp)": chain / 2, "v(limn)": -chain / 2}, "AC Analysis")
+    write_ac(tmp_path)
     reverse_f = np.logspace(6, 8, 21)
     zero = np.zeros(21, dtype=complex)
     write_raw(tmp_path / "reverse.raw",
