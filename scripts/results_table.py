@@ -16,6 +16,8 @@ ROWS = (
     ("gain", "ac.gain_db", "at least 80 dB", 1),
     ("band_low", "ac.f_low_mhz", "at most 5 MHz", 2),
     ("band_high", "ac.f_high_mhz", "at least 15 MHz", 1),
+    ("stage_lp", "ac.stage_lp_mhz", "at least 53 MHz", 1),
+    ("stage_hp", "ac.stage_hp_mhz", "at most 1.4 MHz", 2),
     ("noise", "noise.vn_nv", "at most 9 nV/rtHz", 2),
     ("limiter", "sweep.lim_var_db", "at most 1.0 dB", 3),
     ("offset", "offset.dev_db", "at most 1.0 dB, 30 samples", 2, ("tt",)),
