@@ -48,9 +48,14 @@ let pair = {onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8}^2 + {onoise.m.xdut.xm2.m
 let flick = {onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf}^2 + {onoise.m.xdut.xm2.msky130_fd_pr__nfet_01v8.1overf}^2
 let rs = {onoise_r.xdut.xrs1.rbody}^2 + {onoise_r.xdut.xrs1.rhead}^2 + {onoise_r.xdut.xrs2.rbody}^2 + {onoise_r.xdut.xrs2.rhead}^2
 let rd = {onoise_r.xdut.xrdp1.rbody}^2 + {onoise_r.xdut.xrdp1.rhead}^2 + {onoise_r.xdut.xrdp2.rbody}^2 + {onoise_r.xdut.xrdp2.rhead}^2
++ + {onoise_r.xdut.xrdp3.rbody}^2 + {onoise_r.xdut.xrdp3.rhead}^2 + {onoise_r.xdut.xrdp4.rbody}^2 + {onoise_r.xdut.xrdp4.rhead}^2
 + + {onoise_r.xdut.xrdn1.rbody}^2 + {onoise_r.xdut.xrdn1.rhead}^2 + {onoise_r.xdut.xrdn2.rbody}^2 + {onoise_r.xdut.xrdn2.rhead}^2
-let r1 = {onoise_r.xdut.xr1p.rbody}^2 + {onoise_r.xdut.xr1p.rhead}^2 + {onoise_r.xdut.xr1n.rbody}^2 + {onoise_r.xdut.xr1n.rhead}^2
-let tails = {onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8}^2 + {onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8}^2 + {onoise_r.xdut.xrtp1.rbody}^2 + {onoise_r.xdut.xrtp2.rbody}^2 + {onoise_r.xdut.xrtn1.rbody}^2 + {onoise_r.xdut.xrtn2.rbody}^2
++ + {onoise_r.xdut.xrdn3.rbody}^2 + {onoise_r.xdut.xrdn3.rhead}^2 + {onoise_r.xdut.xrdn4.rbody}^2 + {onoise_r.xdut.xrdn4.rhead}^2
+let r1 = {onoise_r.xdut.xr1p1.rbody}^2 + {onoise_r.xdut.xr1p1.rhead}^2 + {onoise_r.xdut.xr1p2.rbody}^2 + {onoise_r.xdut.xr1p2.rhead}^2
++ + {onoise_r.xdut.xr1n1.rbody}^2 + {onoise_r.xdut.xr1n1.rhead}^2 + {onoise_r.xdut.xr1n2.rbody}^2 + {onoise_r.xdut.xr1n2.rhead}^2
+let tails = {onoise.m.xdut.xm3.msky130_fd_pr__nfet_01v8}^2 + {onoise.m.xdut.xm4.msky130_fd_pr__nfet_01v8}^2
++ + {onoise_r.xdut.xrtp1.rbody}^2 + {onoise_r.xdut.xrtp1.rhead}^2 + {onoise_r.xdut.xrtp2.rbody}^2 + {onoise_r.xdut.xrtp2.rhead}^2
++ + {onoise_r.xdut.xrtn1.rbody}^2 + {onoise_r.xdut.xrtn1.rhead}^2 + {onoise_r.xdut.xrtn2.rbody}^2 + {onoise_r.xdut.xrtn2.rhead}^2
 let vn_pair_nv = sqrt(pair)/gain*1e9
 let vn_pair_flicker_nv = sqrt(flick)/gain*1e9
 let vn_rs_nv = sqrt(rs)/gain*1e9
