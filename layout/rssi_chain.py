@@ -38,6 +38,7 @@ OUTPUT_SPACE = 3.00         # extra space beside a signal spine
 JOIN_BASE = 0.50            # first series join above the top heads
 JOIN_PITCH = 1.20           # between nested series joins
 TIE_PITCH = 0.50            # licon and mcon along a tap
+GATE_PAD = 0.27             # poly across a gate contact
 
 
 def snap(value):
@@ -146,6 +147,11 @@ def mos_row(drawing, x0, y0, kind, w, l, islands, ends=1):
             both = ends == 2 and net not in sd_nets[k:k + 2]
             drawing.box("poly", gx - l / 2, y0 - 0.55, gx + l / 2, y0 + w + (0.55 if both else 0.15))
             for sign, base in ((-1, y0), (1, y0 + w))[:2 if both else 1]:
+                # A gate narrower than the pad widens under its contact, which must sit
+                # 0.05 um inside the poly (licon.8).
+                if l < GATE_PAD:
+                    drawing.box("poly", gx - GATE_PAD / 2, base + sign * 0.22,
+                                gx + GATE_PAD / 2, base + sign * 0.55)
                 drawing.box("licon", gx - 0.085, base + sign * 0.30, gx + 0.085, base + sign * 0.47)
                 drawing.box("li", gx - 0.085, base + sign * 0.22, gx + 0.085, base + sign * 0.55)
                 drawing.box("mcon", gx - 0.085, base + sign * 0.30, gx + 0.085, base + sign * 0.47)
