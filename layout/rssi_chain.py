@@ -955,12 +955,12 @@ def input_bank(drawing, x, y, size, p, n):
 GAIN = {
     "c1": (33.15, 18.1),           # coupling and tap MIM, 1.2 pF, width x height
     "r1": (0.35, 87.01),           # R1 and tap resistors, two halves each
-    "pair": (9.0, 0.4, 2),         # w, l, fingers for each side of 18 um
+    "pair": (9.0, 0.25, 2),        # w, l, fingers for each side of 18 um
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
-    "rs": (1.41, 3.73),            # two segments
-    "rd": (1.41, 15.91),           # four segments a side
-    "rt": (1.41, 15.01),           # two segments a side
+    "rs": (1.41, 2.98),            # two segments
+    "rd": (1.41, 13.0),            # four segments a side
+    "rt": (1.41, 12.1),            # two segments a side
 }
 
 # Taps C D and R1 A B share one centre. A and B face each other at the wide gaps, and
