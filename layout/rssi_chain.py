@@ -955,7 +955,7 @@ def input_bank(drawing, x, y, size, p, n):
 GAIN = {
     "c1": (33.15, 18.1),           # coupling and tap MIM, 1.2 pF, width x height
     "r1": (0.35, 87.01),           # R1 and tap resistors, two halves each
-    "pair": (9.0, 0.25, 2),        # w, l, fingers for each side of 18 um
+    "pair": (4.5, 0.25, 4),        # w, l, fingers for each side of 18 um
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
     "rs": (1.41, 2.98),            # two segments
@@ -1011,7 +1011,8 @@ def draw_gain(layout, name, n):
     side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
     side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
     # The pair sits next to R1, so that the gate nodes stay short, and RS beside it
-    # joins its sources.
+    # joins its sources. Two fingers share each drain, which halves the junction load
+    # on the outputs.
     rw, rl = GAIN["rs"]
     # Every track of the pair has a neighbour that moves in phase with it or is quiet.
     stack.mos_beside("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)],
