@@ -38,6 +38,7 @@ OUTPUT_SPACE = 3.00         # extra space beside a signal spine
 JOIN_BASE = 0.50            # first series join above the top heads
 JOIN_PITCH = 1.20           # between nested series joins
 TIE_PITCH = 0.50            # licon and mcon along a tap
+GATE_PAD = 0.27             # poly across a gate contact
 
 
 def snap(value):
@@ -146,6 +147,11 @@ def mos_row(drawing, x0, y0, kind, w, l, islands, ends=1):
             both = ends == 2 and net not in sd_nets[k:k + 2]
             drawing.box("poly", gx - l / 2, y0 - 0.55, gx + l / 2, y0 + w + (0.55 if both else 0.15))
             for sign, base in ((-1, y0), (1, y0 + w))[:2 if both else 1]:
+                # A gate narrower than the pad widens under its contact, which must sit
+                # 0.05 um inside the poly (licon.8).
+                if l < GATE_PAD:
+                    drawing.box("poly", gx - GATE_PAD / 2, base + sign * 0.22,
+                                gx + GATE_PAD / 2, base + sign * 0.55)
                 drawing.box("licon", gx - 0.085, base + sign * 0.30, gx + 0.085, base + sign * 0.47)
                 drawing.box("li", gx - 0.085, base + sign * 0.22, gx + 0.085, base + sign * 0.55)
                 drawing.box("mcon", gx - 0.085, base + sign * 0.30, gx + 0.085, base + sign * 0.47)
@@ -949,12 +955,12 @@ def input_bank(drawing, x, y, size, p, n):
 GAIN = {
     "c1": (33.15, 18.1),           # coupling and tap MIM, 1.2 pF, width x height
     "r1": (0.35, 87.01),           # R1 and tap resistors, two halves each
-    "pair": (9.0, 0.4, 2),         # w, l, fingers for each side of 18 um
+    "pair": (4.5, 0.25, 4),        # w, l, fingers for each side of 18 um
     "tail": (1.2, 1.2, 4, 10),     # w, l, fingers an island, islands a side
     "diode": (1.0, 4.0, 2),
-    "rs": (1.41, 3.73),            # two segments
-    "rd": (1.41, 15.91),           # four segments a side
-    "rt": (1.41, 15.01),           # two segments a side
+    "rs": (1.41, 2.98),            # two segments
+    "rd": (1.41, 13.0),            # four segments a side
+    "rt": (1.41, 12.1),            # two segments a side
 }
 
 # Taps C D and R1 A B share one centre. A and B face each other at the wide gaps, and
@@ -1005,7 +1011,8 @@ def draw_gain(layout, name, n):
     side_a = (alternate(sp, outn, fingers // 2 + 1), [gp] * (fingers // 2))
     side_b = (alternate(sn, outp, fingers // 2 + 1), [gn] * (fingers // 2))
     # The pair sits next to R1, so that the gate nodes stay short, and RS beside it
-    # joins its sources.
+    # joins its sources. Two fingers share each drain, which halves the junction load
+    # on the outputs.
     rw, rl = GAIN["rs"]
     # Every track of the pair has a neighbour that moves in phase with it or is quiet.
     stack.mos_beside("n", w, l, [dummy(vss), side_a, side_b, side_b, side_a, dummy(vss)],
