@@ -30,11 +30,12 @@ xmrep2     repmid  ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=
 * The small devices of the two 1:5 pairs share node small, so their summed
 * current is an even function of the input. The large devices drain to vdd.
 * A pair offset moves the edge of its half-wave, which sets the law between
-* its onset and saturation, so the units are 4.5 um2 rather than 0.5 um2.
-xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 1.4% of IR at mid law, pin load near 90 fF
-xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5 $ five units for the 1:5 ratio
-xmb        small   inn     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
-xmbb1      vdd     inp     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=3    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5
+* its onset and saturation, while the gate area loads the stage output through
+* the tap.
+xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 1.9% of IR at mid law, pin load near 48 fF
+xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5 $ W of the small unit, as narrower units lose current
+xmb        small   inn     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
+xmbb1      vdd     inp     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5
 
 * -----------------------------------------------------------------------------
 * Threshold
