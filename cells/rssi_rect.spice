@@ -31,8 +31,10 @@ xmrep2     repmid  ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=
 * current is an even function of the input. The large devices drain to vdd.
 * A pair offset moves the edge of its half-wave, which sets the law between
 * its onset and saturation, while the gate area loads the stage output through
-* the tap.
-xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 1.9% of IR at mid law, pin load near 48 fF
+* the tap. The drawn tails carry about 10 fF between them and 10 fF each to vss,
+* which balance the two half-waves at 10 MHz, so the tails need no MIM. The
+* schematic lacks that wiring and reads 2.5% more at 12 MHz than at 8 MHz.
+xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 1.9% of IR at mid law, pin load near 44 fF
 xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5 $ W of the small unit, as narrower units lose current
 xmb        small   inn     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
 xmbb1      vdd     inp     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5
@@ -79,19 +81,5 @@ xmdrep     direp   direp   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=6   l=
 xmcrep     clb     clb     direp   vdd     sky130_fd_pr__pfet_01v8_lvt  w=9   l=1    nf=1 ad=2.61  as=2.61  pd=18.58 ps=18.58 m=4  mult=4  $ wide, so its Vsg stays low
 xmclamp1   clmid   clb     small   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ a threshold-column unit
 xmclamp2   vss     clb     clmid   vdd     sky130_fd_pr__pfet_01v8_lvt  w=1   l=16   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1/1150 of the replica
-
-* -----------------------------------------------------------------------------
-* Tail load balance
-* -----------------------------------------------------------------------------
-* The five large units load their tail from the opposite input during the small
-* device's half-wave only. The small device charges that load as the tail rises
-* but cannot sink it as the tail falls, so its share of I0 grew with frequency.
-* Each tail gets a matching load from the small device's own input, which
-* carries nothing while the small device conducts, because its input and the
-* tail then move together. The drawn cell's tails carry about 40 fF of wiring
-* that the schematic lacks, and the extracted chain needs far less balance than
-* the schematic, so the value is set on the extracted chain at tt.
-xcta       inp     taila   sky130_fd_pr__cap_mim_m3_1 w=1    l=1             $ about 2.8 fF, bottom plate on the tail
-xctb       inn     tailb   sky130_fd_pr__cap_mim_m3_1 w=1    l=1
 
 .ends rssi_rect

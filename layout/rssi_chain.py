@@ -537,11 +537,7 @@ RECT = {
     "diode_replica": (6.0, 12.0),
     "cascode": (6.0, 1.0, 4),    # w, l, fingers
     "clamp_replica": (18.0, 1.0, 2),  # w, l, fingers
-    "tail_cap": 1.0,             # side of each tail-balance MIM
 }
-TAIL_CAP_X = (44.0, 49.5)       # left edges of the taila and tailb MIMs, clear of RECT1's ties
-TAIL_CAP_Y = 6.0                # lower edge of both, between the pair row's tracks
-TAIL_CAP_CLEAR = 1.2            # taila cap's met4 above the plates
 
 # Pairs: the order puts the centroid of each pair's five large devices (A, B) on its
 # small device (a, b) at an even pitch, with a dummy at each end.
@@ -831,36 +827,6 @@ def draw_rect(layout, name, n=None):
         unit_mos(stack, "plvt", w, l, [units[k] for k in RECT_OUTPUT], gap=OUTPUT_GAP)
     stack.end()
     return stack
-
-
-def tail_caps(stack):
-    """The tail-balance MIMs, top plate on one input and bottom plate on the tail of the
-    pair whose small device that input drives, beside the pairs.
-
-    They sit between the pair row's tracks, below the rectifier row's supply straps, so
-    each input spine grows by a few um. Each bottom plate rises on a met3 tab to its
-    tail's track, and each top plate reaches its input's spine on met4, the taila cap's
-    above the other plate.
-    """
-    d = stack.drawing
-    size = RECT["tail_cap"]
-    name = stack.name
-    tracks = {net: y for net, y, _ in stack.tracks}
-    for x, tail, port, rise in zip(TAIL_CAP_X, ("taila", "tailb"), ("inp", "inn"), (True, False)):
-        tail_net, input_net = f"{name}_{tail}", stack.ports[port]
-        length = mim(d, x, TAIL_CAP_Y, size)
-        tail_y = tracks[tail_net]
-        d.box("met3", x, TAIL_CAP_Y + length - 0.1, x + 0.5, tail_y + 0.2)
-        d.via2(x + 0.25, tail_y)
-        if rise:
-            top = x + length - MIM_MARGIN - 0.25
-            y = TAIL_CAP_Y + length + TAIL_CAP_CLEAR
-            d.box("met4", top - 0.25, TAIL_CAP_Y + length - 0.5, top + 0.25, y + 0.25)
-        else:
-            top, y = x + length - MIM_MARGIN - 0.25, TAIL_CAP_Y + length / 2
-        input_x = stack.reach(input_net, y)
-        d.box("met4", top - 0.25, y - 0.25, input_x + 0.25, y + 0.25)
-        d.via3(input_x, y)
 
 
 # =============================================================================
@@ -1246,7 +1212,6 @@ def draw_chain(layout):
         rect = draw_rect(layout, f"r{j}", dict(vdd="vdd", vss="vss", inp=f"t{j}p", inn=f"t{j}n",
                                                 isum="isum", ib=f"ib_r{j}"))
         rect.finish()
-        tail_caps(rect)
         # r1 is turned over so that it spreads under the LNA instead of past the chain's end
         rect.trans = db.DTrans(db.DTrans.M90 if j == 1 else db.DTrans.R0)
         rects.append(rect)
