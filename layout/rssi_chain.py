@@ -536,7 +536,7 @@ def dummy(net):
 # =============================================================================
 RECT = {
     "mirror_n": (1.0, 16.0),     # reference, tails and replica: w, l of each series unit
-    "pair": (1.5, 1.5),          # W kept against the narrow-width effect, L short for the pin load
+    "pair": (1.5, 2.0),          # W kept against the narrow-width effect, L short for the pin load
     "mirror_p": (1.0, 16.0),     # replica and threshold
     "output": (3.0, 12.0),       # half of a 6/12 output mirror unit, one in each row
     "output_dummy": 1.5,         # width of the dummies at the ends of the output rows
