@@ -5,7 +5,7 @@
 .options num_threads=1
 
 vsup   vdd 0 {vdd}
-bemf   emf 0 v = 1e-3*(time < 0.5u ? 0.5*(1 - cos(pi*time/0.5u)) : 1)*sin(2*pi*10e6*time)
+bemf   emf 0 v = 3.1623e-3*(time < 0.5u ? 0.5*(1 - cos(pi*time/0.5u)) : 1)*sin(2*pi*10e6*time)
 
 .control
 option klu
