@@ -103,8 +103,8 @@ from signoff sim runs of the chain schematic, as named.
    output follows that edge directly. With 0.5 um2 units in weak inversion this gave 4.1% of IR
    at mid law, and it also moved the zero-input pedestal (0.33 I0) against the threshold
    (0.4 I0), so a few rectifiers in 100 leaked tens of nA and one in the chain run 0.25 uA. The
-   pair units are now 1.5/3 um, the NMOS bias and the threshold PMOS are columns of two units in
-   series, and the mirror units are 6/12 um. rect_mc now gives 0.78% of IR for IR, 1.4% at mid
+   pair units became 1.5/3 um, the NMOS bias and the threshold PMOS columns of two units in
+   series, and the mirror units 6/12 um. rect_mc then gave 0.78% of IR for IR, 1.4% at mid
    law, 0.78% at the top and at most 1.3 nA at zero input. The offset row then holds 0.79 dB at
    worst, with a sigma of 0.31 dB at -60 dBm. In the worst sample (9, +0.79 dB) RECT6 reads
    +0.48 dB and RECT7 to RECT10 +0.07 to +0.13 dB, and the LNA and G1 to G4 together put
@@ -113,7 +113,7 @@ from signoff sim runs of the chain schematic, as named.
    The longer pair units take the pairs into moderate inversion, which widens the law (0.90 of
    IR at 500 mV peak against 0.83), so the RSSI slope rises from 10.6 to 11.9 mV/dB at tt. The
    tap load rises from 13 to 92 fF a rectifier and the upper band edge at ss_hot_hirc falls from
-   30 to 19 MHz.
+   30 to 19 MHz. The units are 1.5/2 um since note 6.18, with 1.59% of IR at mid law.
 
 3.7 Mirror area against settling
    The gate area of the output mirror sits on node small, which reaches the diode's operating
@@ -130,7 +130,7 @@ from signoff sim runs of the chain schematic, as named.
    2.4/1.2 pairs, 6/12 mirror                        0.43 dB     0.98 dB
    2.4/1.2 pairs, 6/12 diode, 4/8 outputs            0.27 dB     0.78 dB
    1.5/3 pairs, 4/8 mirror                           0.19 dB     0.58 dB
-   1.5/3 pairs, 6/12 mirror (now)                    0.43 dB     0.53 dB
+   1.5/3 pairs, 6/12 mirror                          0.43 dB     0.53 dB
    ================================================  ==========  ============
 
    A larger mirror lags, and the wider law of the 1.5/3 um pairs spreads the lag over more of
@@ -292,14 +292,34 @@ from signoff sim runs of the chain schematic, as named.
    carry about 40 fF of wiring that the schematic lacks (15.6 fF to vss and 10.7 fF between
    taila and tailb in Magic's extraction), and with the new drawing the chain without any
    balance is already within 0.62 dB at tt. A sweep of the MIM on the extracted chain put the
-   zero of each level between 0 and 3.3 fF, so each MIM is now 1.0 x 1.0 um (about 2.8 fF),
-   which brings the three levels at tt within 0.33 dB (doc/attempts, rect-freq-1 to
-   rect-freq-3). Which parasitic of the drawing makes the difference was not isolated. The
-   chain schematic with the same cells now reads up to 1.79 dB apart from its 10 MHz reading
-   (``signoff sim signoff/rssi.toml sweep_freq --corner tt --schematic`` on commit 2afca50).
-   A balance of MIM does not track the gate capacitance over the corners, and a
-   balance drawn from units of the pair's own devices, gate on the small device's input and
-   source and drain on the tail, would. It was not tried.
+   zero of each level between 0 and 3.3 fF, and a MIM of 1.0 x 1.0 um (about 2.8 fF) brought the
+   three levels at tt within 0.33 dB (doc/attempts, rect-freq-1 to rect-freq-3).
+
+   The pair units are 1.5/2 um since note 6.18, so the large units' gate capacitance is a third
+   smaller, and the cell carries no MIM. The parasitic was isolated on the drawn cell, carved out
+   of the extracted chain and run in rect_freq's deck behind a limiting stage, with units of
+   1.5/1.5 um at tt. Without the MIMs the span from 8 to 12 MHz was -1.13%. It became +0.54% with
+   the 10 fF between taila and tailb removed, +0.08% with the tails' capacitance to vss removed
+   and +2.43% with all of the tails' wiring removed, against +2.46% for the schematic cell. The
+   tails' wiring therefore balances the half-waves on the drawn cell, and the schematic, which
+   lacks it, reads high at 12 MHz. That wiring is not symmetric between the two tails (the node
+   small couples 3.2 fF to taila and 0.2 fF to tailb in RECT5), and nothing but the drawing sets
+   it. The table gives the worst error of the RSSI at 8 and 12 MHz against its 10 MHz reading
+   over -75 to -15 dBm (``signoff sim signoff/rssi.toml sweep_freq``, extracted, commit edba009).
+
+   ============  ============  ============
+   Corner        8 MHz         12 MHz
+   ============  ============  ============
+   tt            -0.27 dB      +0.28 dB
+   ss_hot_lorc   -0.12 dB      -0.12 dB
+   ss_hot_hirc   -0.29 dB      +0.22 dB
+   ss_cold_hirc  -0.30 dB      +0.29 dB
+   ff_cold_lorc  -0.27 dB      +0.24 dB
+   ============  ============  ============
+
+   At -20 dBm the span from 8 to 12 MHz is 0.46 dB at tt, about 0.6% of each rectifier's output
+   against the 0.35% budget. With the 2.8 fF MIM and 1.5/3 um units the chain read up to 0.36 dB
+   off at tt and 0.57 dB at ss_hot_hirc.
 
 4 Bias
 ======
@@ -535,7 +555,7 @@ from signoff sim runs of the chain schematic, as named.
    of gate load on each tap node where the 1/0.5 units put about 11 fF, and the drawing adds
    about 10 fF of wiring there (104 against 95 fF extracted on t5p). The schematic chain, which
    has no wiring, still gave 20.9 MHz at ss_hot_hirc, so the loss showed only after
-   extraction. RD, RS and RT of every gain stage are now 15% lower, which raises the tail
+   extraction. RD, RS and RT of every gain stage were made 15% lower, which raises the tail
    current by 13% (16.9 uA at tt) and keeps the stage gain and the limited swing. The extracted
    chain then gives 15.25 MHz at ss_hot_hirc, 15.61 MHz at ss_cold_hirc and 16.77 MHz at tt,
    with the gain 0.8 dB lower at every corner, and the supply current at tt rises from 697 to
@@ -747,7 +767,7 @@ from signoff sim runs of the chain schematic, as named.
    xm3 and xm4 coincide, where the checkerboard put them 1.28 um apart.
 
 6.15 Rectifier at the stage pitch
-   The rectifier is now 67.7 x 141.4 um (70.2 x 141.8 um with its well and ring), against
+   The rectifier became 67.7 x 141.4 um (70.2 x 141.8 um with its well and ring), against
    79.9 x 152.2 um, so that it fits the 73 um pitch of a gain-stage slice. The table gives
    the rows from the bottom up.
 
@@ -766,7 +786,7 @@ from signoff sim runs of the chain schematic, as named.
    one gate share their poly bands, and each run is strapped on its left, to a contact above
    where the gate is the run's drain net and below otherwise.
 
-   The pair units are 1.5/3 um islands in one row, drains below and tails above, with every
+   The pair units are 1.5 um wide islands in one row, drains below and tails above, with every
    gap 0.78 um wide so that each run can take its strap and the pitch stays even. Each
    pair's five large devices then have their centroid exactly on its small device, and the
    centroids of pairs A and B lie 2.28 um apart, against 3.50 um for the finger row, whose
@@ -814,7 +834,7 @@ from signoff sim runs of the chain schematic, as named.
    build/extracted/rssi_chain_reduced.spice`` after ``make extract``, fF a side).
 
    ===========================  ====================  ====================
-   Node                         Before (545830b)      Now
+   Node                         Before (545830b)      2afca50
    ===========================  ====================  ====================
    t2 to t9, p / n              54.9-62.2 / 60.6-68.1 44.1-44.3 / 42.3
    t1 and t10, p / n            48.6-49.3 / 54.1-54.9 39.9-40.5 / 42.3-43.1
@@ -824,12 +844,13 @@ from signoff sim runs of the chain schematic, as named.
    LNA gates to vss, p / n      102.7 / 93.1          40.4 / 38.3
    ===========================  ====================  ====================
 
-   The tap nodes include the wiring of the rectifier's tail-balance MIMs (note 3.10), which sit
-   beside the pairs so that each input spine grows by a few um. Placed above the rectifier
-   row's straps they added 10 fF a side. The upper band edge at ss_hot_hirc went from 15.39 to
-   16.42 MHz with the drawing alone. It fell to 15.54 MHz with the first 14 fF tail balance and
-   is 16.18 MHz with the 2.8 fF balance now drawn (ac testbench, extracted, commit 2afca50). The
-   17.5 MHz aim is not met, and doc/attempts/band-3.rst lists the load that remains.
+   The tap nodes then included the wiring of the rectifier's tail-balance MIMs (note 3.10),
+   which sat beside the pairs so that each input spine grew by a few um. Placed above the
+   rectifier row's straps they added 10 fF a side. The upper band edge at ss_hot_hirc went from
+   15.39 to 16.42 MHz with the drawing alone. It fell to 15.54 MHz with the first 14 fF tail
+   balance and was 16.18 MHz with the 2.8 fF balance (ac testbench, extracted, commit
+   2afca50), short of the 17.5 MHz aim (doc/attempts/band-3.rst lists the load that remained).
+   It is 20.9 MHz since the change of note 6.18.
 
 6.17 Supply straps and drop
    vdd and vss run as met4 straps 10 um wide along both rows, and every gap between stages
@@ -857,3 +878,39 @@ from signoff sim runs of the chain schematic, as named.
    proportional to the width) assumes contact across the whole width, so every head now
    carries a row of slots at 0.51 um pitch across its width, which brought the LNA from 6.3 to
    4.3 mV (doc/results/supply_drop.csv).
+
+6.18 Stage poles in place
+   The specification puts each stage's low-pass pole at 53 MHz or more. Taken in place on the
+   extracted chain, as the ratio of each stage's output to its input voltage against the
+   ratio's peak (ac testbench, rows stage_lp and stage_hp), the gain stages reached 46.4 MHz
+   at tt and 39.7 MHz at ss_hot_hirc, where the chain schematic gives 80 MHz at tt. The ac
+   testbench had read only the chain's edges, from its 10 MHz gain, and those still cleared
+   15 MHz.
+
+   At ss_hot_hirc RD is about 18.5 kohm, so the pole puts about 208 fF on each stage output.
+   Edited copies of the extracted netlist split that load (doc/attempts/stage-pole-1.rst).
+   The rectifier's input behind its tap took about 29% of it, the drawn wiring of the output,
+   tap and gate nodes about 37%, and the next pair's gate about 17%. The rectifier's 1.5/3 um
+   pair units put about 94 fF on each tap node (note 3.6).
+
+   The rectifier's pair units are now 1.5/2 um, with 60 fF a side. The gain stage's loads are
+   13.1 kohm with tails of 19.6 uA, which keeps the stage gain and the limited swing (0.50 V
+   peak differential at tt in stage_tran, against 0.51 V). Its pair is 18/0.25 um in four
+   fingers a side whose drains are shared in twos, which halves the junction load on each
+   output. The table gives the ac testbench on the extracted chain before (commit d18eac0) and
+   now (commit edba009).
+
+   ============  ==================  ==================  ==================
+   Corner        stage_lp (MHz)      band_high (MHz)     gain (dB)
+   ============  ==================  ==================  ==================
+   tt            46.4 / 67.0         18.0 / 23.7         89.0 / 89.1
+   ss_hot_lorc   53.6 / 77.0         20.2 / 27.3         84.3 / 84.3
+   ss_hot_hirc   39.7 / 57.5         16.2 / 20.9         90.6 / 90.9
+   ss_cold_hirc  41.5 / 60.3         16.6 / 21.6         92.0 / 92.7
+   ff_cold_lorc  55.5 / 79.9         20.6 / 27.9         85.3 / 85.6
+   ============  ==================  ==================  ==================
+
+   The supply current at tt rises from 729 to 772 uA. Pair units of 1.5/1.5 um gave 61.8 MHz at
+   ss_hot_hirc but took the offset row to 1.006 dB, and the 1.5/2 um units hold it at 0.81 dB.
+   The signed deviation at -60 dBm has a sigma of 0.37 dB over the 30 samples, against 0.30 dB
+   before, so the row's margin is smaller than it was.
