@@ -33,7 +33,8 @@ xmrep2     repmid  ib      vss     vss     sky130_fd_pr__nfet_01v8      w=1   l=
 * its onset and saturation, while the gate area loads the stage output through
 * the tap. The drawn tails carry about 10 fF between them and 10 fF each to vss,
 * which balance the two half-waves at 10 MHz, so the tails need no MIM. The
-* schematic lacks that wiring and reads 2.5% more at 12 MHz than at 8 MHz.
+* schematic lacks that wiring and reads about 3.7% more at 12 MHz than at 8 MHz
+* behind a limiting stage.
 xma        small   inp     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=2    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58          $ 1.6% of IR at mid law, pin load near 60 fF
 xmab1      vdd     inn     taila   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=2    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=5  mult=5 $ W of the small unit, as narrower units lose current
 xmb        small   inn     tailb   vss     sky130_fd_pr__nfet_01v8      w=1.5 l=2    nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
