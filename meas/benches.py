@@ -300,17 +300,11 @@ STAGE_PINS = (("v(inp)", "v(inn)"),
               ("v(limp)", "v(limn)"))
 
 
-def _pair(plot, positive, negative):
-    if positive not in plot or negative not in plot:
-        raise MeasureError(f"ac run: no {positive} or {negative}")
-    return plot[positive] - plot[negative]
-
-
 def stage_edges(plot):
     """Lower and upper -3 dB edges (Hz) of each stage, from its output over its input,
     taken against the ratio's peak, its passband gain."""
     frequency = np.real(plot["frequency"])
-    pins = [_pair(plot, *pair) for pair in STAGE_PINS]
+    pins = [plot[positive] - plot[negative] for positive, negative in STAGE_PINS]
     edges = []
     for stage, (source, sink) in enumerate(zip(pins, pins[1:]), 1):
         ratio = sink / source
